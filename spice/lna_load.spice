@@ -1,0 +1,20 @@
+* ANSLO load tanks
+
+.subckt lna_load outp outn vdd vss
+
+* Lumped coils
+* Each 6 nH coil is a series L and R with R = 2 pi f L / Q = 11.5 ohm for Q 8 at 2.44 GHz,
+* plus 40 fF of winding capacitance to substrate at the output end
+lcoilp vdd coilp 6n
+rcoilp coilp outp 11.5
+ccoilp outp vss 40f
+lcoiln vdd coiln 6n
+rcoiln coiln outn 11.5
+ccoiln outn vss 40f
+
+* Tank capacitors
+* 0.36 pF with the mixer, device and wire capacitance resonates 6 nH at 2.44 GHz
+xctp outp vss sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
+xctn outn vss sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
+
+.ends lna_load
