@@ -19,7 +19,10 @@ xm4 outn gcas d1n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=6.5
 
 * Isolated p-well to deep n-well junction
 * The well under M1 and M3 is about 30 um by 14 um, with the deep n-well tied to vdd
-xdwell well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=420 perim=88
+* The kit gives this diode a series resistance near 1e-12 ohm, which leaves microamps of false
+* DC current on the well. The 1 pH tie puts a branch equation in front of it and changes nothing else.
+lwelltie well welljunction 1p
+xdwell welljunction vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=420 perim=88
 
 * Clamps to vss while clamp is high
 * Each holds a node with at most 4 pF of bypass, so 1 um devices discharge it within 100 ns
