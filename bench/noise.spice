@@ -1,0 +1,53 @@
+ANSLO noise figure
+
+.include ../spice/anslo.spice
+.include mixer_load.spice
+
+* Select the Sparse solver
+* ngspice 45 refuses .noise under KLU, so the deck turns it off
+.options klu=0
+
+* Supply and static controls
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vclamp clamp 0 0
+vb3 b3 0 {vdd}
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+
+* Balun as a 2 x 100 ohm source
+* One source drives both sides in antiphase. The source resistors are noiseless,
+* so the input-referred density holds only what the LNA adds.
+vsource source 0 dc 0 ac 1
+esp sp 0 source 0 0.5
+esn sn 0 source 0 -0.5
+rsp sp rf_inp 100 noisy=0
+rsn sn rf_inn 100 noisy=0
+
+* LNA and mixer gates
+xdut rf_inp rf_inn outp outn en clamp b3 b2 b1 b0 vdd 0 anslo
+xmixp outp 0 mixer_load
+xmixn outn 0 mixer_load
+
+.control
+op
+let idd = -i(vdd)
+echo "supply current at the operating point: $&idd A"
+
+* Skip every figure when the bias is not running
+if idd < 1e-3
+  echo "no figure: supply current under 1 mA, the LNA is not biased"
+  quit
+end
+
+noise v(outp,outn) vsource lin 1 2.44e9 2.44e9
+
+* Write the input-referred density for measure/nf.py
+setplot noise1
+let density = inoise_spectrum^2
+echo "frequency_hz = $&frequency" > noise.txt
+echo "input_noise_v2_per_hz = $&density" >> noise.txt
+echo "source_ohm = 200" >> noise.txt
+.endc
+.end

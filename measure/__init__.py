@@ -1,0 +1,1 @@
+"""ANSLO measurement scripts"""
