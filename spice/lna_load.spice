@@ -13,7 +13,7 @@ rcoiln coiln outn 11.5
 ccoiln outn vss 40f
 
 * Tank capacitors
-* 0.36 pF with the mixer, device and wire capacitance resonates 6 nH at 2.44 GHz
+* 0.45 pF with the mixer, device and wire capacitance resonates 6 nH at 2.44 GHz
 xctp outp vss sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
 xctn outn vss sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
 

@@ -1,0 +1,46 @@
+# ANSLO build, simulation and sign-off
+
+SEQ := build/seq
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := ac noise stab well sleep wake
+
+.PHONY: all seq sim test pytest signoff clean
+
+all: seq
+
+# Build the sequencer for co-simulation and for the sleep bench
+seq: $(SEQ)/anslo_seq.spice $(SEQ)/anslo_seq.vvp
+
+$(SEQ)/anslo_seq.spice: rtl/anslo_seq.sv rtl/synth.tcl rtl/synth.py
+	python3 rtl/synth.py
+
+$(SEQ)/anslo_seq.vvp: rtl/anslo_seq.sv
+	mkdir -p $(SEQ)
+	iverilog -g2012 -o $@ rtl/anslo_seq.sv
+
+# Run every bench once at the typical corner
+sim: all
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench at tt"; \
+	  signoff sim signoff/anslo.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# Test the measurement code
+pytest: all
+	python3 -m pytest -q tests
+
+# Sign off every configuration, then print what is still open
+signoff: all
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+ANSLO power-down current
+
+.include ../spice/anslo.spice
+.include mixer_load.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/seq/anslo_seq.spice
+
+* Supply and static controls
+vdd vdd 0 {vdd}
+vrst rst_n 0 {vdd}
+vpd pd 0 {vdd}
+vb3 b3 0 {vdd}
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+
+* Clock at 32 MHz with 100 ps edges
+vclk clk 0 pulse(0 {vdd} 0 100p 100p 15.525n 31.25n)
+
+* Balun as a 2 x 100 ohm source
+vsp sp 0 0
+vsn sn 0 0
+rsp sp rf_inp 100
+rsn sn rf_inn 100
+
+* Sequencer, LNA and mixer gates
+xseq clk rst_n pd en clamp ready vdd 0 anslo_seq
+xdut rf_inp rf_inn outp outn en clamp b3 b2 b1 b0 vdd 0 anslo
+xmixp outp 0 mixer_load
+xmixn outn 0 mixer_load
+
+.control
+* Average over the last 32 clock periods
+* The average starts 2 us in to leave out what the operating point left unsettled.
+tran 0.5n 3u
+meas tran idd avg i(vdd) from=2u to=3u
+let i_pd_ua = -idd * 1e6
+echo "i_pd_ua = $&i_pd_ua"
+.endc
+.end
