@@ -6,8 +6,8 @@
 xinput rf_inp rf_inn inp inn gtp gtn gtail gin gcas well vss lna_input
 xcore outp outn inp inn gtp gtn gin gcas well clamp vdd vss lna_core
 xload outp outn vdd vss lna_load
-xbias gin gcas gtail en vdd vss lna_bias
-xwell well gin b3 b2 b1 b0 en vdd vss lna_well
+xbias gin gcas gtail replica en vdd vss lna_bias
+xwell well replica b3 b2 b1 b0 en vdd vss lna_well
 
 * Wire loads, estimates
 cwinp inp vss 20f

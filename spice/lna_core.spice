@@ -4,8 +4,8 @@
 
 * Input pair in the isolated p-well
 * 16 fingers of 5 um give gm1 + gmb1 near 14 mS at 0.9 mA, so Gm1 + gds1 - gmf is 10 mS
-xm1 d1p gin inp well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.6 pd=95.22 ps=84.64
-xm3 d1n gin inn well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.6 pd=95.22 ps=84.64
+xm1 d1p gin inp well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.60 pd=95.22 ps=84.64
+xm3 d1n gin inn well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.60 pd=95.22 ps=84.64
 
 * Cross-coupled tails
 * L of 0.25 um holds gds near 0.3 mS and vdsat near 0.2 V at gmf of 5 mS
@@ -19,9 +19,10 @@ xm4 outn gcas d1n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=6.5
 
 * Isolated p-well to deep n-well junction
 * The well under M1 and M3 is about 30 um by 14 um, with the deep n-well tied to vdd
-* The kit gives this diode a series resistance near 1e-12 ohm, which leaves microamps of false
-* DC current on the well. The 1 pH tie puts a branch equation in front of it and changes nothing else.
-lwelltie well welljunction 1p
+* The kit gives this diode a series resistance near 1e-12 ohm, whose conductance cancels in the
+* solve and leaves microamps of false current on the well. The zero-volt tie puts a branch equation
+* in front of it, in the operating point and in transient, and changes nothing else.
+vwelltie well welljunction 0
 xdwell welljunction vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=420 perim=88
 
 * Clamps to vss while clamp is high

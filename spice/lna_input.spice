@@ -4,8 +4,9 @@
 
 * Input coupling capacitors
 * 5 pF is 13 ohm at 2.44 GHz against the 100 ohm match
-xcinp rf_inp inp sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xcinn rf_inn inn sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+* The top plate comes first, and the bottom plate faces the balun
+xcinp inp rf_inp sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xcinn inn rf_inn sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * Estimate the MIM bottom plates on the balun side
 * The kit's MIM has no bottom-plate parasitic, so 0.05 fF/um2 of metal3 over substrate is added
@@ -13,13 +14,13 @@ cbotp rf_inp vss 125f
 cbotn rf_inn vss 125f
 
 * Cross-coupling capacitors
-* Each tail gate follows the opposite input
+* Each tail gate follows the opposite input, with the bottom plate on the gate
 xccp inn gtp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xccn inp gtn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
-* Estimate the cross-coupling bottom plates on the input side
-cbotcp inn vss 25f
-cbotcn inp vss 25f
+* Estimate the cross-coupling bottom plates on the tail gates
+cbotcp gtp vss 25f
+cbotcn gtn vss 25f
 
 * Tail gate feeds
 * 30 kohm with 1 pF puts the Rb Cc corner near 5 MHz, far under the band

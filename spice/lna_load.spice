@@ -13,8 +13,9 @@ rcoiln coiln outn 11.5
 ccoiln outn vss 40f
 
 * Tank capacitors
-* 0.45 pF with the mixer, device and wire capacitance resonates 6 nH at 2.44 GHz
-xctp outp vss sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
-xctn outn vss sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
+* 0.41 pF with the mixer, device and wire capacitance puts the gain peak a little above 2.44 GHz,
+* so the band is held at both capacitor corners
+xctp outp vss sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
+xctn outn vss sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
 
 .ends lna_load

@@ -1,6 +1,6 @@
 * ANSLO well bias
 
-.subckt lna_well well gin b3 b2 b1 b0 en vdd vss
+.subckt lna_well well replica b3 b2 b1 b0 en vdd vss
 
 * Enable and code inverters
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -14,11 +14,11 @@ xb2n b2_n b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 
 xb3p b3_n b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xb3n b3_n b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Replica of the input source node
-* 2.7 um carries 30 uA at M1's current density, so its source sits with the core's input nodes
-* The header and the string cut every path from vdd in sleep
-xhead drain enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfollow drain gin feed vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 nf=1 ad=0.78 as=0.78 pd=5.98 ps=5.98
+* String feed
+* The bias holds replica where the core's input nodes sit, and feeds the string's own current
+* into it, so the string needs no follower and moves with the input nodes over the corners
+* 20 um drops under 2 mV at the string's current
+xfeed feed en replica vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * String of 15 equal segments
 * 15 x 0.89 kohm draws 30 uA from a 0.4 V feed, and its middle tap shows 3.4 kohm
