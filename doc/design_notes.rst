@@ -50,7 +50,7 @@ Tank centred for both capacitor corners
    With 0.45 pF the slow corners, whose MIM is high, lost 3.5 dB at the top
    of the band (9.26 dB at ss_cold). A 0.41 pF tank puts the gain peak a
    little above 2.44 GHz at typical, and the worst band edge over the
-   corners rose to about 11 dB.
+   corners rose to 10.79 dB, at ff_hot (signoff run, schematic).
 
 Bias
 ----

@@ -42,8 +42,8 @@ arrives with a later part of the design says so.
      - A string fed from vdd puts code 15 at 0.495 V at 1.98 V and moves the
        default code with the supply.
      - Serious
-     - The string is fed from a replica of the input source node, made from
-       gin.
+     - The string is fed from the bias block's replica of the input source
+       node, which its servo holds where the input nodes sit.
      - The well bench at every corner (rows well_zero, well_top).
    * - R5
      - The match left out gmb, so at ff_cold S11 reached -8.8 dB.

@@ -62,7 +62,7 @@ def main():
     print("synthesis: yosys rtl/synth.tcl", flush=True)
     environment = dict(os.environ, TMPDIR="/tmp")
     subprocess.run(["yosys", "-q", "-l", str(OUT / "synth.log"), "-c", "rtl/synth.tcl"],
-                   cwd=ROOT, env=environment, check=True, timeout=600)
+                   cwd=ROOT, env=environment, check=True)
 
     # Read the mapped design
     design = json.loads((OUT / f"{TOP}.json").read_text())

@@ -59,6 +59,8 @@ xntr replica gtail vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.
 * String current into the replica node
 * 3.5 units match the well string's 30 uA at typical, so the tail copy keeps the core's current
 xps replica pg vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=2 nf=4 ad=6.09 as=9.14 pd=44.9 ps=67.3
+
+* Halve the replica node
 xrdivide replica half vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrhalf half vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 

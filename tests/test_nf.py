@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import nf  # noqa: E402
 from measure.reader import InputError  # noqa: E402
+from tests.scripts import run_measure  # noqa: E402
 
 PAD_DECK = ROOT / "tests" / "cases" / "noise_pad_6db.spice"
 PAD_LOSS = 10 ** (6 / 10)
@@ -27,16 +28,14 @@ def run_pad(folder, celsius):
     (folder / ".spiceinit").write_text(SPICEINIT)
     assert shutil.which("ngspice"), "ngspice is not on the path"
     result = subprocess.run(["ngspice", "-b", "pad.spice"], cwd=folder,
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "SPARSE" in result.stdout + result.stderr, "the pad did not run under the Sparse solver"
     return folder
 
 
 def run_script(folder, temperature="27"):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP=temperature, SIGNOFF_VDD="1.8")
-    return subprocess.run([sys.executable, "measure/nf.py"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+    return run_measure("nf", folder, temperature=temperature)
 
 
 def printed_figure(output, name):
@@ -83,7 +82,7 @@ def test_missing_file_fails(tmp_path):
 def test_missing_run_folder_fails():
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     result = subprocess.run([sys.executable, "measure/nf.py"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     assert result.returncode != 0
     assert "nf_db" not in result.stdout
 

@@ -1,7 +1,5 @@
 """Stability script tests"""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import stab  # noqa: E402
 from measure.reader import InputError  # noqa: E402
+from tests.scripts import printed, run_measure  # noqa: E402
 
 FREQUENCY = np.logspace(8, np.log10(2e10), 116)
 OMEGA = 2 * np.pi * FREQUENCY
@@ -61,18 +60,7 @@ def write_wrdata(path, frequency, admittance):
 
 
 def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
-    return subprocess.run([sys.executable, "measure/stab.py"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
-def printed(output):
-    figures = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return figures
+    return run_measure("stab", folder)
 
 
 # Check a resistive pi against K worked by hand

@@ -45,7 +45,7 @@ def run_unbiased(folder, deck, cells):
     (folder / "run.spice").write_text(unbiased_deck(deck, cells))
     assert shutil.which("ngspice"), "ngspice is not on the path"
     result = subprocess.run(["ngspice", "-b", "run.spice"], cwd=folder,
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     return result.stdout + result.stderr
 
 

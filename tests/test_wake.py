@@ -1,8 +1,6 @@
 """Wake-up script tests"""
 
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import wake  # noqa: E402
 from measure.reader import InputError  # noqa: E402
+from tests.scripts import printed, run_measure  # noqa: E402
 
 VDD = 1.62
 FINAL = 2e-3
@@ -56,21 +55,7 @@ def write_wrdata(path, current, ready, pd):
 
 
 def run_script(folder, vdd=str(VDD)):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP="27")
-    environment.pop("SIGNOFF_VDD", None)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, "measure/wake.py"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
-def printed(output):
-    figures = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return figures
+    return run_measure("wake", folder, vdd=vdd)
 
 
 # Raise ready before the current settles
