@@ -24,9 +24,10 @@ xmixp outp 0 mixer_load
 xmixn outn 0 mixer_load
 
 .control
-save xdut.well
+save xdut.well xdut.xwell.feed
 let level = vector(4)
 let volts = vector(16)
+let track_err_mv = 0
 let high = @vdd[dc]
 
 * Settle each code in a transient
@@ -49,9 +50,17 @@ while code < 16
 
 * Guard the measure, since a failed one keeps its old value
   let vwell = 1e3
+  let vfeed = -1e3
   meas tran vwell avg v(xdut.well) from=2.8u to=3u
+  meas tran vfeed avg v(xdut.xwell.feed) from=2.8u to=3u
   let volts[code] = vwell
   echo "code $&code well $&vwell V"
+
+* Compare with the string's own division of its feed
+  let error = abs(vwell - code / 15 * vfeed) * 1000
+  if error > track_err_mv
+    let track_err_mv = error
+  end
   destroy all
   let code = code + 1
 end
@@ -80,5 +89,6 @@ echo "v15_v = $&v15_v"
 echo "zero_err_mv = $&zero_err_mv"
 echo "step_min_mv = $&step_min_mv"
 echo "step_max_mv = $&step_max_mv"
+echo "track_err_mv = $&track_err_mv"
 .endc
 .end

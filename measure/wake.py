@@ -40,7 +40,7 @@ def final_current(time, current):
 
 
 def wake_figures(time, current, ready, pd, vdd):
-    """Settle and ready times in us, final current in mA and power in mW."""
+    """Settle and ready times in us, ready after settle in us, final current in mA and power in mW."""
     if len(time) < 3 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
         raise InputError("time does not rise through the run")
     half = vdd / 2
@@ -82,9 +82,12 @@ def wake_figures(time, current, ready, pd, vdd):
         raise InputError("ready is low at the end of the run")
 
     print(f"wake: pd falls at {wake * 1e6:.4g} us, final current {final * 1e3:.4g} mA")
+    settle_us = (settled - wake) * 1e6
+    ready_us = (rises[-1] - wake) * 1e6
     return {
-        "settle_us": (settled - wake) * 1e6,
-        "ready_us": (rises[-1] - wake) * 1e6,
+        "settle_us": settle_us,
+        "ready_us": ready_us,
+        "ready_margin_us": ready_us - settle_us,
         "core_ma": final * 1e3,
         "p_mw": vdd * final * 1e3,
     }

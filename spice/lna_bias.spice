@@ -32,18 +32,25 @@ xoffn nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.12
 xoffa arm enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoffm mirror enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* Hold gin and gcas at vss in sleep
+* The core does not clamp them, so the bias releases them with en and they have settled when clamp falls
+xoffg gin enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffc gcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Source node reference
 * A diode like the reference device is nearly flat over temperature, where any I R drop of this bias rises by two thirds
-* One unit feeds the diode and the 260 kohm divider, which sets ref at a quarter of the diode voltage
+* One unit feeds the diode and the 265 kohm divider, which sets ref at 0.26 of the diode voltage
+* so that code 15 stays over 0.36 V at ss_cold
 xpz top pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xnz top top vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrtop top ref vss sky130_fd_pr__res_high_po w=0.35 l=210
-xrref ref vss vss sky130_fd_pr__res_high_po w=0.35 l=70
+xrref ref vss vss sky130_fd_pr__res_high_po w=0.35 l=73
 
 * Input gate and cascode gate feeds
-* Three units each charge the 4 pF and 3 pF bypasses with about 15 uA at ss_cold
+* Six units charge the 4 pF gin bypass with about 30 uA at ss_cold, so gin has settled when clamp falls
+* Three units charge the 3 pF gcas bypass
 * 4.4 um of res_high_po puts gcas 0.13 V over gin, so M1 keeps 0.2 V of drain-source voltage
-xpg gin pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=3 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xpg gin pg vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32
 xpc gcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=3 ad=6.96 as=6.96 pd=49.16 ps=49.16
 xrc gcas gin vss sky130_fd_pr__res_high_po w=0.35 l=4.4
 
@@ -67,13 +74,13 @@ xrhalf half vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 * Servo on the input gate
 * The pair compares half the replica node with ref, because a PMOS pair at 0.4 V has no tail headroom at ss_cold
 * Its wells sit on their common source, and the mirror into the pull-down keeps the gin bypass as the one slow node
-* The 1 to 12 pull-down sinks both feeds with the pair near balance, and its 2 um length holds the ratio
+* The 1 to 18 pull-down sinks both feeds with the pair near balance, and its 2 um length holds the ratio
 * with 0.6 V between the drains
 xptail common pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpsense sense half common common sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xpref mirror ref common common sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xnsense sense sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnpull gin mirror vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xnpull gin mirror vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=5.22 as=5.80 pd=41.22 ps=45.80
 
 .ends lna_bias

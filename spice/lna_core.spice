@@ -19,16 +19,21 @@ xm4 outn gcas d1n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=6.5
 
 * Isolated p-well to deep n-well junction
 * The well under M1 and M3 is about 30 um by 14 um, with the deep n-well tied to vdd
-* The kit gives this diode a series resistance near 1e-12 ohm, whose conductance cancels in the
-* solve and leaves microamps of false current on the well. The zero-volt tie puts a branch equation
-* in front of it, in the operating point and in transient, and changes nothing else.
-vwelltie well welljunction 0
-xdwell welljunction vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=420 perim=88
+* The junction takes the kit's pw2dn parameters without its series resistance. The kit's own model
+* gives 1e-12 ohm at this area, whose conductance cancels in the solve and leaves microamps of false
+* current on the well in the operating point and in transient.
+dwell well vdd well_junction area=420 pj=88
+.model well_junction d level=3 tlevc=1 area=1e12
++ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
++ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
++ js=1.4693e-017 jsw=7.41e-018 n=1.0791 ik={2.08e-009/1e-12}
++ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 eg=1.17 xti=3.0 tref=30
 
 * Clamps to vss while clamp is high
-* Each holds a node with at most 4 pF of bypass, so 1 um devices discharge it within 100 ns
-xcgin gin clamp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcgcas gcas clamp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gin and gcas are left to the bias, which holds them at vss while en is low, so the replica has
+* settled gin, gcas and gtail before clamp releases the tails. Each clamp holds a node with at most
+* 4 pF, so 1 um devices discharge it within 100 ns.
 xcgtp gtp clamp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcgtn gtn clamp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcwell well clamp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

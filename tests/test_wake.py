@@ -65,6 +65,8 @@ def test_ready_before_settling():
     assert figures["ready_us"] == pytest.approx(0.7 + 0.05 - WAKE * 1e6, abs=2e-3)
     assert figures["settle_us"] == pytest.approx(SETTLE * 1e6, abs=2e-3)
     assert figures["ready_us"] < figures["settle_us"]
+    assert figures["ready_margin_us"] == pytest.approx(0.7 + 0.05 - SETTLE * 1e6 - WAKE * 1e6, abs=3e-3)
+    assert figures["ready_margin_us"] < 0
 
 
 # Raise ready after the current settles
@@ -74,6 +76,8 @@ def test_ready_after_settling():
     assert figures["ready_us"] == pytest.approx(1.2 + 0.05 - WAKE * 1e6, abs=2e-3)
     assert figures["settle_us"] == pytest.approx(SETTLE * 1e6, abs=2e-3)
     assert figures["ready_us"] > figures["settle_us"]
+    assert figures["ready_margin_us"] == pytest.approx(1.2 + 0.05 - SETTLE * 1e6 - WAKE * 1e6, abs=3e-3)
+    assert figures["ready_margin_us"] > 0
 
 
 def test_current_and_power():
@@ -131,7 +135,7 @@ def test_script_prints_figures(tmp_path):
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     figures = printed(result.stdout)
-    assert set(figures) == {"settle_us", "ready_us", "core_ma", "p_mw"}
+    assert set(figures) == {"settle_us", "ready_us", "ready_margin_us", "core_ma", "p_mw"}
     assert figures["ready_us"] == pytest.approx(1.2 + 0.05 - WAKE * 1e6, abs=2e-3)
     assert figures["settle_us"] == pytest.approx(SETTLE * 1e6, abs=2e-3)
     assert figures["p_mw"] == pytest.approx(VDD * FINAL * 1e3, rel=1e-5)
