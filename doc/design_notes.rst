@@ -32,13 +32,15 @@ False current on the well
    device. The kit's pw2dn model has a series resistance near 1e-12 ohm for
    this area, so its conductance cancels in the linear solve and leaves
    microamps behind. KLU made the error larger, and a series resistor only
-   moved it. A 1 pH tie cured the operating point but not the transient,
-   where the well reached 0.83 V at ss_cold with a 1 ns step. A zero-volt
-   tie in front of the diode cures both, because it puts a branch equation
-   there.
+   moved it. A 1 pH tie and then a zero-volt tie cured the operating point
+   but not the transient, where the well sat 2 to 3 codes off and a code
+   step at ss_cold ran away to 0.83 V. lna_core now models the junction
+   with the kit's pw2dn parameters and no series resistance, and the well
+   tracks code / 15 of its feed within 0.3 uV (signoff run, row
+   well_track).
 
 Input match at the slow corners
-   S11 is tightest at ss_cold (-8.26 dB against -8 dB), where the input
+   S11 is tightest at ss_cold (-8.20 dB against -8 dB), where the input
    node carries about 0.37 pF and the input conductance falls to 7.8 mS with
    the core current. A wider M1 (96 and 112 um) raised the capacitance more
    than the conductance and made S11 worse (-8.03 and -7.97 dB at ss_cold),
@@ -50,7 +52,7 @@ Tank centred for both capacitor corners
    With 0.45 pF the slow corners, whose MIM is high, lost 3.5 dB at the top
    of the band (9.26 dB at ss_cold). A 0.41 pF tank puts the gain peak a
    little above 2.44 GHz at typical, and the worst band edge over the
-   corners rose to 10.79 dB, at ff_hot (signoff run, schematic).
+   corners rose to 10.88 dB, at ff_hot (signoff run, schematic).
 
 Bias
 ----
@@ -92,7 +94,26 @@ String feed moved with the corners
    them at the hot corners, so code 15 reached 0.493 V at ff_hot. The
    string now hangs on the bias replica's source node, which the servo holds
    where the input nodes sit, and the bias feeds the string's own current
-   into that node. Code 15 now reads 0.387 to 0.424 V over the five corners.
+   into that node. Code 15 now reads 0.378 to 0.426 V over the five corners
+   (signoff run, row well_top), after a 3% rise of the reference that keeps
+   ss_cold clear of the 0.36 V floor.
+
+Wake
+----
+
+Current overshoot before READY
+   With gin and gcas clamped until clamp fell, the replica's input device
+   stayed off, gtail ran to 1.6 V and the tail gates followed it through
+   their 30 kohm feeds as soon as clamp fell. The tails then drew 2 mA each
+   while gin rose, the supply peaked at 4.5 mA against 1.37 mA at ss_cold,
+   and READY rose 62 ns before the current settled. A first try left only
+   gin unclamped, but the gcas clamp still held gin at 0.24 V through the
+   4.4 um resistor between them. The bias now holds gin and gcas at vss
+   while en is low, clamp holds only the tail gates and the well, and six
+   mirror units charge gin, so gin, gcas and gtail have settled when clamp
+   falls. The supply now rises without overshoot and settles 0.58 us after
+   pd falls at ss_cold, 0.23 us before READY (signoff run, rows
+   wake_settle and wake_order).
 
 Sequencer
 ---------
@@ -133,8 +154,8 @@ Runs outside CI
 Bias start-up on a supply ramp
    ``signoff sim signoff/anslo.toml startup --corner ss_cold`` ramps vdd
    from 0 to 1.62 V in 10 us with en tied to vdd. At 12 us the beta
-   multiplier's branch carries 9.9 uA, gtail is 0.946 V, gin 1.244 V, gcas
-   1.328 V and the supply draws 1.376 mA, so the bias leaves the
+   multiplier's branch carries 9.9 uA, gtail is 0.944 V, gin 1.258 V, gcas
+   1.342 V and the supply draws 1.370 mA, so the bias leaves the
    zero-current state.
 
 Wake with pd toggled

@@ -94,3 +94,68 @@ arrives with a later part of the design says so.
        by the core.
      - Rows well_zero, well_top, well_monotonic and well_step at every
        corner.
+
+Review of the first cut
+-----------------------
+
+The first cut moved from the plan in three ways: the well string hangs on
+the bias block's replica node, the well junction needed a workaround for the
+kit's model, and the clamps changed with the wake fix below. A reviewer who
+had no part in the design worked cases through these changes on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The zero-volt tie in front of the kit's pw2dn diode cured the
+       operating point only. In transient the well sat 2 to 3 codes off,
+       and a step from code 0 to 15 at ss_cold ran away to 0.83 V.
+     - Serious
+     - The junction uses the kit's pw2dn parameters without the series
+       resistance, in a model local to lna_core.
+     - Row well_track, which holds the well within 3 mV of code / 15 of
+       the string feed at every code and corner.
+   * - F2
+     - With gin clamped until clamp fell, gtail ran to 1.6 V and the tails
+       drew 2 mA each while gin rose, so the supply peaked at 3.3 times its
+       final value and READY rose 62 ns before the current settled at
+       ss_cold.
+     - Serious
+     - The bias holds gin and gcas at vss while en is low, and clamp holds
+       only the tail gates and the well, so gin, gcas and gtail settle
+       before the tails are released. The gin feed doubled to six units.
+     - Row wake_order at every corner. At ss_cold the current now settles
+       0.58 us after pd falls with no overshoot.
+   * - F3
+     - The 3.5 mirror units that feed the string's current into the
+       replica node follow the bias, not the string, so at ss_cold the
+       tail copy runs 9 uA short and the core 3.6% low.
+     - Minor
+     - Still open.
+     - Listed in signoff/pending.
+   * - F4
+     - Code 15 sat 5.6 mV over the 0.36 V floor at ss_cold, and one of four
+       mismatch seeds there put it at 0.343 V.
+     - Minor
+     - The reference was raised by 3%, so code 15 reads 0.378 V at ss_cold.
+       Mismatch at ss_cold is not run in CI.
+     - Row well_top at every corner. The mismatch case is listed in
+       signoff/pending.
+   * - F5
+     - The replica's input device has its body on vss while M1's body is
+       the well, so at ss_cold the input node sits 32 mV over the replica
+       at code 15.
+     - Minor
+     - Still open.
+     - Listed in signoff/pending.
+
+Cases that held: sleep at ff_hot, start-up on a supply ramp at ss_cold, M1
+headroom at ss_cold, the toggled wake at ss_cold, the servo with the string
+load on a code step, RF figures at ff_cold and ss_hot, and code 0 at vss.

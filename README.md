@@ -42,7 +42,7 @@ small sequencer clocked at 32 MHz wakes it in under a microsecond.
 | rf_inp, rf_inn | input | RF from the 200 ohm balun through on-chip coupling capacitors |
 | outp, outn | output | To the mixer gates, about 200 fF each, DC at vdd |
 | en | input | Bias enable from the sequencer, high to run |
-| clamp | input | Holds gin, gcas, the tail gates and the well at vss while high |
+| clamp | input | Holds the tail gates and the well at vss while high |
 | b3 to b0 | input | Static well code, default 8 |
 | clk, rst_n, pd | sequencer input | 32 MHz clock, reset, power-down request (high sleeps) |
 | ready | sequencer output | High once the LNA has settled |
@@ -50,10 +50,12 @@ small sequencer clocked at 32 MHz wakes it in under a microsecond.
 ## Operation
 
 While pd is high the sequencer holds en low, clamp high and ready low, and gates
-its own clock, so only its clock gate sees the 32 MHz clock. When pd falls, the
-sequencer synchronises it in two cycles and raises en, which starts the bias.
-It drops clamp 8 cycles later, which lets gin, gcas, the tail gates and the
-well charge, and raises ready 24 cycles after en. Raising pd or dropping rst_n
+its own clock, so only its clock gate sees the 32 MHz clock. With en low the
+bias holds gin and gcas at vss, and clamp holds the tail gates and the well.
+When pd falls, the sequencer synchronises it in two cycles and raises en, which
+starts the bias and lets it settle gin, gcas and gtail. It drops clamp 8 cycles
+later, which releases the tails and the well, and raises ready 24 cycles after
+en, once the supply current has settled. Raising pd or dropping rst_n
 returns every output to the sleep state at once, and the next wake starts from
 the first step.
 
@@ -70,18 +72,19 @@ sample, and typical is tt. No layout is extracted yet.
 
 | Figure | Limit | Typical | Worst | Worst at |
 | --- | --- | --- | --- | --- |
-| Voltage gain, 2.40 to 2.48 GHz | at least 9 dB | 12.83 dB | 10.79 dB | ff_hot |
-| Voltage gain, mismatch samples | at least 9 dB | | 12.69 dB | tt sample 10 |
-| Noise figure at 2.44 GHz | at most 6 dB | 4.88 dB | 5.68 dB | ss_hot |
-| Differential S11 | at most -8 dB | -9.87 dB | -8.26 dB | ss_cold |
-| Differential-mode K, 0.1 to 20 GHz | above 1 | 8.57 | 3.87 | ff_cold |
-| Common-mode input conductance | above 0 mS | 1.01 mS | 0.70 mS | ff_hot |
+| Voltage gain, 2.40 to 2.48 GHz | at least 9 dB | 12.85 dB | 10.88 dB | ff_hot |
+| Voltage gain, mismatch samples | at least 9 dB | | 12.70 dB | tt sample 5 |
+| Noise figure at 2.44 GHz | at most 6 dB | 4.87 dB | 5.66 dB | ss_hot |
+| Differential S11 | at most -8 dB | -9.85 dB | -8.20 dB | ss_cold |
+| Differential-mode K, 0.1 to 20 GHz | above 1 | 8.47 | 3.84 | ff_cold |
+| Common-mode input conductance | above 0 mS | 1.01 mS | 0.71 mS | ff_hot |
 | Power-down current | at most 1 uA | 0.006 uA | 0.051 uA | ff_hot |
-| Supply current settled after pd falls | at most 1 us | 0.73 us | 0.89 us | ss_cold |
+| Supply current settled after pd falls | at most 1 us | 0.52 us | 0.58 us | ss_cold |
 | READY after pd falls | at most 1 us | 0.81 us | 0.81 us | every corner |
-| Supply current after wake | at least 1 mA | 2.36 mA | 1.35 mA | ss_cold |
-| Supply power | at most 8 mW | 4.25 mW | | |
-| Well at code 15 | 0.36 to 0.45 V | 0.396 V | 0.424 V | ff_hot |
+| READY after the current settles | at least 0 us | 0.30 us | 0.23 us | ss_cold |
+| Supply current after wake | at least 1 mA | 2.36 mA | 1.37 mA | ss_cold |
+| Supply power | at most 8 mW | 4.24 mW | | |
+| Well at code 15 | 0.36 to 0.45 V | 0.393 V | 0.378 V | ss_cold |
 | IIP3, default code | at least -10 dBm | not built | | |
 | Model gain against transistors | within 1 dB | not built | | |
 
