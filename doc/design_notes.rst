@@ -41,12 +41,22 @@ False current on the well
 
 Input match at the slow corners
    S11 is tightest at ss_cold (-8.20 dB against -8 dB), where the input
-   node carries about 0.37 pF and the input conductance falls to 7.8 mS with
-   the core current. A wider M1 (96 and 112 um) raised the capacitance more
-   than the conductance and made S11 worse (-8.03 and -7.97 dB at ss_cold),
-   so M1 stays at 80 um. Turning the coupling capacitors' bottom plates
-   towards the balun and the tail gates gained 0.1 dB. (signoff sim, bench
-   ac, each corner.)
+   conductance falls to 7.8 mS with the core current. At tt the input node
+   shows 9.71 mS and 0.21 pF, inside the 0.35 pF budget (ac deck at tt with
+   the node admittance printed), and the coupling capacitor's estimated
+   125 fF bottom plate sits on the balun side. A wider M1 (96 and 112 um)
+   raised the capacitance more than the conductance and made S11 worse
+   (-8.03 and -7.97 dB at ss_cold), so M1 stays at 80 um. Turning the
+   cross-coupling capacitors' bottom plates towards the tail gates gained
+   0.1 dB. (signoff sim, bench ac, each corner.)
+
+Planted fault for the gain row
+   The cross-coupling capacitors wired to the same-side input leave 9.93 dB
+   of gain at tt, and the cascode gates tied to gin leave 12.5 dB, so row
+   gain_typical catches neither (core with ideal bias sources at tt, by
+   hand). The planted fault sizes the tank capacitors for the whole 0.7 pF,
+   as if the mixer gates and the devices added nothing, and the gain falls
+   to 2.85 dB (signoff run, faults check).
 
 Tank centred for both capacitor corners
    With 0.45 pF the slow corners, whose MIM is high, lost 3.5 dB at the top

@@ -53,23 +53,15 @@ def test_one_source_resistor_of_noise_is_3_db():
     assert nf.noise_figure_db(density, 200) == pytest.approx(10 * math.log10(2), abs=1e-9)
 
 
-# Run the pad at 290 K, where its noise figure equals its loss
-def test_pad_at_290_k(tmp_path):
-    folder = run_pad(tmp_path, 16.85)
-    result = run_script(folder, "16.85")
+# Run the pad at 290 K, where its noise figure equals its loss, and hot
+# Hot, the expected 6.70 dB differs from the loss by 0.7 dB, so the script must keep T0 at 290 K.
+@pytest.mark.parametrize("celsius, kelvin", [("16.85", 290), ("85", 358.15)])
+def test_pad(tmp_path, celsius, kelvin):
+    folder = run_pad(tmp_path, float(celsius))
+    result = run_script(folder, celsius)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
-    assert printed_figure(result.stdout, "nf_db") == pytest.approx(pad_figure_db(290), abs=0.1)
-
-
-# Run the pad hot, where it adds more than its loss
-# The expected 6.70 dB differs from the loss by 0.7 dB, so the script must keep T0 at 290 K.
-def test_pad_at_85_c(tmp_path):
-    folder = run_pad(tmp_path, 85)
-    result = run_script(folder, "85")
-    print(result.stdout)
-    assert result.returncode == 0, result.stderr
-    assert printed_figure(result.stdout, "nf_db") == pytest.approx(pad_figure_db(358.15), abs=0.1)
+    assert printed_figure(result.stdout, "nf_db") == pytest.approx(pad_figure_db(kelvin), abs=0.1)
 
 
 def test_missing_file_fails(tmp_path):
