@@ -1,73 +1,19 @@
 ANSLO wake-up from power-down
 
-.include ../spice/anslo.spice
-.include mixer_load.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
-* Supply and static controls
-vdd vdd 0 {vdd}
-vrst rst_n 0 {vdd}
-vb3 b3 0 {vdd}
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
-
-* Clock at 32 MHz with 100 ps edges
-vclk clk 0 pulse(0 {vdd} 0 100p 100p 15.525n 31.25n)
+.include wake_circuit.spice
 
 * Power-down request
 * pd falls 1 ns after the rising clock edge at 500 ns, so the first flop's catch does not rest on edge rates.
 vpd pd 0 pwl(0 {vdd} 501n {vdd} 501.1n 0)
 
-* Sequencer co-simulated in Icarus
-* Every bridge and model delay is set, because XSPICE takes 1 ns where none is given.
-* The model delay stands for the kit flop's clock-to-output time.
-ain [clk rst_n pd] [clk_logic rst_logic pd_logic] to_logic
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-aseq [clk_logic rst_logic pd_logic] [en_logic clamp_logic ready_logic] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/anslo_seq.vvp"] delay=300p
-aout [en_logic clamp_logic ready_logic] [en_drive clamp_drive ready] to_analog
-.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-
-* Output drivers on vdd
-xbufen en_drive 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-xbufclamp clamp_drive 0 0 vdd vdd clamp sky130_fd_sc_hd__buf_2
-
-* Balun as a 2 x 100 ohm source
-vsp sp 0 0
-vsn sn 0 0
-rsp sp rf_inp 100
-rsn sn rf_inn 100
-
-* LNA and mixer gates
-xdut rf_inp rf_inn outp outn en clamp b3 b2 b1 b0 vdd 0 anslo
-xmixp outp 0 mixer_load
-xmixn outn 0 mixer_load
-
 .control
 tran 0.5n 3.501u
 let supply = -i(vdd)
-let pd_share = v(pd) / v(vdd)
-let ready_share = v(ready) / v(vdd)
 
-* Write the waveforms for the wake script
+* Write the waveforms for measure/wake.py
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt supply v(ready) v(pd)
-
-* Find pd falling
-meas tran pd_fall when pd_share=0.5 fall=1
-let pd_fall_ns = pd_fall * 1e9
-echo "pd_fall_ns = $&pd_fall_ns"
-
-* Check ready and the current settling
-meas tran ready_rise when ready_share=0.5 rise=last
-meas tran final_current avg supply from=3.15u to=3.501u
-let deviation = abs(supply - final_current) / final_current
-meas tran last_outside when deviation=0.05 cross=last
-let ready_after_ns = (ready_rise - pd_fall) * 1e9
-let settle_after_ns = (last_outside - pd_fall) * 1e9
-let final_ma = final_current * 1e3
-echo "progress: ready $&ready_after_ns ns and current settled $&settle_after_ns ns after pd, final $&final_ma mA"
+echo "wake: wrote wake.txt"
 .endc
 .end
