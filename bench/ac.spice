@@ -7,10 +7,13 @@ ANSLO gain and match
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vclamp clamp 0 0
-vb3 b3 0 {vdd}
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
+
+* Well code, default 8
+.param code = 8
+vb3 b3 0 {vdd*floor(code/8)}
+vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vb0 b0 0 {vdd*(code-2*floor(code/2))}
 
 * Balun as a 2 x 100 ohm source
 vsp sp 0 dc 0 ac 0.5
@@ -27,6 +30,10 @@ xmixn outn 0 mixer_load
 op
 let idd = -i(vdd)
 echo "supply current at the operating point: $&idd A"
+
+* Print the well, so that the code is seen to move it
+let well_v = v(xdut.well)
+echo "well_v = $&well_v"
 
 * Skip every figure when the bias is not running
 if idd < 1e-3

@@ -11,10 +11,13 @@ ANSLO noise figure
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vclamp clamp 0 0
-vb3 b3 0 {vdd}
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
+
+* Well code, default 8
+.param code = 8
+vb3 b3 0 {vdd*floor(code/8)}
+vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vb0 b0 0 {vdd*(code-2*floor(code/2))}
 
 * Balun as a 2 x 100 ohm source
 * One source drives both sides in antiphase. The source resistors are noiseless,

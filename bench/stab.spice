@@ -7,10 +7,13 @@ ANSLO four-port admittance
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vclamp clamp 0 0
-vb3 b3 0 {vdd}
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
+
+* Well code, default 8
+.param code = 8
+vb3 b3 0 {vdd*floor(code/8)}
+vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vb0 b0 0 {vdd*(code-2*floor(code/2))}
 
 * Port sources 1 to 4 on rf_inp, rf_inn, outp and outn
 * The inputs sit at 0 V as behind the balun. The outputs are driven through 1 uF,

@@ -7,10 +7,13 @@
 * Supply and static controls
 vdd vdd 0 {vdd}
 vrst rst_n 0 {vdd}
-vb3 b3 0 {vdd}
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
+
+* Well code, default 8
+.param code = 8
+vb3 b3 0 {vdd*floor(code/8)}
+vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vb0 b0 0 {vdd*(code-2*floor(code/2))}
 
 * Clock at 32 MHz with 100 ps edges
 vclk clk 0 pulse(0 {vdd} 0 100p 100p 15.525n 31.25n)
