@@ -4,10 +4,33 @@
 
 * Blocks
 xinput rf_inp rf_inn inp inn gtp gtn gtail gin gcas well vss lna_input
-xcore outp outn inp inn gtp gtn gin gcas well clamp vdd vss lna_core
+xcore outp outn inp inn gtp_gate gtn_gate ginp ginn gcasp gcasn gin gtail replica well clamp vdd vss lna_core
 xload outp outn vdd vss lna_load
 xbias gin gcas gtail replica en vdd vss lna_bias
 xwell well replica b3 b2 b1 b0 en vdd vss lna_well
+
+* Gate resistance, estimates
+* The kit's models have no gate resistance, so each gate port of the core gets its poly here.
+* Every finger is contacted at both ends, which gives 48 ohm/sq x W / (12 L) a finger.
+rginp gin ginp 8.3
+rginn gin ginn 8.3
+rgtp gtp gtp_gate 20
+rgtn gtn gtn_gate 20
+rgcasp gcas gcasp 16.7
+rgcasn gcas gcasn 16.7
+
+* Isolated p-well to deep n-well junction
+* The drawn core has no device for this junction, so it stands here with the well's area and perimeter.
+* It takes the kit's pw2dn parameters without the series resistance. The kit's own model gives
+* 1e-12 ohm at this area, whose conductance cancels in the solve and leaves microamps of false
+* current on the well in the operating point and in transient.
+dwell well vdd well_junction area=420 pj=88
+.model well_junction d level=3 tlevc=1 area=1e12
++ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
++ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
++ js=1.4693e-017 jsw=7.41e-018 n=1.0791 ik={2.08e-009/1e-12}
++ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 eg=1.17 xti=3.0 tref=30
 
 * Wire loads, estimates
 cwinp inp vss 20f

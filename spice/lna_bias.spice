@@ -60,7 +60,6 @@ xrc gcas gin vss sky130_fd_pr__res_high_po w=0.35 l=4.4
 * The tail copy keeps the 5 um finger, because narrow copies miss the tail's gate voltage by 26 to 75 mV
 * over the corners, and its 1.25 um2 gate keeps the current within about 2% at one sigma
 xpt gtail pg vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=2 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
-xnir gtail gin replica vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.90 as=4.35 pd=21.16 ps=31.74
 xntr replica gtail vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * String current into the replica node
