@@ -3,7 +3,10 @@ ANSLO two-tone intermodulation
 .include ../spice/anslo.spice
 .include mixer_load.spice
 
-* Tight tolerances, so that the numerical floor of the spectrum sits far under the IM3 products
+* Tolerances that leave the internal step at tstep all through the record
+* A tighter reltol (1e-5) cuts the step at the peaks of the two-tone envelope, and the resampling
+* then puts spurs near -113 dBV on the odd bins, which hold the IM3 products. With these, the floor
+* next to the tones is near -138 dBV, against IM3 products near -75 dBV at code 8 and tt.
 .options reltol=1e-4 abstol=1e-12 vntol=1e-7 method=trap
 
 * Supply and static controls
@@ -36,8 +39,10 @@ vb0 b0 0 {vdd*(code-2*floor(code/2))}
 * the end, so the record holds exactly 50 ns / tstep samples.
 .param settle = 200n
 .param tstep = 5p
+.param margin = 10
 .csparam settle = {settle}
 .csparam tstep = {tstep}
+.csparam margin = {margin}
 
 * Balun as a 2 x 100 ohm source, each side two tones in series
 vsp1 sp mp sin(0 {emf/2} {f1})
@@ -64,20 +69,33 @@ if idd < 1e-3
 end
 
 * Transient from the operating point, with the internal step held at the record step
+* The run starts saving 10 steps before the record and ends 10 steps after it, so that no
+* sample of the record is extrapolated or taken from the shortened last step.
 save outp outn
-let tstop = settle + 50e-9 - tstep
-tran $&tstep $&tstop $&settle $&tstep
+let tfrom = settle - margin * tstep
+let tstop = settle + 50e-9 + margin * tstep
+tran $&tstep $&tstop $&tfrom $&tstep
 
-* Resample on the uniform grid from settle, one step apart
-* A failed let keeps the old value, so the count starts at zero
+* Resample on the uniform grid, one step apart, and keep the 50 ns from settle
 linearize outp outn
-let samples = 0
+let vall = v(outp) - v(outn)
+set grid = $curplot
 let expected = 50e-9 / tstep
-let vout = v(outp) - v(outn)
+let first = margin
+let last = margin + expected - 1
+set first = $&first
+set last = $&last
+set expected = $&expected
+setplot new
+let samples = 0
+let time = {$grid}.time[$first,$last]
+let vout = {$grid}.vall[$first,$last]
+setscale time
 let samples = length(vout)
-echo "two-tone record: $&samples samples from $&settle s, $&tstep s apart"
-if abs(samples - expected) > 0.5
-  echo "no figure: the record holds $&samples samples, not $&expected"
+let tfirst = time[0]
+echo "two-tone record: $&samples samples from $&tfirst s, $&tstep s apart"
+if abs(samples - $expected) > 0.5
+  echo "no figure: the record holds $&samples samples, not $expected"
   quit
 end
 
