@@ -39,7 +39,7 @@ from measure.reader import InputError, finite_number, read_text, report, run, ru
 NAMES = ("f1_hz", "f2_hz", "pin_dbm")
 COLUMNS = ["time", "vout"]
 GRID_TOLERANCE = 1e-6
-PERIOD_TOLERANCE = 1e-4
+PERIOD_TOLERANCE = 1e-4  # cycles of 2 f2 - f1
 FLOOR_SPAN = 10
 PRODUCT_ORDER = 9
 FLOOR_BINS_MIN = 8
@@ -130,11 +130,13 @@ def twotone_figures(values, time, vout):
     common = check_tones(f1, f2)
     step = record_step(time)
 
-    # The record spans N steps, which must be a whole number of common periods
+    # The record spans N steps, which must be a whole number of common periods, to within a
+    # small share of a cycle of the highest product
     count = len(time)
     length = count * step
     periods = length * common
-    if round(periods) < 1 or abs(periods - round(periods)) > PERIOD_TOLERANCE:
+    miss = abs(length - round(periods) / common) * (2 * f2 - f1)
+    if round(periods) < 1 or miss > PERIOD_TOLERANCE:
         raise InputError(f"the record of {count} samples, {length * 1e9:.6g} ns, holds {periods:.6g} "
                          f"periods of {1e9 / common:.6g} ns, not a whole number")
 
@@ -164,8 +166,8 @@ def twotone_figures(values, time, vout):
         margin = levels[name] - floor_db
         if not margin >= FLOOR_MARGIN_DB:
             raise InputError(f"the IM3 product at {frequency / 1e9:.6g} GHz, {levels[name]:.2f} dBV, "
-                             f"stands {margin:.1f} dB above the floor of {floor_db:.2f} dBV, "
-                             f"under the {FLOOR_MARGIN_DB:g} dB needed")
+                             f"is {margin:.1f} dB over the floor of {floor_db:.2f} dBV, less than the "
+                             f"{FLOOR_MARGIN_DB:g} dB needed, so it can't be told from the floor")
 
     iip3_low = pin_dbm + (levels["f1"] - levels["low"]) / 2
     iip3_high = pin_dbm + (levels["f2"] - levels["high"]) / 2
