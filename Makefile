@@ -4,7 +4,7 @@ SEQ := build/seq
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise stab well sleep wake
 
-.PHONY: all seq sim test pytest signoff clean
+.PHONY: all seq sim test pytest signoff clean iip3-codes
 
 all: seq
 
@@ -41,6 +41,10 @@ signoff: all
 	exit $$status
 
 test: pytest signoff
+
+# Two-tone IIP3 at every well code at tt and at codes 0, 8 and 15 at ss_cold and ff_hot, run by hand
+iip3-codes: all
+	python3 measure/iip3_codes.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,103 @@
+"""ANSLO two-tone IIP3 against the well code, at three corners
+
+Runs the twotone bench through signoff sim at every code at tt and at codes 0, 8 and 15 at
+ss_cold and ff_hot, reads the figures from the lines that signoff sim prints, one for each run,
+and writes the table to build/iip3/codes.txt. A run that prints no figure fails the whole table.
+Started from the project root, outside CI.
+"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CONFIG = "signoff/anslo.toml"
+BENCH = "twotone"
+OUT = Path("build/iip3")
+SWEEPS = [
+    ("tt", list(range(16))),
+    ("ss_cold", [0, 8, 15]),
+    ("ff_hot", [0, 8, 15]),
+]
+FIGURES = ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm")
+CORES = 2
+DESCRIPTION = ("two-tone IIP3 of the whole LNA, schematic netlists, tones at 2.42 and 2.46 GHz, "
+               "-30 dBm available each from 2 x 100 ohm, worst of the two IM3 sides, no mismatch")
+
+
+class TableError(Exception):
+    """A run of the sweep that failed or printed no figure."""
+
+
+def command(corner, codes):
+    return ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", "0",
+            "-j", str(CORES), "--out", str(OUT / corner),
+            "--at", "code=" + ",".join(str(code) for code in codes)]
+
+
+def parse_figures(output, corner, codes):
+    """Figures of each code from the printed lines 'twotone CORNER code=N: name=value, ...'."""
+    figures = {}
+    pattern = re.compile(rf"^{BENCH} {re.escape(corner)} code=(\d+)(?:\.0)?: (.*)$")
+    for line in output.splitlines():
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        code = int(match.group(1))
+        values = {}
+        for item in match.group(2).split(", "):
+            name, equals, text = item.partition("=")
+            if equals:
+                try:
+                    values[name.strip()] = float(text)
+                except ValueError:
+                    pass
+        figures[code] = values
+    rows = []
+    for code in codes:
+        values = figures.get(code)
+        if values is None:
+            raise TableError(f"{corner} code={code}: signoff sim printed no line for this run")
+        missing = [name for name in FIGURES if name not in values]
+        if missing:
+            raise TableError(f"{corner} code={code}: no {', '.join(missing)} in the printed figures")
+        rows.append((corner, code) + tuple(values[name] for name in FIGURES))
+    return rows
+
+
+def run_corner(corner, codes):
+    line = " ".join(command(corner, codes))
+    print(f"iip3_codes: {line}", flush=True)
+    result = subprocess.run(command(corner, codes), capture_output=True, text=True)
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / f"{corner}.log").write_text(result.stdout + result.stderr)
+    print(result.stdout + result.stderr, end="", flush=True)
+    if result.returncode != 0:
+        raise TableError(f"{line} exited with status {result.returncode}")
+    return parse_figures(result.stdout, corner, codes)
+
+
+def table(rows):
+    lines = [f"# {DESCRIPTION}",
+             f"{'corner':<8} {'code':>4} {'iip3_dbm':>9} {'low_dbm':>9} {'high_dbm':>9}"]
+    for corner, code, worst, low, high in rows:
+        lines.append(f"{corner:<8} {code:>4} {worst:>9.3f} {low:>9.3f} {high:>9.3f}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    rows = []
+    try:
+        for corner, codes in SWEEPS:
+            rows += run_corner(corner, codes)
+    except TableError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+    text = table(rows)
+    (OUT / "codes.txt").write_text(text)
+    print(f"iip3_codes: wrote {OUT / 'codes.txt'}")
+    print(text, end="")
+
+
+if __name__ == "__main__":
+    main()
