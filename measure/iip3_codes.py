@@ -1,10 +1,4 @@
-"""ANSLO two-tone IIP3 against the well code, at three corners
-
-Runs the twotone bench through signoff sim at every code at tt and at codes 0, 8 and 15 at
-ss_cold and ff_hot, reads the figures from the lines that signoff sim prints, one for each run,
-and writes the table to build/iip3/codes.txt. A run that prints no figure fails the whole table.
-Started from the project root, outside CI.
-"""
+"""ANSLO two-tone IIP3 against the well code"""
 
 import re
 import subprocess

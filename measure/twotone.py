@@ -1,28 +1,4 @@
-"""ANSLO two-tone IIP3
-
-bench/twotone.spice writes twotone.txt in the run folder: three 'name = number' lines,
-
-    f1_hz = 2.42E+09     lower tone
-    f2_hz = 2.46E+09     upper tone
-    pin_dbm = -30        available power of each tone from the source, in dBm
-
-then a header line 'time vout' and rows of the time in s and the differential output
-v(outp) - v(outn) in V, on a uniform grid.
-
-The record must hold a whole number of the common period of the two tones (50 ns for 2.42 and
-2.46 GHz), with N samples spanning N steps, so that both tones and both IM3 products fall on exact
-bins of an unwindowed FFT. IIP3 is referred to the available power of one tone:
-
-    IIP3 = Pin + (Pfund - Pim3) / 2
-
-on each side, with the lower product 2 f1 - f2 against the f1 tone and the upper product
-2 f2 - f1 against the f2 tone. iip3_dbm is the worse (lower) side.
-
-The floor is the largest bin within FLOOR_SPAN tone spacings of the tones that is neither DC nor a
-product m f1 + n f2 of order |m| + |n| up to PRODUCT_ORDER. Each IM3 product must stand at least
-FLOOR_MARGIN_DB above the floor, or the run fails, since a product in the floor would read as a
-huge IIP3.
-"""
+"""ANSLO two-tone IIP3"""
 
 import math
 import sys
