@@ -4,9 +4,12 @@ SEQ := build/seq
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise stab well sleep wake
 
-.PHONY: all seq sim test pytest signoff clean
+LAYOUT := build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: seq
+.PHONY: all seq layout plot sim test pytest signoff clean
+
+all: seq layout
 
 # Build the sequencer for co-simulation and for the sleep bench
 seq: $(SEQ)/anslo_seq.spice $(SEQ)/anslo_seq.vvp
@@ -17,6 +20,21 @@ $(SEQ)/anslo_seq.spice: rtl/anslo_seq.sv rtl/synth.tcl rtl/synth.py
 $(SEQ)/anslo_seq.vvp: rtl/anslo_seq.sv
 	mkdir -p $(SEQ)
 	iverilog -g2012 -o $@ rtl/anslo_seq.sv
+
+# Draw the core with the kit's device generators
+# Magic leaves a script at its first Tcl error and still exits 0, so the GDS must be new.
+layout: $(LAYOUT)/lna_core.gds
+
+$(LAYOUT)/lna_core.gds: layout/lna_core.tcl
+	rm -f $@
+	$(MAGIC) layout/lna_core.tcl
+	test -f $@
+
+# Plot the drawn core for the documents
+plot: doc/lna_core.png
+
+doc/lna_core.png: $(LAYOUT)/lna_core.gds doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py $(PDK_ROOT)
 
 # Run every bench once at the typical corner
 sim: all
