@@ -20,11 +20,12 @@ rgcasp gcas gcasp 16.7
 rgcasn gcas gcasn 16.7
 
 * Isolated p-well to deep n-well junction
-* The drawn core has no device for this junction, so it stands here with the well's area and perimeter.
+* Magic extracts no device for this junction, so it stands here with the drawn isolated p-well's
+* area and perimeter, which build/layout prints.
 * It takes the kit's pw2dn parameters without the series resistance. The kit's own model gives
 * 1e-12 ohm at this area, whose conductance cancels in the solve and leaves microamps of false
 * current on the well in the operating point and in transient.
-dwell well vdd well_junction area=420 pj=88
+dwell well vdd well_junction area=378.89 pj=92.22
 .model well_junction d level=3 tlevc=1 area=1e12
 + cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
 + cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
