@@ -22,11 +22,11 @@ $(SEQ)/anslo_seq.vvp: rtl/anslo_seq.sv
 	iverilog -g2012 -o $@ rtl/anslo_seq.sv
 
 # Draw the core with the kit's device generators
-# Magic leaves a script at its first Tcl error and still exits 0, so the GDS must be new.
+# Magic leaves a script at its first Tcl error and still exits 0, so the script empties
+# build/layout first and the GDS must be there after it.
 layout: $(LAYOUT)/lna_core.gds
 
 $(LAYOUT)/lna_core.gds: layout/lna_core.tcl
-	rm -f $@
 	$(MAGIC) layout/lna_core.tcl
 	test -f $@
 
