@@ -66,9 +66,10 @@ puts it at the source node voltage, near 0.4 V.
 ## Results
 
 All figures below come from `signoff run signoff/anslo.toml` on the
-schematic netlists, over the five corners (tt, ss_cold, ss_hot, ff_cold,
-ff_hot) and 10 fixed-seed mismatch samples at tt. Worst is the worst corner or
-sample, and typical is tt. No layout is extracted yet.
+schematic netlists, before the core was drawn, over the five corners (tt,
+ss_cold, ss_hot, ff_cold, ff_hot) and 10 fixed-seed mismatch samples at tt.
+Worst is the worst corner or sample, and typical is tt. signoff/anslo.toml now
+simulates the extracted core, and the whole run has not been repeated on it.
 
 | Figure | Limit | Typical | Worst | Worst at |
 | --- | --- | --- | --- | --- |
@@ -90,12 +91,54 @@ sample, and typical is tt. No layout is extracted yet.
 
 The noise figure misses the 4.5 dB stretch row at typical. The sequencer's
 self-checking bench and its reset test pass with no failure and no unknown
-output. The model, the sequencer's flow and the drawn core are not built yet,
-and signoff/pending lists them with every other open item.
+output. The model and the sequencer's flow are not built yet, and
+signoff/pending lists them with every other open item.
+
+## Layout
+
+`make layout`, which `make` runs too, draws lna_core in Magic with the kit's
+device generators and writes build/layout/lna_core.gds. The sizes sit in a
+table at the top of layout/lna_core.tcl, and placement and routing follow from
+them, so you change a finger count, width or length there and rebuild. The
+script prints the isolated p-well's area and perimeter, which the well junction
+`dwell` in spice/anslo.spice takes, since Magic extracts no device for it.
+`make plot` redraws doc/lna_core.png.
+
+![lna_core](doc/lna_core.png)
+
+| Row, from the bottom | Units from the left | Tap ring |
+| --- | --- | --- |
+| Clamps | xcgtp, xcwell, xcgtn | vss |
+| Tails | dummy, Mf1, Mf2, Mf2, Mf1, dummy, 2 fingers each | vss |
+| Input pair | well dummy, M1, M3, M3, M1, M3, M1, M1, M3 of 4 fingers each, replica | well, inside an n-well ring on vdd over the deep n-well |
+| Cascodes | dummy, M2, M4, M4, M2, dummy, 4 fingers each | vss |
+
+Every gate finger is contacted at both ends, and each gate's top and bottom
+buses meet in metal 3 beside its row. The pair's drains rise in metal 3 to the
+cascode sources, the inputs of the pair and of the tails meet outside the
+n-well ring, and metal 4 spines join the vss rings. Taps stand between all
+units.
+
+`signoff run signoff/anslo_core.toml` checks the layout and simulates the whole
+LNA with the core extracted, capacitance only, and the other blocks as
+transistors.
+
+| Figure | Value |
+| --- | --- |
+| DRC, the kit's KLayout deck and Magic's full rules | no error |
+| LVS against spice/lna_core.spice | match |
+| Cell | 43.41 x 41.80 um, 1814.5 um2 |
+| Isolated p-well | 35.41 x 10.70 um, 378.89 um2, perimeter 92.22 um |
+| Extracted wiring capacitance | 298.7 fF |
+| Gain, 2.40 to 2.48 GHz, at least 9 dB | 12.95 dB at tt, 10.74 dB worst at ss_cold |
+
+The planted fault tests/faults/well_stack_open.patch leaves the well's via
+stack without its li contact, and LVS catches it.
 
 ## Set-up
 
-The project needs the machine's EDA tools (ngspice, Icarus Verilog, Yosys) with
+The project needs the machine's EDA tools (ngspice, Icarus Verilog, Yosys,
+Magic, and KLayout's Python module in $PYTHON_EXE for the plot) with
 the SKY130 kit under PDK_ROOT, and the sign-off command `signoff`. Only a run
 whose last line is SIGNOFF PASS is signed off. You set up a clone with these two
 commands:
@@ -106,7 +149,7 @@ make
 ```
 
 `make` builds the sequencer for co-simulation and its synthesised netlist of
-kit cells. `make sim` runs every bench of the whole LNA at the typical corner
+kit cells, and draws the core's layout in Magic. `make sim` runs every bench of the whole LNA at the typical corner
 and prints its figures. `make test` runs the measurement tests with pytest,
 then `signoff run` on every configuration in signoff/, and prints
 signoff/pending, the list of figures and parts that are not met or not built
