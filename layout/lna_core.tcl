@@ -1,0 +1,639 @@
+# lna_core layout
+
+# Sizes: kit device, fingers, finger width and length in um
+set sizes {
+    pair     nfet_01v8      16  5.0  0.15
+    replica  nfet_01v8       4  5.0  0.15
+    tail     nfet_01v8       4  5.0  0.25
+    cascode  nfet_01v8_lvt   8  5.0  0.15
+    clamp    nfet_01v8       1  1.0  0.15
+}
+set dummy_fingers 2
+
+# Units as device, gate, net of the even columns, net of the odd columns
+# A unit whose nets are all the row's tap net is a dummy.
+set M1 {pair ginp d1p inp}
+set M3 {pair ginn d1n inn}
+set replica {replica gin gtail replica}
+set well_dummy {replica well well well}
+set Mf1 {tail gtp vss inp}
+set Mf2 {tail gtn vss inn}
+set tail_dummy {tail vss vss vss}
+set M2 {cascode gcasp d1p outp}
+set M4 {cascode gcasn d1n outn}
+set cascode_dummy {cascode vss vss vss}
+
+# Rows from the bottom
+# Each row has its tap net, its units from the left, its tracks from the top, its gate buses as
+# gate {top level, bottom level, side of the join}, and the nets it leads out sideways.
+set rows [list \
+    clamps [dict create tap vss \
+        units [list {clamp clamp vss gtp} {clamp clamp vss well} {clamp clamp vss gtn}] \
+        tracks {{gtp well gtn}} buses {clamp {0 0 left}} out {}] \
+    tails [dict create tap vss \
+        units [list $tail_dummy $Mf1 $Mf2 $Mf2 $Mf1 $tail_dummy] \
+        tracks {inp vss inn} buses {gtp {0 1 left} gtn {1 0 right}} \
+        out {inp left inn right}] \
+    pair [dict create tap well \
+        units [list $well_dummy $M1 $M3 $M3 $M1 $M3 $M1 $M1 $M3 $replica] \
+        tracks {{d1p gtail} inp inn {d1n replica}} \
+        buses {ginp {0 1 left} ginn {1 0 right} gin {0 1 right}} \
+        out {inp left inn right gtail right replica right}] \
+    cascodes [dict create tap vss \
+        units [list $cascode_dummy $M2 $M4 $M4 $M2 $cascode_dummy] \
+        tracks {outp d1p d1n outn} buses {gcasp {0 1 left} gcasn {1 0 right}} \
+        out {outp left outn right}] \
+]
+set isolated pair
+set side_links {inp inn}
+
+set ports {outp outn inp inn gtp gtn ginp ginn gcasp gcasn gin gtail replica well clamp vdd vss}
+
+# Spacings in um
+set tap_width 0.41
+set tap_gap 0.27
+set ring_gap 0.30
+set bus_width 0.40
+set gap 0.30
+set track_gap 0.30
+set track_most 0.80
+set row_gap 0.60
+set nwell_width 1.60
+set nwell_outside 0.40
+
+set rules $sky130::ruleset
+set contact [dict get $rules contact_size]
+set pad_half [expr {$contact / 2 + [dict get $rules poly_surround]}]
+set column_end [expr {$contact + 2 * [dict get $rules diff_surround]}]
+
+proc fail {message} {
+    puts "layout: error: $message"
+    exit 1
+}
+
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc size_of {device} {
+    foreach {name model fingers width length} $::sizes {
+        if {$name eq $device} {return [list $model $fingers $width $length]}
+    }
+    fail "no size for $device"
+}
+
+# Draw one unit cell with the kit's generator
+proc draw_unit {cell model nf w l} {
+    global pad_half contact column_end
+    load $cell
+    set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+        [dict create w $w l $l nf $nf guard 0]]
+    # Contact every finger at both ends. Under 0.26 um the generator alternates the ends,
+    # so ask for both and join the pads of each end into one bar.
+    dict set params min_allc 0
+    sky130::sky130_fd_pr__${model}_draw $params
+    select top cell
+    lassign [sky130::getbox] x1 y1 x2 y2
+    set top [grid $y2]
+    set pitch [grid [expr {($x2 - $x1 - $column_end) / $nf}]]
+    set first [expr {-($nf - 1) / 2.0 * $pitch}]
+    set last [expr {-$first}]
+    foreach side {1 -1} {
+        set middle [expr {$side * ($top - $pad_half)}]
+        rect poly [expr {$first - $pad_half}] [expr {$middle - $pad_half}] \
+            [expr {$last + $pad_half}] [expr {$middle + $pad_half}]
+        rect li [expr {$first - $pad_half}] [expr {$middle - $contact / 2}] \
+            [expr {$last + $pad_half}] [expr {$middle + $contact / 2}]
+        rect m1 [expr {$first - 0.145}] [expr {$middle - 0.115}] \
+            [expr {$last + 0.145}] [expr {$middle + 0.115}]
+    }
+    save
+    return [dict create cell $cell nf $nf w $w l $l half [grid [expr {($x2 - $x1) / 2}]] \
+        top $top pitch $pitch]
+}
+
+# Start from an empty folder, since Magic would load and draw over cells left by an earlier run
+puts "layout: drawing lna_core"
+file delete -force build/layout
+file mkdir build/layout
+cd build/layout
+
+# Draw the unit cells
+set cells [dict create]
+foreach {row spec} $rows {
+    set tap [dict get $spec tap]
+    set copies [dict create]
+    foreach unit [dict get $spec units] {
+        dict incr copies $unit
+    }
+    set placed {}
+    foreach unit [dict get $spec units] {
+        lassign $unit device gate even odd
+        lassign [size_of $device] model fingers w l
+        if {$gate eq $tap && $even eq $tap && $odd eq $tap} {
+            # The well dummy mirrors the replica at the other end of the pair row
+            set nf $dummy_fingers
+            if {$device eq "replica"} {set nf $fingers}
+        } else {
+            set count [dict get $copies $unit]
+            if {$fingers % $count} {fail "$fingers fingers of $device do not split into $count units"}
+            set nf [expr {$fingers / $count}]
+        }
+        set cell lna_core_${device}_${nf}
+        if {![dict exists $cells $cell]} {
+            puts "layout: unit $cell, $nf fingers of $w x $l um, $model"
+            dict set cells $cell [draw_unit $cell $model $nf $w $l]
+        }
+        lappend placed [dict merge [dict get $cells $cell] \
+            [dict create gate $gate even $even odd $odd dummy [expr {$gate eq $tap}]]]
+    }
+    dict set rows $row units $placed
+}
+
+# Plan each row about its own centre
+proc plan_row {spec} {
+    global tap_width tap_gap ring_gap bus_width gap track_gap track_most
+    set units [dict get $spec units]
+    set x 0.0
+    set taps [list $x]
+    set centres {}
+    set top 0.0
+    set narrowest 1e9
+    foreach unit $units {
+        set x [expr {$x + $tap_width / 2 + $tap_gap + [dict get $unit half]}]
+        lappend centres $x
+        set x [expr {$x + [dict get $unit half] + $tap_gap + $tap_width / 2}]
+        lappend taps $x
+        set top [expr {max($top, [dict get $unit top])}]
+        if {![dict get $unit dummy]} {set narrowest [expr {min($narrowest, [dict get $unit w])}]}
+    }
+    set shift [expr {-$x / 2}]
+    set taps [lmap t $taps {grid [expr {$t + $shift}]}]
+    set centres [lmap t $centres {grid [expr {$t + $shift}]}]
+    set ring [grid [expr {$top + $ring_gap + $tap_width / 2}]]
+    set levels 0
+    dict for {gate bus} [dict get $spec buses] {
+        set levels [expr {max($levels, [lindex $bus 0] + 1, [lindex $bus 1] + 1)}]
+    }
+    set bus_y {}
+    for {set level 0} {$level < $levels} {incr level} {
+        lappend bus_y [grid [expr {$ring + $tap_width / 2 + $gap + $bus_width / 2 \
+            + $level * ($bus_width + $gap)}]]
+    }
+    set outer [expr {[lindex $bus_y end] + $bus_width / 2 + $gap}]
+
+    # Share the diffusion contact height between the tracks
+    set count [llength [dict get $spec tracks]]
+    set height [expr {min($track_most, ($narrowest - 0.12 - ($count - 1) * $track_gap) / $count)}]
+    if {$height < 0.3} {fail "fingers of $narrowest um leave no room for $count tracks"}
+    set height [grid $height]
+    set track_y {}
+    for {set level 0} {$level < $count} {incr level} {
+        lappend track_y [grid [expr {(($count - 1) / 2.0 - $level) * ($height + $track_gap)}]]
+    }
+
+    # Make room for the joins on each side
+    set slots 0
+    foreach side {left right} {
+        set joins 0
+        dict for {gate bus} [dict get $spec buses] {
+            if {[lindex $bus 2] eq $side} {incr joins}
+        }
+        set slots [expr {max($slots, $joins)}]
+    }
+    set ring_edge [expr {[lindex $taps end] + $tap_width / 2}]
+    set join_x {}
+    for {set slot 0} {$slot < $slots} {incr slot} {
+        lappend join_x [grid [expr {$ring_edge + $gap + $bus_width / 2 + $slot * ($bus_width + $gap)}]]
+    }
+    set edge [expr {$ring_edge + $gap + $slots * ($bus_width + $gap)}]
+    return [dict merge $spec [dict create centres $centres taps $taps ring $ring bus_y $bus_y \
+        outer $outer track_y $track_y track_height $height join_x $join_x edge $edge join {}]]
+}
+
+foreach {row spec} $rows {
+    dict set rows $row [plan_row $spec]
+}
+
+# Grow the isolated row by the n-well ring
+set well_x [grid [dict get $rows $isolated edge]]
+set well_y [grid [dict get $rows $isolated outer]]
+set outer_x [expr {$well_x + $nwell_width}]
+set outer_y [expr {$well_y + $nwell_width}]
+dict set rows $isolated edge $outer_x
+dict set rows $isolated outer $outer_y
+
+# Stack the rows
+set y 0.0
+set first 1
+foreach {row spec} $rows {
+    set outer [dict get $spec outer]
+    if {!$first} {set y [expr {$y + $row_gap + $outer}]}
+    dict set rows $row y0 [grid $y]
+    set y [expr {$y + $outer}]
+    set first 0
+}
+
+# Give each column its x and its net
+proc columns {unit centre} {
+    set nf [dict get $unit nf]
+    set pitch [dict get $unit pitch]
+    set result {}
+    for {set index 0} {$index <= $nf} {incr index} {
+        set net [dict get $unit [expr {$index % 2 ? "odd" : "even"}]]
+        lappend result [list [grid [expr {$centre + ($index - $nf / 2.0) * $pitch}]] $net $index]
+    }
+    return $result
+}
+
+proc track_of {spec net} {
+    set level 0
+    foreach nets [dict get $spec tracks] {
+        if {$net in $nets} {return $level}
+        incr level
+    }
+    return -1
+}
+
+proc track_y {spec net} {
+    set level [track_of $spec $net]
+    if {$level < 0} {fail "no track for $net"}
+    return [expr {[dict get $spec y0] + [lindex [dict get $spec track_y] $level]}]
+}
+
+proc via_stack {x y layers} {
+    foreach layer $layers {
+        set half [expr {$layer eq "mcon" ? 0.15 : 0.2}]
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# Note how far each track and bus must reach
+set spans {}
+proc span {key x} {
+    global spans
+    if {[dict exists $spans $key]} {
+        lassign [dict get $spans $key] from to
+        dict set spans $key [list [expr {min($from, $x)}] [expr {max($to, $x)}]]
+    } else {
+        dict set spans $key [list $x $x]
+    }
+}
+
+load lna_core
+set stubs {}
+set half_tap [expr {$tap_width / 2}]
+foreach {row spec} $rows {
+    set y0 [dict get $spec y0]
+    puts "layout: row $row at y $y0"
+    set tap [dict get $spec tap]
+    set ring [dict get $spec ring]
+    set taps [dict get $spec taps]
+    set height [dict get $spec track_height]
+
+    # Place the units
+    foreach unit [dict get $spec units] centre [dict get $spec centres] {
+        box values [grid $centre]um [grid $y0]um [grid $centre]um [grid $y0]um
+        getcell [dict get $unit cell] child 0 0
+    }
+
+    # Draw the tap ring and the taps between units
+    set left [lindex $taps 0]
+    set right [lindex $taps end]
+    foreach t $taps {
+        foreach layer {psd li} {
+            rect $layer [expr {$t - $half_tap}] [expr {$y0 - $ring - $half_tap}] \
+                [expr {$t + $half_tap}] [expr {$y0 + $ring + $half_tap}]
+        }
+        rect psc [expr {$t - $contact / 2}] [expr {$y0 - $ring}] \
+            [expr {$t + $contact / 2}] [expr {$y0 + $ring}]
+    }
+    foreach side {1 -1} {
+        set y_ring [expr {$y0 + $side * $ring}]
+        foreach layer {psd li} {
+            rect $layer [expr {$left - $half_tap}] [expr {$y_ring - $half_tap}] \
+                [expr {$right + $half_tap}] [expr {$y_ring + $half_tap}]
+        }
+        rect psc $left [expr {$y_ring - $contact / 2}] $right [expr {$y_ring + $contact / 2}]
+    }
+
+    # Tie the dummies and the edge columns on the tap net to the taps
+    set index 0
+    foreach unit [dict get $spec units] centre [dict get $spec centres] {
+        set tap_left [lindex $taps $index]
+        set tap_right [lindex $taps [expr {$index + 1}]]
+        set half_width [expr {[dict get $unit w] / 2}]
+        if {[dict get $unit dummy]} {
+            rect li $tap_left [expr {$y0 - [dict get $unit top]}] \
+                $tap_right [expr {$y0 + [dict get $unit top]}]
+        } else {
+            foreach column [columns $unit $centre] {
+                lassign $column x net number
+                if {$net ne $tap} continue
+                if {$number == 0} {
+                    rect li $tap_left [expr {$y0 - $half_width + 0.1}] $x [expr {$y0 + $half_width - 0.1}]
+                } elseif {$number == [dict get $unit nf]} {
+                    rect li $x [expr {$y0 - $half_width + 0.1}] $tap_right [expr {$y0 + $half_width - 0.1}]
+                } elseif {[track_of $spec $tap] < 0} {
+                    fail "an inner column of unit $index in row $row is on $tap, which has no track"
+                }
+            }
+        }
+        incr index
+    }
+
+    # Drop the columns onto their tracks
+    foreach unit [dict get $spec units] centre [dict get $spec centres] {
+        if {[dict get $unit dummy]} continue
+        foreach column [columns $unit $centre] {
+            lassign $column x net number
+            if {$net eq $tap && [track_of $spec $tap] < 0} continue
+            set y_track [track_y $spec $net]
+            rect via1 [expr {$x - 0.13}] [expr {$y_track - $height / 2}] \
+                [expr {$x + 0.13}] [expr {$y_track + $height / 2}]
+            span [list $row track [track_of $spec $net] $net] $x
+        }
+    }
+
+    # Lead the gates to their buses at both ends
+    foreach unit [dict get $spec units] centre [dict get $spec centres] {
+        if {[dict get $unit dummy]} continue
+        set gate [dict get $unit gate]
+        lassign [dict get $spec buses $gate] top_level bottom_level
+        lappend stubs [list $row $centre]
+        foreach side {1 -1} level [list $top_level $bottom_level] {
+            set y_bus [expr {$y0 + $side * [lindex [dict get $spec bus_y] $level]}]
+            set y_bar [expr {$y0 + $side * ([dict get $unit top] - $pad_half - 0.115)}]
+            set y_end [expr {$y_bus + $side * $bus_width / 2}]
+            rect m1 [expr {$centre - 0.15}] [expr {min($y_bar, $y_end)}] \
+                [expr {$centre + 0.15}] [expr {max($y_bar, $y_end)}]
+            rect via1 [expr {$centre - 0.15}] [expr {$y_bus - $bus_width / 2}] \
+                [expr {$centre + 0.15}] [expr {$y_bus + $bus_width / 2}]
+            span [list $row bus $side $level $gate] $centre
+        }
+    }
+
+    # Tie a track on the tap net down to both sides of the ring
+    if {[track_of $spec $tap] >= 0} {
+        set y_track [track_y $spec $tap]
+        foreach x [list $left $right] {
+            via_stack $x $y_track {mcon via1}
+            span [list $row track [track_of $spec $tap] $tap] $x
+        }
+    }
+
+    # Join the top and bottom buses of each gate beside the ring
+    set used {left 0 right 0}
+    dict for {gate bus} [dict get $spec buses] {
+        lassign $bus top_level bottom_level side
+        set x [lindex [dict get $spec join_x] [dict get $used $side]]
+        dict incr used $side
+        if {$side eq "left"} {set x [expr {-$x}]}
+        dict set rows $row join $gate $x
+        set y_top [expr {$y0 + [lindex [dict get $spec bus_y] $top_level]}]
+        set y_bottom [expr {$y0 - [lindex [dict get $spec bus_y] $bottom_level]}]
+        rect m3 [expr {$x - $bus_width / 2}] [expr {$y_bottom - $bus_width / 2}] \
+            [expr {$x + $bus_width / 2}] [expr {$y_top + $bus_width / 2}]
+        foreach y_bus [list $y_top $y_bottom] {
+            rect via2 [expr {$x - $bus_width / 2}] [expr {$y_bus - $bus_width / 2}] \
+                [expr {$x + $bus_width / 2}] [expr {$y_bus + $bus_width / 2}]
+        }
+        span [list $row bus 1 $top_level $gate] $x
+        span [list $row bus -1 $bottom_level $gate] $x
+    }
+}
+
+# Draw the isolated well with its n-well ring on vdd
+set y0 [dict get $rows $isolated y0]
+set deep_x [expr {$outer_x - $nwell_outside}]
+set deep_y [expr {$outer_y - $nwell_outside}]
+rect dnwell -$deep_x [expr {$y0 - $deep_y}] $deep_x [expr {$y0 + $deep_y}]
+rect pwell -$well_x [expr {$y0 - $well_y}] $well_x [expr {$y0 + $well_y}]
+foreach {x1 y1 x2 y2} [list \
+    -$outer_x $well_y $outer_x $outer_y \
+    -$outer_x -$outer_y $outer_x -$well_y \
+    -$outer_x -$well_y -$well_x $well_y \
+    $well_x -$well_y $outer_x $well_y] {
+    rect nwell $x1 [expr {$y0 + $y1}] $x2 [expr {$y0 + $y2}]
+}
+set middle_x [expr {$well_x + $nwell_width / 2}]
+set middle_y [expr {$well_y + $nwell_width / 2}]
+foreach {x1 y1 x2 y2} [list \
+    -$middle_x $middle_y $middle_x $middle_y \
+    -$middle_x -$middle_y $middle_x -$middle_y \
+    -$middle_x -$middle_y -$middle_x $middle_y \
+    $middle_x -$middle_y $middle_x $middle_y] {
+    set y1 [expr {$y0 + $y1}]
+    set y2 [expr {$y0 + $y2}]
+    foreach layer {nsd li m1} {
+        rect $layer [expr {$x1 - $half_tap}] [expr {$y1 - $half_tap}] \
+            [expr {$x2 + $half_tap}] [expr {$y2 + $half_tap}]
+    }
+    foreach layer {nsc mcon} {
+        rect $layer [expr {$x1 - $contact / 2}] [expr {$y1 - $contact / 2}] \
+            [expr {$x2 + $contact / 2}] [expr {$y2 + $contact / 2}]
+    }
+}
+set well_area [expr {4 * $well_x * $well_y}]
+set well_perimeter [expr {4 * ($well_x + $well_y)}]
+puts [format "layout: isolated p-well %.3f x %.3f um, area %.2f um2, perimeter %.2f um" \
+    [expr {2 * $well_x}] [expr {2 * $well_y}] $well_area $well_perimeter]
+
+proc unit_x {row net} {
+    global rows
+    foreach unit [dict get $rows $row units] centre [dict get $rows $row centres] {
+        if {[dict get $unit odd] eq $net && ![dict get $unit dummy]} {return $centre}
+    }
+    fail "no unit on $net in row $row"
+}
+
+set risers {}
+proc riser {x y1 y2} {
+    global bus_width risers
+    rect m3 [expr {$x - $bus_width / 2}] [expr {min($y1, $y2) - $bus_width / 2}] \
+        [expr {$x + $bus_width / 2}] [expr {max($y1, $y2) + $bus_width / 2}]
+    lappend risers $x
+}
+
+proc via2_at {x y height} {
+    global bus_width
+    rect via2 [expr {$x - $bus_width / 2}] [expr {$y - $height / 2}] \
+        [expr {$x + $bus_width / 2}] [expr {$y + $height / 2}]
+}
+
+set clamps [dict get $rows clamps]
+set tails [dict get $rows tails]
+set pair [dict get $rows pair]
+set cascodes [dict get $rows cascodes]
+
+# Rise from the clamp drains to the tail gate buses
+foreach net {gtp gtn} {
+    set x [unit_x clamps $net]
+    set bottom_level [lindex [dict get $tails buses $net] 1]
+    set y_bus [expr {[dict get $tails y0] - [lindex [dict get $tails bus_y] $bottom_level]}]
+    set y_track [track_y $clamps $net]
+    riser $x $y_track $y_bus
+    via2_at $x $y_track [dict get $clamps track_height]
+    via2_at $x $y_bus $bus_width
+    span [list clamps track 0 $net] $x
+    span [list tails bus -1 $bottom_level $net] $x
+}
+
+# Rise from the well clamp to the well's tap ring
+set x_well [unit_x clamps well]
+set y_track [track_y $clamps well]
+set y_ring [expr {[dict get $pair y0] - [dict get $pair ring]}]
+riser $x_well $y_track $y_ring
+via2_at $x_well $y_track [dict get $clamps track_height]
+span [list clamps track 0 well] $x_well
+via_stack $x_well $y_ring {mcon via1 via2}
+set label_at(well) [list m3 $x_well [expr {($y_track + $y_ring) / 2}]]
+
+# Rise from the pair's drains to the cascode sources under each cascode unit
+foreach net {d1p d1n} {
+    foreach unit [dict get $cascodes units] centre [dict get $cascodes centres] {
+        if {[dict get $unit even] ne $net || [dict get $unit dummy]} continue
+        set y_from [track_y $pair $net]
+        set y_to [track_y $cascodes $net]
+        riser $centre $y_from $y_to
+        via2_at $centre $y_from [dict get $pair track_height]
+        via2_at $centre $y_to [dict get $cascodes track_height]
+        span [list pair track [track_of $pair $net] $net] $centre
+        span [list cascodes track [track_of $cascodes $net] $net] $centre
+    }
+}
+
+# Check the risers against the joins, and the well's via stack against the gate stubs
+foreach x $risers {
+    foreach {row spec} $rows {
+        dict for {gate x_join} [dict get $spec join] {
+            if {abs($x - $x_join) < $bus_width + $gap} {fail "riser at $x meets the join of $gate"}
+        }
+    }
+}
+foreach stub $stubs {
+    lassign $stub row x
+    if {$row eq $isolated && abs($x - $x_well) < 0.6} {fail "well riser at $x_well meets a gate stub"}
+}
+
+# Lead nets out sideways past the n-well ring
+set side_x [expr {$outer_x + $gap + $bus_width / 2}]
+foreach {row spec} $rows {
+    foreach {net side} [dict get $spec out] {
+        if {$net in $side_links} {
+            set x [expr {$side_x + $bus_width / 2}]
+        } elseif {$row eq $isolated} {
+            set x [expr {$side_x + $bus_width / 2 + $gap + 0.5}]
+        } else {
+            set x [expr {[dict get $spec edge] + $gap}]
+        }
+        set inward 1.0
+        if {$side eq "left"} {
+            set x [expr {-$x}]
+            set inward -1.0
+        }
+        span [list $row track [track_of $spec $net] $net] $x
+        set label_at($net) [list m2 [expr {$x - $inward}] [track_y $spec $net]]
+    }
+}
+
+# Link the inputs of the pair and of the tails outside the well
+foreach net $side_links sign {-1 1} {
+    set x [expr {$sign * $side_x}]
+    set y_tail [track_y $tails $net]
+    set y_pair [track_y $pair $net]
+    rect m3 [expr {$x - $bus_width / 2}] [expr {$y_tail - [dict get $tails track_height] / 2}] \
+        [expr {$x + $bus_width / 2}] [expr {$y_pair + [dict get $pair track_height] / 2}]
+    via2_at $x $y_tail [dict get $tails track_height]
+    via2_at $x $y_pair [dict get $pair track_height]
+}
+
+# Paint the tracks and buses, and check that no two nets share a level
+set painted {}
+dict for {key reach} $spans {
+    lassign $key row kind
+    set spec [dict get $rows $row]
+    set y0 [dict get $spec y0]
+    lassign $reach from to
+    if {$kind eq "track"} {
+        lassign $key row kind level net
+        set y [expr {$y0 + [lindex [dict get $spec track_y] $level]}]
+        set height [dict get $spec track_height]
+        set from [expr {$from - 0.3}]
+        set to [expr {$to + 0.3}]
+        set place [list $row track $level]
+    } else {
+        lassign $key row kind side level net
+        set y [expr {$y0 + $side * [lindex [dict get $spec bus_y] $level]}]
+        set height $bus_width
+        set from [expr {$from - $bus_width / 2}]
+        set to [expr {$to + $bus_width / 2}]
+        set place [list $row bus $side $level]
+    }
+    foreach other $painted {
+        lassign $other other_place other_net other_from other_to
+        if {$other_place eq $place && $other_net ne $net
+                && $from < $other_to + $gap && $other_from < $to + $gap} {
+            fail "$net and $other_net overlap on $place"
+        }
+    }
+    lappend painted [list $place $net $from $to]
+    rect m2 $from [expr {$y - $height / 2}] $to [expr {$y + $height / 2}]
+}
+
+# Join the vss rings by m4 spines at both sides
+set spine [expr {$side_x + $bus_width * 1.5 + 2 * $gap + 0.5}]
+set low 1e9
+set high -1e9
+foreach {row spec} $rows {
+    if {[dict get $spec tap] ne "vss"} continue
+    foreach sign {-1 1} {
+        set x [expr {$sign * [lindex [dict get $spec taps] end]}]
+        set y [expr {[dict get $spec y0] - [dict get $spec ring]}]
+        via_stack $x $y {mcon via1 via2 via3}
+        # Lengthen the m3 landing to its minimum area along the ring, clear of the joins
+        rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.5}]
+        rect m4 [expr {min($x, $sign * $spine) - $bus_width / 2}] [expr {$y - $bus_width / 2}] \
+            [expr {max($x, $sign * $spine) + $bus_width / 2}] [expr {$y + $bus_width / 2}]
+        set low [expr {min($low, $y)}]
+        set high [expr {max($high, $y)}]
+    }
+}
+foreach sign {-1 1} {
+    rect m4 [expr {$sign * $spine - $bus_width / 2}] [expr {$low - $bus_width / 2}] \
+        [expr {$sign * $spine + $bus_width / 2}] [expr {$high + $bus_width / 2}]
+}
+
+# Label the ports in the schematic's order
+foreach {row gates} {tails {gtp gtn} pair {ginp ginn gin} cascodes {gcasp gcasn} clamps {clamp}} {
+    foreach gate $gates {
+        set label_at($gate) [list m3 [dict get $rows $row join $gate] [dict get $rows $row y0]]
+    }
+}
+set label_at(vdd) [list m1 0 [expr {[dict get $pair y0] + $middle_y}]]
+set label_at(vss) [list m4 -$spine [expr {($low + $high) / 2}]]
+set index 1
+foreach port $ports {
+    if {![info exists label_at($port)]} {fail "port $port has no label"}
+    lassign $label_at($port) layer x y
+    box values [grid [expr {$x - 0.05}]]um [grid [expr {$y - 0.05}]]um \
+        [grid [expr {$x + 0.05}]]um [grid [expr {$y + 0.05}]]um
+    label $port c $layer
+    port make $index
+    incr index
+}
+
+# Write the layout
+select top cell
+lassign [sky130::getbox] x1 y1 x2 y2
+puts [format "layout: lna_core %.2f x %.2f um, area %.1f um2" \
+    [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+save lna_core
+gds write lna_core.gds
+puts "layout: wrote build/layout/lna_core.gds"
+quit -noprompt
