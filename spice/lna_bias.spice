@@ -49,18 +49,20 @@ xrref ref vss vss sky130_fd_pr__res_high_po w=0.35 l=73
 * Input gate and cascode gate feeds
 * Six units charge the 4 pF gin bypass with about 30 uA at ss_cold, so gin has settled when clamp falls
 * Three units charge the 3 pF gcas bypass
-* 4.4 um of res_high_po puts gcas 0.13 V over gin, so M1 keeps 0.2 V of drain-source voltage
+* 10 um of res_high_po puts gcas 0.27 V over gin, so M1 keeps 0.32 V of drain-source voltage at typical
+* and 0.22 V at ss_cold, which lowers its output conductance and the noise it adds
 xpg gin pg vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32
 xpc gcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=3 ad=6.96 as=6.96 pd=49.16 ps=49.16
-xrc gcas gin vss sky130_fd_pr__res_high_po w=0.35 l=4.4
+xrc gcas gin vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * Core replica
-* Thirty units feed one finger of a tail under a quarter of M1, both at the core's current density,
-* so gtail holds near 0.98 mA a side and the replica's source sits with the input nodes
-* The tail copy keeps the 5 um finger, because narrow copies miss the tail's gate voltage by 26 to 75 mV
-* over the corners, and its 1.25 um2 gate keeps the current within about 2% at one sigma
-xpt gtail pg vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=2 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.3
-xntr replica gtail vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Twenty-nine units feed two tail fingers against ten and a fifth of M1, both at the core's current density,
+* so gtail holds near 1.17 mA a side at typical and the replica's source sits with the input nodes
+* The tail copy keeps the tails' 2 um finger, because copies of another finger width miss the tail's
+* gate voltage by 26 to 75 mV over the corners, and its 0.72 um2 gate keeps the current within about
+* 3% at one sigma
+xpt gtail pg vdd vdd sky130_fd_pr__pfet_01v8 w=348 l=2 nf=29 ad=48.7 as=52.2 pd=356.2 ps=380.8
+xntr replica gtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 
 * String current into the replica node
 * 3.5 units match the well string's 30 uA at typical, so the tail copy keeps the core's current
