@@ -4,7 +4,7 @@
 set sizes {
     pair     nfet_01v8      16  5.0  0.15
     replica  nfet_01v8       4  4.0  0.15
-    tail     nfet_01v8      10  2.0  0.18
+    tail     nfet_01v8      10  2.0  0.15
     cascode  nfet_01v8_lvt   8  5.0  0.15
     clamp    nfet_01v8       1  1.0  0.15
 }

@@ -3,8 +3,8 @@
 .subckt lna_core outp outn inp inn gtp gtn ginp ginn gcasp gcasn gin gtail replica well clamp vdd vss
 
 * Input pair in the isolated p-well
-* 16 fingers of 5 um give gm1 + gmb1 near 16.9 mS at 1.17 mA, so the input conductance is near 12 mS
-* at typical and 8.7 mS at ss_cold, where the constant-gm bias runs 0.68 mA
+* 16 fingers of 5 um give gm1 + gmb1 near 17.6 mS at 1.25 mA, so the input conductance is near 12 mS
+* at typical and 8.6 mS at ss_cold, where the constant-gm bias runs 0.73 mA
 xm1 d1p ginp inp well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.60 pd=95.22 ps=84.64
 xm3 d1n ginn inn well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.60 pd=95.22 ps=84.64
 
@@ -14,11 +14,11 @@ xm3 d1n ginn inn well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.6
 xmr gtail gin replica well sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * Cross-coupled tails
-* L of 0.18 um gives gmf near 6.3 mS at 1.17 mA with vdsat near 0.19 V, and keeps the tail gate
+* Minimum length gives gmf near 6.9 mS at 1.25 mA with vdsat near 0.18 V, and keeps the tail gate
 * capacitance small against the 1 pF cross-coupling capacitor
-* Ten fingers of 2 um cut the gate resistance to a sixth of four 5 um fingers
-xmf1 inp gtp vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-xmf2 inn gtn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+* Ten fingers of 2 um cut the gate resistance to a fifth of four 5 um fingers
+xmf1 inp gtp vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xmf2 inn gtn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
 * Cascodes
 * Low-threshold devices keep gcas under the bias mirror's headroom at 1.62 V
