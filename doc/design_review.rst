@@ -159,3 +159,57 @@ schematic.
 Cases that held: sleep at ff_hot, start-up on a supply ramp at ss_cold, M1
 headroom at ss_cold, the toggled wake at ss_cold, the servo with the string
 load on a code step, RF figures at ff_cold and ss_hot, and code 0 at vss.
+
+Review of the whole LNA at typical
+----------------------------------
+
+A reviewer who had no part in the design ran the whole LNA at the corners and
+at well codes 0, 8 and 15, and measured IIP3 against the code with a
+transistor two-tone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The well code did not trim IIP3. At tt the two-tone gave +0.45 dBm at
+       code 0 and +0.12 dBm at code 15, falling with the code and with no
+       maximum, because the tails fix M1's current and the well moves the
+       null of M1's cubic by a few percent only.
+     - Serious
+     - Not met. Three attempts (M1's current density, the core current,
+       and each nonlinear term in turn) showed that M1's channel sets IM3,
+       that the second-order products of M1 mixed again through the input
+       nodes' common mode cost about 4 dB, and that the code moves IIP3 by
+       under 0.6 dB at every size tried.
+     - ``make iip3-codes``, recorded in the design notes. Listed as
+       body_bias_trim in signoff/pending.
+   * - D2
+     - S11 reached -7.96 dB at ss_cold and code 15, because the bias
+       replica's input device had its body on vss while M1's body is the
+       well, so the input nodes rose with the code.
+     - Serious
+     - The replica of M1 moved into M1's well in lna_core and carries the
+       well on its body. The core current rose by a quarter and M1 got
+       0.1 V more drain-source voltage.
+     - Row s11 at codes 0, 8 and 15 at every corner, on the extracted
+       core.
+   * - D3
+     - No device had gate resistance, so NF read 0.5 dB low at ss_hot.
+     - Serious
+     - The top carries an estimated resistor in series with each gate port
+       of the core, from fingers contacted at both ends, and the tails are
+       drawn as 2 um fingers. The NF margin is short of 0.3 dB at ss_hot.
+     - Row nf at codes 0, 8 and 15 at every corner, on the extracted core.
+       The margin is listed as nf_margin in signoff/pending.
+   * - D4
+     - The worst figures printed left out the codes and the crossings of
+       supply, temperature and passives.
+     - Minor
+     - Rows at the three codes, and one recorded run at each crossing.
+     - The rows, and the crossings in the design notes.

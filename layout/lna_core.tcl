@@ -3,8 +3,8 @@
 # Sizes: kit device, fingers, finger width and length in um
 set sizes {
     pair     nfet_01v8      16  5.0  0.15
-    replica  nfet_01v8       4  4.0  0.15
-    tail     nfet_01v8      10  2.0  0.15
+    replica  nfet_01v8       4  5.0  0.15
+    tail     nfet_01v8       8  2.0  0.15
     cascode  nfet_01v8_lvt   8  5.0  0.15
     clamp    nfet_01v8       1  1.0  0.15
 }

@@ -14,8 +14,8 @@ xwell well replica b3 b2 b1 b0 en vdd vss lna_well
 * Every finger is contacted at both ends, which gives 48 ohm/sq x W / (12 L) a finger.
 rginp gin ginp 8.3
 rginn gin ginn 8.3
-rgtp gtp gtp_gate 5.3
-rgtn gtn gtn_gate 5.3
+rgtp gtp gtp_gate 6.7
+rgtn gtn gtn_gate 6.7
 rgcasp gcas gcasp 16.7
 rgcasn gcas gcasn 16.7
 

@@ -10,15 +10,15 @@ xm3 d1n ginn inn well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.6
 
 * Replica of M1 for the bias servo
 * It sits in M1's well and carries the well on its body, so the servo tracks the input nodes at every code
-* Four fingers of 4 um are a fifth of M1, like the bias block's tail copy against the tails
-xmr gtail gin replica well sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* Four fingers are a quarter of M1, like the bias block's tail copy against the tails
+xmr gtail gin replica well sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.90 as=4.35 pd=21.16 ps=31.74
 
 * Cross-coupled tails
-* Minimum length gives gmf near 6.9 mS at 1.25 mA with vdsat near 0.18 V, and keeps the tail gate
-* capacitance small against the 1 pF cross-coupling capacitor
-* Ten fingers of 2 um cut the gate resistance to a fifth of four 5 um fingers
-xmf1 inp gtp vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-xmf2 inn gtn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+* 16 um at minimum length gives gmf near 5.9 mS at 1.26 mA with vdsat near 0.19 V. Wider tails buy
+* gain but add their noise, which leads at every corner, so 20 um cost 0.11 dB of NF at ss_hot.
+* Eight fingers of 2 um keep the gate resistance near 7 ohm
+xmf1 inp gtp vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xmf2 inn gtn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * Cascodes
 * Low-threshold devices keep gcas under the bias mirror's headroom at 1.62 V
