@@ -96,6 +96,10 @@ proc draw_unit {cell model nf w l} {
     # Contact every finger at both ends. Under 0.26 um the generator alternates the ends,
     # so ask for both and join the pads of each end into one bar.
     dict set params min_allc 0
+    # Leave the columns in li alone. Each column gets metal 1 only where it meets its own track,
+    # since full-height metal 1 beside the next column doubles the drain-to-source coupling.
+    dict set params viasrc 0
+    dict set params viadrn 0
     sky130::sky130_fd_pr__${model}_draw $params
     select top cell
     lassign [sky130::getbox] x1 y1 x2 y2
@@ -354,6 +358,8 @@ foreach {row spec} $rows {
             lassign $column x net number
             if {$net eq $tap && [track_of $spec $tap] < 0} continue
             set y_track [track_y $spec $net]
+            rect mcon [expr {$x - 0.085}] [expr {$y_track - $height / 2 + 0.06}] \
+                [expr {$x + 0.085}] [expr {$y_track + $height / 2 - 0.06}]
             rect via1 [expr {$x - 0.13}] [expr {$y_track - $height / 2}] \
                 [expr {$x + 0.13}] [expr {$y_track + $height / 2}]
             span [list $row track [track_of $spec $net] $net] $x
