@@ -26,13 +26,14 @@ set cascode_dummy {cascode vss vss vss}
 # Rows from the bottom
 # Each row has its tap net, its units from the left, its tracks from the top, its gate buses as
 # gate {top level, bottom level, side of the join}, and the nets it leads out sideways.
+# A join on the clamp side is the riser from that gate's clamp, carried through the row.
 set rows [list \
     clamps [dict create tap vss \
         units [list {clamp clamp vss gtp} {clamp clamp vss well} {clamp clamp vss gtn}] \
         tracks {{gtp well gtn}} buses {clamp {0 0 left}} out {}] \
     tails [dict create tap vss \
         units [list $tail_dummy $Mf1 $Mf2 $Mf2 $Mf1 $tail_dummy] \
-        tracks {inp vss inn} buses {gtp {0 1 left} gtn {1 0 right}} \
+        tracks {inp vss inn} buses {gtp {0 1 clamp} gtn {1 0 right}} \
         out {inp left inn right}] \
     pair [dict create tap well \
         units [list $well_dummy $M1 $M3 $M3 $M1 $M3 $M1 $M1 $M3 $replica] \
@@ -56,7 +57,7 @@ set ring_gap 0.30
 set bus_width 0.40
 set gap 0.30
 set track_gap 0.30
-set track_most 0.80
+set track_most 0.65
 set row_gap 0.60
 set nwell_width 1.60
 set nwell_outside 0.40
@@ -191,14 +192,16 @@ proc plan_row {spec} {
     }
     set outer [expr {[lindex $bus_y end] + $bus_width / 2 + $gap}]
 
-    # Share the diffusion contact height between the tracks
+    # Spread the tracks over the diffusion contact height
     set count [llength [dict get $spec tracks]]
-    set height [expr {min($track_most, ($narrowest - 0.12 - ($count - 1) * $track_gap) / $count)}]
+    set reach [expr {$narrowest - 0.12}]
+    set height [expr {min($track_most, ($reach - ($count - 1) * $track_gap) / $count)}]
     if {$height < 0.3} {fail "fingers of $narrowest um leave no room for $count tracks"}
     set height [grid $height]
+    set pitch [expr {$count > 1 ? ($reach - $height) / ($count - 1) : 0}]
     set track_y {}
     for {set level 0} {$level < $count} {incr level} {
-        lappend track_y [grid [expr {(($count - 1) / 2.0 - $level) * ($height + $track_gap)}]]
+        lappend track_y [grid [expr {(($count - 1) / 2.0 - $level) * $pitch}]]
     }
 
     # Make room for the joins on each side
@@ -397,6 +400,7 @@ foreach {row spec} $rows {
     set used {left 0 right 0}
     dict for {gate bus} [dict get $spec buses] {
         lassign $bus top_level bottom_level side
+        if {$side eq "clamp"} continue
         set x [lindex [dict get $spec join_x] [dict get $used $side]]
         dict incr used $side
         if {$side eq "left"} {set x [expr {-$x}]}
@@ -480,10 +484,17 @@ set cascodes [dict get $rows cascodes]
 # Rise from the clamp drains to the tail gate buses
 foreach net {gtp gtn} {
     set x [unit_x clamps $net]
-    set bottom_level [lindex [dict get $tails buses $net] 1]
+    lassign [dict get $tails buses $net] top_level bottom_level side
     set y_bus [expr {[dict get $tails y0] - [lindex [dict get $tails bus_y] $bottom_level]}]
     set y_track [track_y $clamps $net]
-    riser $x $y_track $y_bus
+    set y_end $y_bus
+    if {$side eq "clamp"} {
+        set y_end [expr {[dict get $tails y0] + [lindex [dict get $tails bus_y] $top_level]}]
+        via2_at $x $y_end $bus_width
+        span [list tails bus 1 $top_level $net] $x
+        set label_at($net) [list m3 $x [dict get $tails y0]]
+    }
+    riser $x $y_track $y_end
     via2_at $x $y_track [dict get $clamps track_height]
     via2_at $x $y_bus $bus_width
     span [list clamps track 0 $net] $x
@@ -618,6 +629,7 @@ foreach sign {-1 1} {
 # Label the ports in the schematic's order
 foreach {row gates} {tails {gtp gtn} pair {ginp ginn gin} cascodes {gcasp gcasn} clamps {clamp}} {
     foreach gate $gates {
+        if {[info exists label_at($gate)]} continue
         set label_at($gate) [list m3 [dict get $rows $row join $gate] [dict get $rows $row y0]]
     }
 }
