@@ -27,13 +27,15 @@ set cascode_dummy {cascode vss vss vss}
 # Each row has its tap net, its units from the left, its tracks from the top, its gate buses as
 # gate {top level, bottom level, side of the join}, and the nets it leads out sideways.
 # A join on the clamp side is the riser from that gate's clamp, carried through the row.
+# A row may set its own bus_gap between bus levels and track_most, its tallest track. The tails
+# take wider bus gaps and thinner tracks, since noise is most sensitive to their gate capacitance.
 set rows [list \
     clamps [dict create tap vss \
         units [list {clamp clamp vss gtp} {clamp clamp vss well} {clamp clamp vss gtn}] \
         tracks {{gtp well gtn}} buses {clamp {0 0 left}} out {}] \
     tails [dict create tap vss \
         units [list $tail_dummy $Mf1 $Mf2 $Mf2 $Mf1 $tail_dummy] \
-        tracks {inp vss inn} buses {gtp {0 1 clamp} gtn {1 0 right}} \
+        tracks {inp vss inn} buses {gtp {0 1 clamp} gtn {1 0 right}} bus_gap 0.70 track_most 0.36 \
         out {inp left inn right}] \
     pair [dict create tap well \
         units [list $well_dummy $M1 $M3 $M3 $M1 $M3 $M1 $M1 $M3 $replica] \
@@ -185,17 +187,21 @@ proc plan_row {spec} {
     dict for {gate bus} [dict get $spec buses] {
         set levels [expr {max($levels, [lindex $bus 0] + 1, [lindex $bus 1] + 1)}]
     }
+    set bus_gap $gap
+    if {[dict exists $spec bus_gap]} {set bus_gap [dict get $spec bus_gap]}
     set bus_y {}
     for {set level 0} {$level < $levels} {incr level} {
         lappend bus_y [grid [expr {$ring + $tap_width / 2 + $gap + $bus_width / 2 \
-            + $level * ($bus_width + $gap)}]]
+            + $level * ($bus_width + $bus_gap)}]]
     }
     set outer [expr {[lindex $bus_y end] + $bus_width / 2 + $gap}]
 
     # Spread the tracks over the diffusion contact height
     set count [llength [dict get $spec tracks]]
     set reach [expr {$narrowest - 0.12}]
-    set height [expr {min($track_most, ($reach - ($count - 1) * $track_gap) / $count)}]
+    set most $track_most
+    if {[dict exists $spec track_most]} {set most [dict get $spec track_most]}
+    set height [expr {min($most, ($reach - ($count - 1) * $track_gap) / $count)}]
     if {$height < 0.3} {fail "fingers of $narrowest um leave no room for $count tracks"}
     set height [grid $height]
     set pitch [expr {$count > 1 ? ($reach - $height) / ($count - 1) : 0}]
