@@ -50,6 +50,11 @@ set rows [list \
 set isolated pair
 set side_links {inp inn}
 
+# Columns on these nets keep metal 1 over their whole height, since li alone would put tens
+# of ohms in each input column. The others meet metal 1 only at their tracks, which keeps a
+# drain from facing the source beside it in metal 1.
+set full_metal {inp inn}
+
 set ports {outp outn inp inn gtp gtn ginp ginn gcasp gcasn gin gtail replica well clamp vdd vss}
 
 # Spacings in um
@@ -91,7 +96,7 @@ proc size_of {device} {
 }
 
 # Draw one unit cell with the kit's generator
-proc draw_unit {cell model nf w l} {
+proc draw_unit {cell model nf w l full_even full_odd} {
     global pad_half contact column_end
     load $cell
     set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
@@ -99,10 +104,9 @@ proc draw_unit {cell model nf w l} {
     # Contact every finger at both ends. Under 0.26 um the generator alternates the ends,
     # so ask for both and join the pads of each end into one bar.
     dict set params min_allc 0
-    # Leave the columns in li alone. Each column gets metal 1 only where it meets its own track,
-    # since full-height metal 1 beside the next column doubles the drain-to-source coupling.
-    dict set params viasrc 0
-    dict set params viadrn 0
+    # Leave the other columns in li, with metal 1 only where each meets its own track
+    dict set params viadrn [expr {$full_even ? 100 : 0}]
+    dict set params viasrc [expr {$full_odd ? 100 : 0}]
     sky130::sky130_fd_pr__${model}_draw $params
     select top cell
     lassign [sky130::getbox] x1 y1 x2 y2
@@ -151,10 +155,14 @@ foreach {row spec} $rows {
             if {$fingers % $count} {fail "$fingers fingers of $device do not split into $count units"}
             set nf [expr {$fingers / $count}]
         }
+        set full [list [expr {$even in $full_metal}] [expr {$odd in $full_metal}]]
         set cell lna_core_${device}_${nf}
         if {![dict exists $cells $cell]} {
             puts "layout: unit $cell, $nf fingers of $w x $l um, $model"
-            dict set cells $cell [draw_unit $cell $model $nf $w $l]
+            dict set cells $cell [dict merge [draw_unit $cell $model $nf $w $l {*}$full] \
+                [dict create full $full]]
+        } elseif {[dict get $cells $cell full] ne $full} {
+            fail "units of $cell differ in which columns keep full metal 1"
         }
         lappend placed [dict merge [dict get $cells $cell] \
             [dict create gate $gate even $even odd $odd dummy [expr {$gate eq $tap}]]]
@@ -367,8 +375,10 @@ foreach {row spec} $rows {
             lassign $column x net number
             if {$net eq $tap && [track_of $spec $tap] < 0} continue
             set y_track [track_y $spec $net]
-            rect mcon [expr {$x - 0.085}] [expr {$y_track - $height / 2 + 0.06}] \
-                [expr {$x + 0.085}] [expr {$y_track + $height / 2 - 0.06}]
+            if {$net ni $full_metal} {
+                rect mcon [expr {$x - 0.085}] [expr {$y_track - $height / 2 + 0.06}] \
+                    [expr {$x + 0.085}] [expr {$y_track + $height / 2 - 0.06}]
+            }
             rect via1 [expr {$x - 0.13}] [expr {$y_track - $height / 2}] \
                 [expr {$x + 0.13}] [expr {$y_track + $height / 2}]
             span [list $row track [track_of $spec $net] $net] $x

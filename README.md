@@ -116,12 +116,13 @@ script prints the isolated p-well's area and perimeter, which the well junction
 Every gate finger is contacted at both ends. Each gate's top and bottom buses
 meet in metal 3 beside its row, except gtp's, which meet on the riser from its
 clamp, so that the gtp and gtn buses come out about as long as each other. The
-source and drain columns stay in li, and each column takes metal 1 only where
-it meets its own metal 2 track, so a drain and the source beside it never face
-each other in metal 1. The tracks are spread over the finger width. The pair's
-drains rise in metal 3 to the cascode sources, the inputs of the pair and of
-the tails meet outside the n-well ring, and metal 4 spines join the vss rings.
-Taps stand between all units.
+columns on inp and inn keep metal 1 over their whole height, since li alone
+would put some 5 ohm in series with each input. Every other column stays in li
+and takes metal 1 only where it meets its own metal 2 track, so no drain faces
+the source beside it in metal 1. The tracks are spread over the finger width.
+The pair's drains rise in metal 3 to the cascode sources, the inputs of the
+pair and of the tails meet outside the n-well ring, and metal 4 spines join the
+vss rings. Taps stand between all units.
 
 `signoff run signoff/anslo_core.toml` checks the layout and simulates the whole
 LNA with the core extracted, capacitance only, and the other blocks as
@@ -133,17 +134,18 @@ transistors.
 | LVS against spice/lna_core.spice | match |
 | Cell | 43.41 x 39.60 um, 1719.0 um2 |
 | Isolated p-well | 35.41 x 10.70 um, 378.89 um2, perimeter 92.22 um |
-| Extracted wiring capacitance | 254.5 fF |
-| Gain, 2.40 to 2.48 GHz, at least 9 dB | 14.05 dB at tt, 12.09 dB worst at ss_cold |
+| Extracted wiring capacitance | 264.8 fF |
+| Gain, 2.40 to 2.48 GHz, at least 9 dB | 14.04 dB at tt, 12.07 dB worst at ss_cold |
 
 The wiring capacitance that costs the most noise figure sits between each
-pair device's drain and source, mostly in the li columns themselves.
+pair device's drain and source, mostly in the li columns themselves. The input
+tracks cross each other's full-height columns, which gives most of inn to inp.
 
 | Net pair | Extracted |
 | --- | --- |
-| d1p to inp, d1n to inn | 7.1 fF, 7.4 fF |
+| d1p to inp, d1n to inn | 9.1 fF, 9.3 fF |
 | d1p to outp, d1n to outn | 3.4 fF, 3.3 fF |
-| d1n to d1p, inn to inp, gtn to gtp | 1.7 fF, 1.5 fF, 1.5 fF |
+| d1n to d1p, inn to inp, gtn to gtp | 1.6 fF, 3.2 fF, 1.5 fF |
 | gtp to vss, gtn to vss | 5.6 fF, 6.0 fF |
 
 The planted fault tests/faults/well_stack_open.patch leaves the well's via
