@@ -26,13 +26,16 @@ set cascode_dummy {cascode vss vss vss}
 # Rows from the bottom
 # Each row has its tap net, its units from the left, its tracks from the top, its gate buses as
 # gate {top level, bottom level, side of the join}, and the nets it leads out sideways.
+# A join on the clamp side is the riser from that gate's clamp, carried through the row.
+# A row may set its own bus_gap between bus levels and track_most, its tallest track. The tails
+# take wider bus gaps and thinner tracks, since noise is most sensitive to their gate capacitance.
 set rows [list \
     clamps [dict create tap vss \
         units [list {clamp clamp vss gtp} {clamp clamp vss well} {clamp clamp vss gtn}] \
         tracks {{gtp well gtn}} buses {clamp {0 0 left}} out {}] \
     tails [dict create tap vss \
         units [list $tail_dummy $Mf1 $Mf2 $Mf2 $Mf1 $tail_dummy] \
-        tracks {inp vss inn} buses {gtp {0 1 left} gtn {1 0 right}} \
+        tracks {inp vss inn} buses {gtp {0 1 clamp} gtn {1 0 right}} bus_gap 0.70 track_most 0.36 \
         out {inp left inn right}] \
     pair [dict create tap well \
         units [list $well_dummy $M1 $M3 $M3 $M1 $M3 $M1 $M1 $M3 $replica] \
@@ -47,6 +50,11 @@ set rows [list \
 set isolated pair
 set side_links {inp inn}
 
+# Columns on these nets keep metal 1 over their whole height, since li alone would put tens
+# of ohms in each input column. The others meet metal 1 only at their tracks, which keeps a
+# drain from facing the source beside it in metal 1.
+set full_metal {inp inn}
+
 set ports {outp outn inp inn gtp gtn ginp ginn gcasp gcasn gin gtail replica well clamp vdd vss}
 
 # Spacings in um
@@ -56,7 +64,7 @@ set ring_gap 0.30
 set bus_width 0.40
 set gap 0.30
 set track_gap 0.30
-set track_most 0.80
+set track_most 0.65
 set row_gap 0.60
 set nwell_width 1.60
 set nwell_outside 0.40
@@ -88,7 +96,7 @@ proc size_of {device} {
 }
 
 # Draw one unit cell with the kit's generator
-proc draw_unit {cell model nf w l} {
+proc draw_unit {cell model nf w l full_even full_odd} {
     global pad_half contact column_end
     load $cell
     set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
@@ -96,6 +104,9 @@ proc draw_unit {cell model nf w l} {
     # Contact every finger at both ends. Under 0.26 um the generator alternates the ends,
     # so ask for both and join the pads of each end into one bar.
     dict set params min_allc 0
+    # Leave the other columns in li, with metal 1 only where each meets its own track
+    dict set params viadrn [expr {$full_even ? 100 : 0}]
+    dict set params viasrc [expr {$full_odd ? 100 : 0}]
     sky130::sky130_fd_pr__${model}_draw $params
     select top cell
     lassign [sky130::getbox] x1 y1 x2 y2
@@ -144,10 +155,14 @@ foreach {row spec} $rows {
             if {$fingers % $count} {fail "$fingers fingers of $device do not split into $count units"}
             set nf [expr {$fingers / $count}]
         }
+        set full [list [expr {$even in $full_metal}] [expr {$odd in $full_metal}]]
         set cell lna_core_${device}_${nf}
         if {![dict exists $cells $cell]} {
             puts "layout: unit $cell, $nf fingers of $w x $l um, $model"
-            dict set cells $cell [draw_unit $cell $model $nf $w $l]
+            dict set cells $cell [dict merge [draw_unit $cell $model $nf $w $l {*}$full] \
+                [dict create full $full]]
+        } elseif {[dict get $cells $cell full] ne $full} {
+            fail "units of $cell differ in which columns keep full metal 1"
         }
         lappend placed [dict merge [dict get $cells $cell] \
             [dict create gate $gate even $even odd $odd dummy [expr {$gate eq $tap}]]]
@@ -180,21 +195,27 @@ proc plan_row {spec} {
     dict for {gate bus} [dict get $spec buses] {
         set levels [expr {max($levels, [lindex $bus 0] + 1, [lindex $bus 1] + 1)}]
     }
+    set bus_gap $gap
+    if {[dict exists $spec bus_gap]} {set bus_gap [dict get $spec bus_gap]}
     set bus_y {}
     for {set level 0} {$level < $levels} {incr level} {
         lappend bus_y [grid [expr {$ring + $tap_width / 2 + $gap + $bus_width / 2 \
-            + $level * ($bus_width + $gap)}]]
+            + $level * ($bus_width + $bus_gap)}]]
     }
     set outer [expr {[lindex $bus_y end] + $bus_width / 2 + $gap}]
 
-    # Share the diffusion contact height between the tracks
+    # Spread the tracks over the diffusion contact height
     set count [llength [dict get $spec tracks]]
-    set height [expr {min($track_most, ($narrowest - 0.12 - ($count - 1) * $track_gap) / $count)}]
+    set reach [expr {$narrowest - 0.12}]
+    set most $track_most
+    if {[dict exists $spec track_most]} {set most [dict get $spec track_most]}
+    set height [expr {min($most, ($reach - ($count - 1) * $track_gap) / $count)}]
     if {$height < 0.3} {fail "fingers of $narrowest um leave no room for $count tracks"}
     set height [grid $height]
+    set pitch [expr {$count > 1 ? ($reach - $height) / ($count - 1) : 0}]
     set track_y {}
     for {set level 0} {$level < $count} {incr level} {
-        lappend track_y [grid [expr {(($count - 1) / 2.0 - $level) * ($height + $track_gap)}]]
+        lappend track_y [grid [expr {(($count - 1) / 2.0 - $level) * $pitch}]]
     }
 
     # Make room for the joins on each side
@@ -354,6 +375,10 @@ foreach {row spec} $rows {
             lassign $column x net number
             if {$net eq $tap && [track_of $spec $tap] < 0} continue
             set y_track [track_y $spec $net]
+            if {$net ni $full_metal} {
+                rect mcon [expr {$x - 0.085}] [expr {$y_track - $height / 2 + 0.06}] \
+                    [expr {$x + 0.085}] [expr {$y_track + $height / 2 - 0.06}]
+            }
             rect via1 [expr {$x - 0.13}] [expr {$y_track - $height / 2}] \
                 [expr {$x + 0.13}] [expr {$y_track + $height / 2}]
             span [list $row track [track_of $spec $net] $net] $x
@@ -391,6 +416,7 @@ foreach {row spec} $rows {
     set used {left 0 right 0}
     dict for {gate bus} [dict get $spec buses] {
         lassign $bus top_level bottom_level side
+        if {$side eq "clamp"} continue
         set x [lindex [dict get $spec join_x] [dict get $used $side]]
         dict incr used $side
         if {$side eq "left"} {set x [expr {-$x}]}
@@ -474,10 +500,17 @@ set cascodes [dict get $rows cascodes]
 # Rise from the clamp drains to the tail gate buses
 foreach net {gtp gtn} {
     set x [unit_x clamps $net]
-    set bottom_level [lindex [dict get $tails buses $net] 1]
+    lassign [dict get $tails buses $net] top_level bottom_level side
     set y_bus [expr {[dict get $tails y0] - [lindex [dict get $tails bus_y] $bottom_level]}]
     set y_track [track_y $clamps $net]
-    riser $x $y_track $y_bus
+    set y_end $y_bus
+    if {$side eq "clamp"} {
+        set y_end [expr {[dict get $tails y0] + [lindex [dict get $tails bus_y] $top_level]}]
+        via2_at $x $y_end $bus_width
+        span [list tails bus 1 $top_level $net] $x
+        set label_at($net) [list m3 $x [dict get $tails y0]]
+    }
+    riser $x $y_track $y_end
     via2_at $x $y_track [dict get $clamps track_height]
     via2_at $x $y_bus $bus_width
     span [list clamps track 0 $net] $x
@@ -612,6 +645,7 @@ foreach sign {-1 1} {
 # Label the ports in the schematic's order
 foreach {row gates} {tails {gtp gtn} pair {ginp ginn gin} cascodes {gcasp gcasn} clamps {clamp}} {
     foreach gate $gates {
+        if {[info exists label_at($gate)]} continue
         set label_at($gate) [list m3 [dict get $rows $row join $gate] [dict get $rows $row y0]]
     }
 }
