@@ -56,12 +56,12 @@ xpc gcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=3 ad=6.96 as=6.96 pd=49.
 xrc gcas gin vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * Core replica
-* Thirty-nine units feed a quarter of M1 and a quarter of a tail, both at the core's current density,
-* so gtail holds near 1.26 mA a side at typical and the replica's source sits with the input nodes
+* Thirty-six units feed a quarter of M1 and a quarter of a tail, both at the core's current density,
+* so gtail holds near 1.17 mA a side at typical and the replica's source sits with the input nodes
 * The tail copy keeps the tails' 2 um finger, because copies of another finger width miss the tail's
 * gate voltage by 26 to 75 mV over the corners, and its 0.6 um2 gate keeps the current within about
 * 3% at one sigma
-xpt gtail pg vdd vdd sky130_fd_pr__pfet_01v8 w=468 l=2 nf=39 ad=65.2 as=69.6 pd=474.5 ps=506.1
+xpt gtail pg vdd vdd sky130_fd_pr__pfet_01v8 w=432 l=2 nf=36 ad=62.6 as=66.8 pd=442.4 ps=472.0
 xntr replica gtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 
 * String current into the replica node

@@ -3,8 +3,8 @@
 .subckt lna_core outp outn inp inn gtp gtn ginp ginn gcasp gcasn gin gtail replica well clamp vdd vss
 
 * Input pair in the isolated p-well
-* 16 fingers of 5 um give gm1 + gmb1 near 17.6 mS at 1.25 mA, so the input conductance is near 12 mS
-* at typical and 8.6 mS at ss_cold, where the constant-gm bias runs 0.73 mA
+* 16 fingers of 5 um give gm1 + gmb1 near 16.8 mS at 1.16 mA, so the input conductance is near 13 mS
+* at typical and 9.3 mS at ss_cold, where the constant-gm bias runs 0.68 mA
 xm1 d1p ginp inp well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.60 pd=95.22 ps=84.64
 xm3 d1n ginn inn well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.60 pd=95.22 ps=84.64
 
@@ -14,7 +14,7 @@ xm3 d1n ginn inn well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.6
 xmr gtail gin replica well sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.90 as=4.35 pd=21.16 ps=31.74
 
 * Cross-coupled tails
-* 16 um at minimum length gives gmf near 5.9 mS at 1.26 mA with vdsat near 0.19 V. Wider tails buy
+* 16 um at minimum length gives gmf near 5.8 mS at 1.16 mA with vdsat near 0.19 V. Wider tails buy
 * gain but add their noise, which leads at every corner, so 20 um cost 0.11 dB of NF at ss_hot.
 * Eight fingers of 2 um keep the gate resistance near 7 ohm
 xmf1 inp gtp vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
