@@ -158,6 +158,177 @@ Single-point noise analysis
    fails. The deck squares inoise_spectrum and reads frequency whole.
 
 
+Linearity
+---------
+
+Body-bias trim without a maximum
+   The well code was meant to cancel the third-order terms of gm and gmb,
+   but the two-tone at tt fell from +0.54 dBm at code 0 to +0.21 dBm at
+   code 15 on the first cut, with no maximum. Three attempts, each kept in
+   runs/body_bias_trim, did not reach the +6 dBm aim. M1's current density
+   from 7.6 to 28 uA/um moved IIP3 by 2 dB, the core current from 0.6 to
+   1.47 times moved it by 1 dB for each 20%, and linear stand-ins for each
+   device class showed that M1's channel sets IM3, since linearising it
+   gains 6.5 dB and nothing else moves IIP3 by more than 0.5 dB. About 4 dB
+   of that IM3 comes from M1's second-order current at the 40 MHz tone
+   spacing, which flows in the input nodes' common mode, whose conductance
+   only the transistors set, and mixes again in M1. The code moves IIP3 by
+   under 0.6 dB at every size tried, falling as the well rises, so the
+   body-bias trim stays open in signoff/pending.
+
+Two-tone record step
+   The two-tone deck first took its record after 20 ns, and IIP3 read
+   0.06 dB off, because the tail gates take a common-mode step when the
+   tones start and settle through their 30 kohm feeds in about 45 ns. The
+   record now starts at 200 ns. A reltol of 1e-5 put spurs near -113 dBV
+   on the odd bins, where the products sit, so the deck holds its internal
+   step at the 5 ps record step with reltol 1e-4.
+
+Noise
+-----
+
+Gate resistance
+   The kit's models have no gate resistance, so spice/anslo.spice carries
+   one resistor in series with each gate port of the core, from fingers
+   contacted at both ends at 48 ohm/sq: 8.3 ohm for M1 and M3, 6.7 ohm for
+   the tails and 16.7 ohm for the cascodes. With the first cut's sizes NF
+   rose from 5.66 to 5.83 dB at ss_hot, against the 6 dB limit.
+
+Noise contributions
+   ``signoff sim signoff/anslo.toml`` on a copy of the noise deck that
+   prints every device's share of the output noise, with the core as
+   schematic, gives these shares at code 8.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Source
+        - tt
+        - ss_hot
+      * - Tails Mf1 and Mf2
+        - 52.3 %
+        - 41.8 %
+      * - Input pair M1 and M3
+        - 28.0 %
+        - 36.1 %
+      * - Coil loss resistors
+        - 14.0 %
+        - 15.2 %
+      * - Cascodes M2 and M4
+        - 2.9 %
+        - 4.2 %
+      * - Gate resistors of M1 and M3
+        - 1.4 %
+        - 1.6 %
+      * - Gate resistors of the tails
+        - 1.2 %
+        - 0.7 %
+
+   NF is 4.65 dB at tt and 5.38 dB at ss_hot there. With the extracted
+   core it is 4.80 dB at tt and 5.61 dB at ss_hot and code 15.
+
+Noise margin lost to the gate resistors and the layout
+   With the gate resistors in place and the core extracted, NF reached
+   5.94 dB at ss_hot and code 15. Removing groups of extracted capacitors
+   showed that the wiring on d1p and d1n cost 0.10 dB, on inp and inn
+   0.12 dB, and on the tail gates 0.07 dB, largely from the pair's drain
+   and source straps facing each other in metal 1. The layout now lands
+   each column's metal 1 only at its own track, except on the input
+   columns, whose li alone would put about 5 ohm in series with each input
+   that the capacitance-only extraction would not see. d1p to inp fell
+   from 15.6 to 9.1 fF. The circuit then gained margin three ways, each
+   run on the schematic at every corner and code. The table gives NF at
+   ss_hot and code 15 and at tt and code 8.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - NF at ss_hot
+        - NF at tt
+      * - Core current from 30 to 34 and 36 replica units
+        - 5.86, 5.78, 5.75 dB
+        - 5.02, 4.96, 4.94 dB
+      * - gcas offset resistor from 4.4 to 6, 8 and 10 um, M1 drain-source
+          from 0.21 to 0.32 V at tt
+        - 0.03, 0.04, 0.05 dB lower
+        - 0.01, 0.02, 0.03 dB lower
+      * - Tails 0.35, 0.25 and 0.18 um long, 20 um wide
+        - 5.99, 5.71, 5.71 dB
+        - 5.19, 4.91, 4.95 dB
+      * - Tails 0.18 then 0.15 um long, as 2 um fingers
+        - 5.51, 5.48 dB
+        -
+      * - Tails 20, 16, 14 and 12 um wide at 0.15 um
+        - 5.45, 5.35, 5.32, 5.34 dB
+        - 4.80, 4.61, 4.53, 4.47 dB
+
+   Narrower tails lower gmf, which costs gain but lowers the tails' noise,
+   which leads at every corner. The tails are eight fingers of 2 um,
+   16 um in all, because narrower fingers leave no room for the row's
+   tracks and 14 um would need an odd count, which the common-centroid row
+   does not take. Longer tails were worse, because their larger gate
+   capacitance takes part of the cross-coupling, and 0.35 um tails put S11
+   at -7.96 dB at ss_cold. The margin to the 6 dB limit is now 0.39 dB on
+   the extracted core. The 4.5 dB stretch row at tt is missed by 0.30 dB after these
+   three attempts.
+
+Tail fingers of 2.5 um
+   Drawn as eight fingers of 2.5 um, the tails broke Magic's via.5a rule
+   in 160 places, while 2 um and 3 um fingers were clean, so the tails are
+   eight fingers of 2 um.
+
+Supply power
+   The core current rose from 0.98 to 1.16 mA a side for the noise margin,
+   and supply power from 4.24 to 5.00 mW at typical (wake bench).
+
+Match at the top codes
+----------------------
+
+Input nodes rose with the code
+   S11 reached -7.96 dB at ss_cold and code 15, because the bias replica of
+   M1 had its body on vss while M1's body is the well, so the input nodes
+   rose 24 mV from code 8 to 15 while the replica stayed. The replica now
+   sits in M1's well in lna_core with the well on its body. The input nodes
+   sit 14 to 28 mV under the replica over the corners and move 1 to 4 mV
+   from code 0 to 15 (operating point, schematic, tt, ss_cold and ff_hot).
+   The worst S11 is now -9.12 dB at ss_cold and code 15, on the extracted
+   core.
+
+String current into the replica node
+   The 3.5 mirror units that feed the well string's current into the
+   replica node follow the bias and not the string, so at ss_cold the core
+   runs 4.2% under its share of the replica current (operating point,
+   schematic). This is still open.
+
+Layout
+------
+
+Gate contacts at both ends
+   The kit's transistor generator contacts alternate ends of the fingers
+   for lengths under 0.26 um. The script asks it for both ends and joins
+   each end's pads into a bar in poly, li and metal 1.
+
+Magic exits 0 after a Tcl error
+   Magic leaves a script at its first error and still exits 0, and it
+   draws over cells left by an earlier run. The script empties build/layout
+   first, and make checks that the GDS exists afterwards.
+
+Ground joined through the substrate
+   signoff refuses a vss that is joined only through the substrate, so
+   metal 4 spines join the vss rings.
+
+Well junction
+   Magic extracts no device for the p-well to deep n-well junction, and
+   LVS matches without one, so spice/anslo.spice models it at the top with
+   the drawn area of 378.89 um2 and perimeter of 92.22 um, using the kit's
+   pw2dn parameters without their series resistance. The kit's pw2dn and
+   pw2nd models carry near 1e-12 ohm of series resistance at this area,
+   which left microamps of false current on the well. Magic also extracts
+   the well's area over the deep n-well as a fixed 45 fF from well to vdd,
+   so the well carries about a third more capacitance than the junction
+   has. That only slows the well's wake, which row wake_settle covers.
+
 Runs outside CI
 ---------------
 

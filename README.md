@@ -5,8 +5,9 @@ wireless sensor chip, on SKY130. It is a differential common-gate LNA whose
 cross-coupled tails cancel part of the input conductance, so the input pair can
 carry more than the 10 mS a side that the 200 ohm match allows and the gain
 rises above the matched limit. The input pair sits in an isolated p-well whose
-voltage, set by a four-bit trim, biases the body so that the third-order terms
-of gm and gmb cancel. Between packets the LNA sleeps under a microamp, and a
+voltage is set by a four-bit code. The well was meant to bias the body so that
+the third-order terms of gm and gmb cancel, but the code moves IIP3 by about
+0.1 dB, and no code cancels the cubic (see Results). Between packets the LNA sleeps under a microamp, and a
 small sequencer clocked at 32 MHz wakes it in under a microsecond.
 
 ```
@@ -26,13 +27,13 @@ small sequencer clocked at 32 MHz wakes it in under a microsecond.
 
 | Cell | File | Contents |
 | --- | --- | --- |
-| lna_core | spice/lna_core.spice | Input pair M1, M3 in the isolated p-well, tails Mf1, Mf2, cascodes M2, M4, clamps, well junction |
+| lna_core | spice/lna_core.spice | Input pair M1, M3 and their replica in the isolated p-well, tails Mf1, Mf2, cascodes M2, M4, clamps |
 | lna_input | spice/lna_input.spice | Coupling capacitors, cross-coupling capacitors, tail gate resistors, bypass capacitors |
 | lna_load | spice/lna_load.spice | Lumped 6 nH coils of Q 8 and the tank capacitors |
-| lna_bias | spice/lna_bias.spice | Constant-gm beta multiplier, start-up, power-down clamps, core replica and servo |
+| lna_bias | spice/lna_bias.spice | Constant-gm beta multiplier, start-up, power-down clamps, tail copy and servo |
 | lna_well | spice/lna_well.spice | 16-tap res_high_po string fed from the bias replica, binary tap tree |
 | anslo_seq | rtl/anslo_seq.sv | Wake-up sequencer with its own clock gate |
-| anslo | spice/anslo.spice | Top level, which connects the blocks and carries estimated wire loads |
+| anslo | spice/anslo.spice | Top level, which connects the blocks and carries the well junction, estimated gate resistors and wire loads |
 
 ## Ports
 
@@ -59,40 +60,50 @@ en, once the supply current has settled. Raising pd or dropping rst_n
 returns every output to the sleep state at once, and the next wake starts from
 the first step.
 
-The well code selects one of 16 taps of a string that is fed from the bias
-replica of the input source node. Code 0 ties the well to vss and code 15
-puts it at the source node voltage, near 0.4 V.
+The well code selects one of 16 taps of a string that is fed from the replica
+of the input source node. Code 0 ties the well to vss and code 15 puts it at
+the source node voltage, near 0.4 V. The replica of M1 sits in M1's well, so
+the input nodes stay within 4 mV of where they sit at code 0 over the whole
+code range. At tt the code moves IIP3 from +1.83 dBm at code 0 to +1.70 dBm at
+code 15, and every RF row holds at codes 0, 8 and 15, so you can leave it at
+its default of 8.
 
 ## Results
 
-All figures below come from `signoff run signoff/anslo.toml` on the
-schematic netlists, before the core was drawn, over the five corners (tt,
-ss_cold, ss_hot, ff_cold, ff_hot) and 10 fixed-seed mismatch samples at tt.
-Worst is the worst corner or sample, and typical is tt. signoff/anslo.toml now
-simulates the extracted core, and the whole run has not been repeated on it.
+All figures below come from `signoff run signoff/anslo.toml`, which simulates
+lna_core extracted from its layout (capacitance only) with the other blocks as
+transistors, over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), the
+well codes 0, 8 and 15 where the row says so, and 10 fixed-seed mismatch
+samples at every corner for the two mismatch rows. Typical is tt at code 8, and
+worst is the worst corner, code or sample.
 
 | Figure | Limit | Typical | Worst | Worst at |
 | --- | --- | --- | --- | --- |
-| Voltage gain, 2.40 to 2.48 GHz | at least 9 dB | 12.85 dB | 10.88 dB | ff_hot |
-| Voltage gain, mismatch samples | at least 9 dB | | 12.70 dB | tt sample 5 |
-| Noise figure at 2.44 GHz | at most 6 dB | 4.87 dB | 5.66 dB | ss_hot |
-| Differential S11 | at most -8 dB | -9.85 dB | -8.20 dB | ss_cold |
-| Differential-mode K, 0.1 to 20 GHz | above 1 | 8.47 | 3.84 | ff_cold |
-| Common-mode input conductance | above 0 mS | 1.01 mS | 0.71 mS | ff_hot |
+| Voltage gain, 2.40 to 2.48 GHz | at least 9 dB | 13.58 dB | 11.63 dB | ss_cold, code 15 |
+| Voltage gain, mismatch samples | at least 9 dB | | 11.42 dB | ss_cold sample 10 |
+| Noise figure at 2.44 GHz | at most 6 dB | 4.80 dB | 5.61 dB | ss_hot, code 15 |
+| Differential S11 | at most -8 dB | -10.22 dB | -9.12 dB | ss_cold, code 15 |
+| Differential-mode K, 0.1 to 20 GHz | above 1 | 7.40 | 3.43 | ff_cold, code 8 |
+| Differential-mode K, mismatch samples | above 1 | | 3.28 | ff_cold sample 4 |
+| Common-mode input conductance | above 0 mS | 0.89 mS | 0.61 mS | ff_hot, code 15 |
 | Power-down current | at most 1 uA | 0.006 uA | 0.051 uA | ff_hot |
-| Supply current settled after pd falls | at most 1 us | 0.52 us | 0.58 us | ss_cold |
+| Supply current settled after pd falls | at most 1 us | 0.51 us | 0.57 us | ss_hot |
 | READY after pd falls | at most 1 us | 0.81 us | 0.81 us | every corner |
-| READY after the current settles | at least 0 us | 0.30 us | 0.23 us | ss_cold |
-| Supply current after wake | at least 1 mA | 2.36 mA | 1.37 mA | ss_cold |
-| Supply power | at most 8 mW | 4.24 mW | | |
-| Well at code 15 | 0.36 to 0.45 V | 0.393 V | 0.378 V | ss_cold |
+| READY after the current settles | at least 0 us | 0.30 us | 0.24 us | ss_hot |
+| Supply current after wake | at least 1 mA | 2.78 mA | 1.57 mA | ss_cold |
+| Supply power | at most 8 mW | 5.00 mW | | |
+| Well at code 15 | 0.36 to 0.45 V | 0.394 V | 0.378 V | ss_cold |
 | IIP3, default code | at least -10 dBm | not built | | |
 | Model gain against transistors | within 1 dB | not built | | |
 
-The noise figure misses the 4.5 dB stretch row at typical. The sequencer's
-self-checking bench and its reset test pass with no failure and no unknown
-output. The model and the sequencer's flow are not built yet, and
+The noise figure misses the 4.5 dB stretch row at typical by 0.30 dB. The
+sequencer's self-checking bench and its reset test pass with no failure and no
+unknown output. The model and the sequencer's flow are not built yet, and
 signoff/pending lists them with every other open item.
+
+A transistor two-tone on the same netlists (`make iip3-codes`, tones at 2.42
+and 2.46 GHz of -30 dBm available each) gives IIP3 of +1.75 dBm at tt and code
+8. The code does not trim it, which signoff/pending lists as body_bias_trim.
 
 ## Layout
 
@@ -109,7 +120,7 @@ script prints the isolated p-well's area and perimeter, which the well junction
 | Row, from the bottom | Units from the left | Fingers a unit | Tap ring |
 | --- | --- | --- | --- |
 | Clamps | xcgtp, xcwell, xcgtn | 1 | vss |
-| Tails | dummy, Mf1, Mf2, Mf2, Mf1, dummy | 5, dummies 2 | vss |
+| Tails | dummy, Mf1, Mf2, Mf2, Mf1, dummy | 4, dummies 2 | vss |
 | Input pair | well dummy, M1, M3, M3, M1, M3, M1, M1, M3, replica | 4 | well, inside an n-well ring on vdd over the deep n-well |
 | Cascodes | dummy, M2, M4, M4, M2, dummy | 4, dummies 2 | vss |
 
@@ -134,8 +145,8 @@ transistors.
 | LVS against spice/lna_core.spice | match |
 | Cell | 43.41 x 39.60 um, 1719.0 um2 |
 | Isolated p-well | 35.41 x 10.70 um, 378.89 um2, perimeter 92.22 um |
-| Extracted wiring capacitance | 264.8 fF |
-| Gain, 2.40 to 2.48 GHz, at least 9 dB | 14.04 dB at tt, 12.07 dB worst at ss_cold |
+| Extracted wiring capacitance | 260.7 fF |
+| Gain, 2.40 to 2.48 GHz, at least 9 dB | 13.58 dB at tt, 11.64 dB worst at ss_cold |
 
 The wiring capacitance that costs the most noise figure sits between each
 pair device's drain and source, mostly in the li columns themselves. The input
@@ -143,10 +154,10 @@ tracks cross each other's full-height columns, which gives most of inn to inp.
 
 | Net pair | Extracted |
 | --- | --- |
-| d1p to inp, d1n to inn | 9.1 fF, 9.3 fF |
+| d1p to inp, d1n to inn | 8.6 fF, 8.9 fF |
 | d1p to outp, d1n to outn | 3.4 fF, 3.3 fF |
-| d1n to d1p, inn to inp, gtn to gtp | 1.6 fF, 3.2 fF, 1.5 fF |
-| gtp to vss, gtn to vss | 5.6 fF, 6.0 fF |
+| d1n to d1p, inn to inp, gtn to gtp | 1.6 fF, 2.8 fF, 1.3 fF |
+| gtp to vss, gtn to vss | 4.8 fF, 5.3 fF |
 
 The planted fault tests/faults/well_stack_open.patch leaves the well's via
 stack without its li contact, and LVS catches it.
