@@ -335,13 +335,104 @@ Runs outside CI
 Bias start-up on a supply ramp
    ``signoff sim signoff/anslo.toml startup --corner ss_cold`` ramps vdd
    from 0 to 1.62 V in 10 us with en tied to vdd. At 12 us the beta
-   multiplier's branch carries 9.9 uA, gtail is 0.944 V, gin 1.258 V, gcas
-   1.342 V and the supply draws 1.370 mA, so the bias leaves the
-   zero-current state.
+   multiplier's branch carries 9.9 uA, gtail is 0.994 V, gin 1.238 V, gcas
+   1.408 V and the supply draws 1.573 mA, so the bias leaves the
+   zero-current state. The run was repeated on the final circuit, with the
+   core extracted.
 
 Wake with pd toggled
    ``signoff sim signoff/anslo.toml wake_toggle --corner tt`` drops pd at
    501 ns, raises it for 20 ns at 900 ns, after clamp has fallen, and drops
    it again. Counted from the last fall of pd, en rises after 49 ns, clamp
    falls after 299 ns and ready rises after 799 ns. Ready rises once in the
-   whole run, so the sequence restarted from its first step.
+   whole run, so the sequence restarted from its first step. The figures
+   are the same on the final circuit.
+
+Two-tone IIP3 against the code
+   ``make iip3-codes`` runs bench twotone through ``signoff sim
+   signoff/anslo.toml``, so lna_core is extracted from its layout and the
+   other blocks are transistors. Tones are at 2.42 and 2.46 GHz, each
+   -30 dBm available from the 2 x 100 ohm source, and IIP3 is the worse of
+   the two IM3 sides. The script writes build/iip3/codes.txt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Code
+        - IIP3 (dBm)
+        - Lower side (dBm)
+        - Upper side (dBm)
+      * - tt
+        - 0
+        - 1.33
+        - 1.86
+        - 1.33
+      * - tt
+        - 4
+        - 1.29
+        - 1.82
+        - 1.29
+      * - tt
+        - 8
+        - 1.25
+        - 1.78
+        - 1.25
+      * - tt
+        - 12
+        - 1.19
+        - 1.72
+        - 1.19
+      * - tt
+        - 14
+        - 1.16
+        - 1.68
+        - 1.16
+      * - tt
+        - 15
+        - 1.27
+        - 1.79
+        - 1.27
+      * - ss_cold
+        - 0
+        - -2.98
+        - -2.98
+        - -2.54
+      * - ss_cold
+        - 8
+        - -3.11
+        - -3.11
+        - -2.67
+      * - ss_cold
+        - 15
+        - -3.26
+        - -3.26
+        - -2.82
+      * - ff_hot
+        - 0
+        - 6.08
+        - 7.60
+        - 6.08
+      * - ff_hot
+        - 8
+        - 4.71
+        - 6.12
+        - 4.71
+      * - ff_hot
+        - 15
+        - 4.68
+        - 6.07
+        - 4.68
+
+   At tt IIP3 falls by 0.01 dB a code from code 0 to 14, and every code in
+   between lies on that line (the run prints all 16). Code 15 stands
+   0.11 dB over code 14, so the curve has no maximum inside the range. The
+   default code is 0.08 dB under the best at tt, 0.13 dB at ss_cold and
+   1.37 dB at ff_hot, so the aims of +6 dBm at the default code and of 3 dB
+   from the best code at ss_cold and ff_hot are not met.
+
+Well at code 15 under mismatch
+   ``signoff sim signoff/anslo.toml well --corner ss_cold --samples 10``
+   puts code 15 between 0.3636 and 0.3844 V over the 10 samples, over the
+   0.36 V floor of row well_top, and the well stays within 1.62 mV of
+   code / 15 of its feed. CI runs the well rows without mismatch.

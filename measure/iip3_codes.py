@@ -15,7 +15,7 @@ SWEEPS = [
 ]
 FIGURES = ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm")
 CORES = 2
-DESCRIPTION = ("two-tone IIP3 of the whole LNA, schematic netlists, tones at 2.42 and 2.46 GHz, "
+DESCRIPTION = ("two-tone IIP3 of the whole LNA, netlists as signoff/anslo.toml gives them, tones at 2.42 and 2.46 GHz, "
                "-30 dBm available each from 2 x 100 ohm, worst of the two IM3 sides, no mismatch")
 
 
