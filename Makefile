@@ -4,7 +4,7 @@ SEQ := build/seq
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise stab well sleep wake
 
-.PHONY: all seq sim test pytest signoff clean iip3-codes
+.PHONY: all seq sim test pytest signoff clean iip3-codes crossings
 
 all: seq
 
@@ -45,6 +45,10 @@ test: pytest signoff
 # Two-tone IIP3 at every well code at tt and at codes 0, 8 and 15 at ss_cold and ff_hot, run by hand
 iip3-codes: all
 	python3 measure/iip3_codes.py
+
+# Every bench at the supply, temperature and passives crossings that the corners leave out, run by hand
+crossings: all
+	python3 measure/crossings.py
 
 clean:
 	rm -rf build

@@ -111,3 +111,35 @@ and prints its figures. `make test` runs the measurement tests with pytest,
 then `signoff run` on every configuration in signoff/, and prints
 signoff/pending, the list of figures and parts that are not met or not built
 yet.
+
+## Crossings
+
+Beside tt, the five corners pair slow transistors with low supply and high
+resistors and capacitors, and fast ones with the opposite. `make crossings` runs each of
+ac, noise and stab at well codes 0, 8 and 15, and well, sleep and wake, once
+at each crossing that the corners leave out. It runs two `signoff sim` at a
+time, stays out of CI, and takes about five minutes.
+
+| Crossing | Transistors | Supply | Temperature | Resistors and capacitors |
+| --- | --- | --- | --- | --- |
+| ss_cold vdd=1.98 | ss | 1.98 V | -40 C | high |
+| ff_hot vdd=1.62 | ff | 1.62 V | 85 C | low |
+| tt temp=-40 | tt | 1.8 V | -40 C | typical |
+| tt temp=85 | tt | 1.8 V | 85 C | typical |
+| ss_rc_low_cold | ss | 1.62 V | -40 C | low |
+| ss_rc_low_hot | ss | 1.62 V | 85 C | low |
+| ff_rc_high_cold | ff | 1.98 V | -40 C | high |
+| ff_rc_high_hot | ff | 1.98 V | 85 C | high |
+
+The first four run a named corner of signoff/anslo.toml with its supply or
+temperature changed by a second `--at` (commas in one `--at` make a sweep). The last four mix the process with the
+other passives' corner, which the locked corners can't, so they are corners of
+crossings/anslo_crossings.toml, which includes signoff/anslo.toml and adds
+only them.
+
+The script writes build/crossings/table.txt with every printed figure, a star
+on each figure outside its limit and a question mark where signoff did not
+judge the row. It takes the verdict from signoff's own row lines, and judges a
+figure itself only where no row line was printed. A run that prints no figure,
+crashes or times out is listed as failed, and `make crossings` then exits
+non-zero. Each run's log is in build/crossings/logs.
