@@ -35,7 +35,7 @@ JUDGED = {
 }
 SWEPT = ("ac", "noise", "stab")
 PARALLEL = 2
-DESCRIPTION = "ANSLO crossings, schematic netlists, no mismatch, one signoff sim per line"
+DESCRIPTION = "ANSLO crossings, no mismatch, one signoff sim per line"
 
 
 class Run:
@@ -48,6 +48,7 @@ class Run:
         self.code = code
         self.figures = {}
         self.rows = {}
+        self.netlists = ""
         self.failure = None
         self.seconds = None
 
@@ -132,6 +133,9 @@ def parse(run, output, status):
         match = re.match(r"^row ([^,\s]+), ([^:]+)", line)
         if match:
             run.rows[match.group(1)] = match.group(2).strip()
+        match = re.match(r"^Not a sign-off\. (.*?); runs in ", line)
+        if match:
+            run.netlists = match.group(1)
     if len(printed) != 1:
         run.failure = f"{len(printed)} figure lines printed, exit status {status}"
         return
@@ -220,7 +224,8 @@ def table(runs, by_figure):
             cells = [run.crossing, code_text(run), f"{run.seconds:.1f}", "FAILED" if run.failure else "ok"]
             cells += [run.figures.get(name, "-") + marks.get(name, "") for name in names]
             rows.append(cells)
-        lines += [f"## {bench}"] + columns(rows) + [""]
+        netlists = sorted({run.netlists for run in chosen if run.netlists})
+        lines += [f"## {bench}"] + [f"# {text}" for text in netlists] + columns(rows) + [""]
 
     found = [(run, name, spec, judge) for run in runs if not run.failure
              for name, spec, judge, _ in misses(run, by_figure)]

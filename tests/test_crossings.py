@@ -45,6 +45,7 @@ def test_met_figures_are_read():
     crossings.parse(run, output(), 0)
     assert run.failure is None
     assert float(run.figures["gain_min_db"]) == pytest.approx(11.542)
+    assert run.netlists == "Schematic of lna_input, lna_core"
     assert crossings.misses(run, SPECS) == []
 
 

@@ -115,10 +115,10 @@ yet.
 ## Crossings
 
 Beside tt, the five corners pair slow transistors with low supply and high
-resistors and capacitors, and fast ones with the opposite. `make crossings` runs each of
-ac, noise and stab at well codes 0, 8 and 15, and well, sleep and wake, once
-at each crossing that the corners leave out. It runs two `signoff sim` at a
-time, stays out of CI, and takes about five minutes.
+resistors and capacitors, and fast ones with the opposite. `make crossings`
+runs ac, noise and stab at well codes 0, 8 and 15, and well, sleep and wake,
+once at each crossing that the corners leave out. It runs two `signoff sim` at
+a time, stays out of CI, and takes about five minutes.
 
 | Crossing | Transistors | Supply | Temperature | Resistors and capacitors |
 | --- | --- | --- | --- | --- |
@@ -132,14 +132,15 @@ time, stays out of CI, and takes about five minutes.
 | ff_rc_high_hot | ff | 1.98 V | 85 C | high |
 
 The first four run a named corner of signoff/anslo.toml with its supply or
-temperature changed by a second `--at` (commas in one `--at` make a sweep). The last four mix the process with the
-other passives' corner, which the locked corners can't, so they are corners of
-crossings/anslo_crossings.toml, which includes signoff/anslo.toml and adds
-only them.
+temperature changed by a second `--at`, since commas in one `--at` make a
+sweep. The last four mix the process with the other passives' corner, which
+the locked corners can't, so they are corners of crossings/anslo_crossings.toml,
+which includes signoff/anslo.toml and adds only them.
 
-The script writes build/crossings/table.txt with every printed figure, a star
-on each figure outside its limit and a question mark where signoff did not
-judge the row. It takes the verdict from signoff's own row lines, and judges a
-figure itself only where no row line was printed. A run that prints no figure,
-crashes or times out is listed as failed, and `make crossings` then exits
-non-zero. Each run's log is in build/crossings/logs.
+The script writes build/crossings/table.txt with every printed figure, the
+netlists that each bench simulated, a star on each figure outside its limit and
+a question mark where signoff did not judge the row. It takes the verdict from
+signoff's own row lines, and judges a figure itself only where no row line was
+printed. A run that prints no figure, crashes or times out is listed as failed,
+and `make crossings` then exits non-zero. Each run's log is in
+build/crossings/logs.
