@@ -7,7 +7,7 @@ BENCHES := ac noise stab well sleep wake
 LAYOUT := build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq layout plot sim test pytest signoff clean iip3-codes
+.PHONY: all seq layout plot sim test pytest signoff clean iip3-codes crossings
 
 all: seq layout
 
@@ -63,6 +63,10 @@ test: pytest signoff
 # Two-tone IIP3 at every well code at tt and at codes 0, 8 and 15 at ss_cold and ff_hot, run by hand
 iip3-codes: all
 	python3 measure/iip3_codes.py
+
+# Every bench at the supply, temperature and passives crossings that the corners leave out, run by hand
+crossings: all
+	python3 measure/crossings.py
 
 clean:
 	rm -rf build
