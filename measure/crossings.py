@@ -116,10 +116,6 @@ def limit_text(spec):
     return f"at most {spec['max']}{unit}"
 
 
-def outside(spec, value):
-    return ("min" in spec and value < spec["min"]) or ("max" in spec and value > spec["max"])
-
-
 def parse(run, output, status):
     """Figures and row verdicts from the lines that signoff sim printed."""
     figure_line = re.compile(rf"^{re.escape(run.bench)} {re.escape(run.corner)}(?: \S+=\S+)*: (.*)$")
@@ -164,10 +160,7 @@ def is_number(text):
 
 
 def misses(run, by_figure):
-    """Judged figures that a row does not meet, by signoff's row lines where it printed any.
-
-    The mark is * for a figure outside the limit and ? for a row that signoff did not judge.
-    """
+    """Figures whose rows signoff's row lines do not give as met, marked * if missed, else ?"""
     found = []
     for name in JUDGED[run.bench]:
         specs = by_figure[f"{run.bench}.{name}"]
@@ -177,9 +170,9 @@ def misses(run, by_figure):
             judge = ", ".join(f"signoff row {spec['name']} {run.rows[spec['name']]}" for spec in unmet)
             mark = "*" if any(run.rows[spec["name"]].startswith("missed") for spec in unmet) else "?"
         else:
-            unmet = [spec for spec in specs if outside(spec, float(run.figures[name]))]
-            judge = "this script"
-            mark = "*"
+            unmet = specs
+            judge = "no row line printed"
+            mark = "?"
         if unmet:
             found.append((name, unmet[0], judge, mark))
     return found
@@ -229,7 +222,7 @@ def table(runs, by_figure):
 
     found = [(run, name, spec, judge) for run in runs if not run.failure
              for name, spec, judge, _ in misses(run, by_figure)]
-    lines.append("## figures not met")
+    lines.append("## figures not met or not judged")
     if found:
         rows = [["crossing", "bench", "code", "figure", "value", "limit", "judged by"]]
         for run, name, spec, judge in found:

@@ -61,12 +61,12 @@ def test_missed_row_is_noted_from_its_line():
     assert "8.5*" in crossings.table([run], SPECS)
 
 
-def test_figure_without_row_line_is_judged_here():
+def test_figure_without_row_line_is_not_judged():
     print("crossings test: no row line")
     run = ac_run()
     crossings.parse(run, FIGURES.format(gain=8.5) + "\n" + TAIL, 1)
-    [(name, spec, judge, mark)] = crossings.misses(run, SPECS)
-    assert (name, judge, mark) == ("gain_min_db", "this script", "*")
+    marks = {name: (judge, mark) for name, spec, judge, mark in crossings.misses(run, SPECS)}
+    assert marks["gain_min_db"] == ("no row line printed", "?")
 
 
 def test_unjudged_row_is_marked():

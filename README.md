@@ -211,8 +211,7 @@ which includes signoff/anslo.toml and adds only them.
 
 The script writes build/crossings/table.txt with every printed figure, the
 netlists that each bench simulated, a star on each figure outside its limit and
-a question mark where signoff did not judge the row. It takes the verdict from
-signoff's own row lines, and judges a figure itself only where no row line was
-printed. A run that prints no figure, crashes or times out is listed as failed,
+a question mark where signoff did not judge the row. It takes every verdict
+from signoff's own row lines and judges no figure itself. A run that prints no figure, crashes or times out is listed as failed,
 and `make crossings` then exits non-zero. Each run's log is in
 build/crossings/logs.
