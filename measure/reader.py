@@ -46,10 +46,15 @@ def read_text(path):
 
 def read_named_values(path, names):
     """Read 'name = number' lines, each of the given names exactly once and nothing else."""
+    lines = [(number, line) for number, line in enumerate(read_text(path).splitlines(), start=1)
+             if line.strip()]
+    return named_values(path, lines, names)
+
+
+def named_values(path, lines, names):
+    """Values of numbered 'name = number' lines, each of the given names exactly once."""
     values = {}
-    for number, line in enumerate(read_text(path).splitlines(), start=1):
-        if not line.strip():
-            continue
+    for number, line in lines:
         where = f"{path}, line {number}"
         name, equals, text = line.partition("=")
         name = name.strip()

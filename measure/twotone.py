@@ -10,7 +10,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.reader import InputError, finite_number, read_text, report, run, run_folder
+from measure.reader import InputError, finite_number, named_values, read_text, report, run, run_folder
 
 NAMES = ("f1_hz", "f2_hz", "pin_dbm")
 COLUMNS = ["time", "vout"]
@@ -28,20 +28,10 @@ def read_twotone(path):
              if line.strip()]
 
     # Named values come first, up to the header of the columns
-    values = {}
+    named = []
     while lines and "=" in lines[0][1]:
-        number, line = lines.pop(0)
-        where = f"{path}, line {number}"
-        name, _, text = line.partition("=")
-        name = name.strip()
-        if name not in NAMES:
-            raise InputError(f"{where}: unexpected line '{line.strip()}'")
-        if name in values:
-            raise InputError(f"{where}: {name} is given twice")
-        values[name] = finite_number(text.strip(), where)
-    missing = [name for name in NAMES if name not in values]
-    if missing:
-        raise InputError(f"{path}: no value for {', '.join(missing)}")
+        named.append(lines.pop(0))
+    values = named_values(path, named, NAMES)
 
     if not lines:
         raise InputError(f"{path}: no header and no record after the named values")
