@@ -3,8 +3,8 @@
 # Sizes: kit device, fingers, finger width and length in um
 set sizes {
     pair     nfet_01v8      16  5.0  0.15
-    replica  nfet_01v8       4  5.0  0.15
-    tail     nfet_01v8       8  2.0  0.15
+    replica  nfet_01v8       4  3.3  0.15
+    tail     nfet_01v8       6  2.0  0.15
     cascode  nfet_01v8_lvt   8  5.0  0.15
     clamp    nfet_01v8       1  1.0  0.15
 }
@@ -14,7 +14,7 @@ set dummy_fingers 2
 # A unit whose nets are all the row's tap net is a dummy.
 set M1 {pair ginp d1p inp}
 set M3 {pair ginn d1n inn}
-set replica {replica gin gtail replica}
+set replica {replica gin replica_drain replica}
 set well_dummy {replica well well well}
 set Mf1 {tail gtp vss inp}
 set Mf2 {tail gtn vss inn}
@@ -39,9 +39,9 @@ set rows [list \
         out {inp left inn right}] \
     pair [dict create tap well \
         units [list $well_dummy $M1 $M3 $M3 $M1 $M3 $M1 $M1 $M3 $replica] \
-        tracks {{d1p gtail} inp inn {d1n replica}} \
+        tracks {{d1p replica_drain} inp inn {d1n replica}} \
         buses {ginp {0 1 left} ginn {1 0 right} gin {0 1 right}} \
-        out {inp left inn right gtail right replica right}] \
+        out {inp left inn right replica_drain right replica right}] \
     cascodes [dict create tap vss \
         units [list $cascode_dummy $M2 $M4 $M4 $M2 $cascode_dummy] \
         tracks {outp d1p d1n outn} buses {gcasp {0 1 left} gcasn {1 0 right}} \
@@ -55,7 +55,7 @@ set side_links {inp inn}
 # drain from facing the source beside it in metal 1.
 set full_metal {inp inn}
 
-set ports {outp outn inp inn gtp gtn ginp ginn gcasp gcasn gin gtail replica well clamp vdd vss}
+set ports {outp outn inp inn gtp gtn ginp ginn gcasp gcasn gin replica_drain replica well clamp vdd vss}
 
 # Spacings in um
 set tap_width 0.41

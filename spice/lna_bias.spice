@@ -1,6 +1,6 @@
 * ANSLO bias
 
-.subckt lna_bias gin gcas gtail replica en vdd vss
+.subckt lna_bias gin gcas gtail replica replica_drain en vdd vss
 
 * Enable inverter
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -26,7 +26,14 @@ xsup arm enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 p
 xsdet arm nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinj pg arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* Low-overdrive gate for the gcas feed
+* A copy of the reference branch runs a diode at a quarter of a unit's current density, and its 1 um
+* length keeps the gate charge small enough to settle within the wake
+xnlow low nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplow low low vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=8.7 pd=50.32 ps=62.9
+
 * Power-down clamps
+xofflow low en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xoffp pg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xoffn nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoffa arm enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -39,30 +46,36 @@ xoffc gcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 
 * Source node reference
 * A diode like the reference device is nearly flat over temperature, where any I R drop of this bias rises by two thirds
-* One unit feeds the diode and the 265 kohm divider, which sets ref at 0.26 of the diode voltage
-* so that code 15 stays over 0.36 V at ss_cold
+* One unit feeds the diode and the 267 kohm divider, which sets ref at 0.263 of the diode voltage
+* so that code 15 stays over 0.36 V at ss_cold, with mismatch too
 xpz top pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xnz top top vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrtop top ref vss sky130_fd_pr__res_high_po w=0.35 l=210
-xrref ref vss vss sky130_fd_pr__res_high_po w=0.35 l=73
+xrref ref vss vss sky130_fd_pr__res_high_po w=0.35 l=75
 
 * Input gate and cascode gate feeds
 * Six units charge the 4 pF gin bypass with about 30 uA at ss_cold, so gin has settled when clamp falls
-* Three units charge the 3 pF gcas bypass
-* 10 um of res_high_po puts gcas 0.27 V over gin, so M1 keeps 0.32 V of drain-source voltage at typical
-* and 0.22 V at ss_cold, which lowers its output conductance and the noise it adds
+* The gcas feed takes three units' current from its own low-overdrive gate, so it stays in saturation
+* with gcas near 1.45 V at ss_hot, where a mirror unit on pg would need 0.2 V more
+* 7 um of res_high_po puts gcas about 0.2 V over gin, which gives M1 70 mV over vdsat at ss_cold
 xpg gin pg vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32
-xpc gcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=3 ad=6.96 as=6.96 pd=49.16 ps=49.16
-xrc gcas gin vss sky130_fd_pr__res_high_po w=0.35 l=10
+xpc gcas low vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=6 ad=10.44 as=12.18 pd=75.48 ps=88.06
+xrc gcas gin vss sky130_fd_pr__res_high_po w=0.35 l=7
 
 * Core replica
-* Thirty-six units feed a quarter of M1 and a quarter of a tail, both at the core's current density,
-* so gtail holds near 1.17 mA a side at typical and the replica's source sits with the input nodes
+* Twenty-four units feed a sixth of M1 and a sixth of a tail, both at the core's current density,
+* so gtail holds near 1.17 mA a side at typical and the replica's source sits within 11 mV of the
+* input nodes
 * The tail copy keeps the tails' 2 um finger, because copies of another finger width miss the tail's
-* gate voltage by 26 to 75 mV over the corners, and its 0.6 um2 gate keeps the current within about
-* 3% at one sigma
-xpt gtail pg vdd vdd sky130_fd_pr__pfet_01v8 w=432 l=2 nf=36 ad=62.6 as=66.8 pd=442.4 ps=472.0
-xntr replica gtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+* gate voltage by 26 to 75 mV over the corners. Its single finger spreads the core current by about
+* 5% at one sigma, which the match and gain keep margin for.
+xpt gtail pg vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=2 nf=24 ad=41.8 as=45.2 pd=301.0 ps=325.6
+xntr replica gtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Cascode of the M1 replica
+* A sixth of M2 on gcas holds the replica's drain where M1's drain sits, so both see the same
+* drain-induced threshold shift
+xmrc gtail gcas replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=2 ad=0.96 as=1.91 pd=7.18 ps=14.36
 
 * String current into the replica node
 * 3.5 units match the well string's 30 uA at typical, so the tail copy keeps the core's current

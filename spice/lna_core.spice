@@ -1,6 +1,6 @@
 * ANSLO LNA core
 
-.subckt lna_core outp outn inp inn gtp gtn ginp ginn gcasp gcasn gin gtail replica well clamp vdd vss
+.subckt lna_core outp outn inp inn gtp gtn ginp ginn gcasp gcasn gin replica_drain replica well clamp vdd vss
 
 * Input pair in the isolated p-well
 * 16 fingers of 5 um give gm1 + gmb1 near 16.8 mS at 1.16 mA, so the input conductance is near 13 mS
@@ -10,15 +10,15 @@ xm3 d1n ginn inn well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.6
 
 * Replica of M1 for the bias servo
 * It sits in M1's well and carries the well on its body, so the servo tracks the input nodes at every code
-* Four fingers are a quarter of M1, like the bias block's tail copy against the tails
-xmr gtail gin replica well sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.90 as=4.35 pd=21.16 ps=31.74
+* Four fingers of 3.3 um are a sixth of M1, like the bias block's tail copy against the tails
+xmr replica_drain gin replica well sky130_fd_pr__nfet_01v8 w=13.2 l=0.15 nf=4 ad=1.91 as=2.87 pd=14.4 ps=21.6
 
 * Cross-coupled tails
-* 16 um at minimum length gives gmf near 5.8 mS at 1.16 mA with vdsat near 0.19 V. Wider tails buy
-* gain but add their noise, which leads at every corner, so 20 um cost 0.11 dB of NF at ss_hot.
-* Eight fingers of 2 um keep the gate resistance near 7 ohm
-xmf1 inp gtp vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xmf2 inn gtn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+* 12 um at minimum length gives gmf near 4.9 mS at 1.16 mA. Wider tails buy gain but add their
+* noise, which leads at every corner, and lower the input conductance, which leaves S11 at -7.6 dB
+* with fast transistors, high resistors and capacitors and -40 C for 16 um
+xmf1 inp gtp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+xmf2 inn gtn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
 * Cascodes
 * Low-threshold devices keep gcas under the bias mirror's headroom at 1.62 V
