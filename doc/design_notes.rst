@@ -190,9 +190,12 @@ Noise
 Gate resistance
    The kit's models have no gate resistance, so spice/anslo.spice carries
    one resistor in series with each gate port of the core, from fingers
-   contacted at both ends at 48 ohm/sq: 8.3 ohm for M1 and M3, 6.7 ohm for
-   the tails and 16.7 ohm for the cascodes. With the first cut's sizes NF
-   rose from 5.66 to 5.83 dB at ss_hot, against the 6 dB limit.
+   contacted at both ends at 48 ohm/sq. With the first cut's sizes NF rose
+   from 5.66 to 5.83 dB at ss_hot, against the 6 dB limit. The first
+   estimates left out the poly contacts. The drawn core has one contact at
+   each finger end, and Magic's tech file gives a poly contact 152 ohm, so
+   the estimates are now 13.1 ohm for M1 and M3, 21.6 ohm for the tails and
+   26.2 ohm for the cascodes, which cost 0.07 dB of NF at ss_hot.
 
 Noise contributions
    ``signoff sim signoff/anslo.toml`` on a copy of the noise deck that
@@ -206,26 +209,26 @@ Noise contributions
         - tt
         - ss_hot
       * - Tails Mf1 and Mf2
-        - 52.3 %
-        - 41.8 %
+        - 42.8 %
+        - 33.6 %
       * - Input pair M1 and M3
-        - 28.0 %
-        - 36.1 %
+        - 32.6 %
+        - 39.9 %
       * - Coil loss resistors
-        - 14.0 %
-        - 15.2 %
+        - 15.6 %
+        - 16.6 %
       * - Cascodes M2 and M4
-        - 2.9 %
-        - 4.2 %
+        - 3.4 %
+        - 5.0 %
       * - Gate resistors of M1 and M3
-        - 1.4 %
-        - 1.6 %
+        - 2.6 %
+        - 2.8 %
       * - Gate resistors of the tails
-        - 1.2 %
-        - 0.7 %
+        - 2.5 %
+        - 1.6 %
 
-   NF is 4.65 dB at tt and 5.38 dB at ss_hot there. With the extracted
-   core it is 4.80 dB at tt and 5.61 dB at ss_hot and code 15.
+   NF is 4.57 dB at tt and 5.34 dB at ss_hot there. With the extracted
+   core it is 4.72 dB at tt and 5.56 dB at ss_hot.
 
 Noise margin lost to the gate resistors and the layout
    With the gate resistors in place and the core extracted, NF reached
@@ -236,7 +239,7 @@ Noise margin lost to the gate resistors and the layout
    each column's metal 1 only at its own track, except on the input
    columns, whose li alone would put about 5 ohm in series with each input
    that the capacitance-only extraction would not see. d1p to inp fell
-   from 15.6 to 9.1 fF. The circuit then gained margin three ways, each
+   from 15.6 to 9.2 fF. The circuit then gained margin three ways, each
    run on the schematic at every corner and code. The table gives NF at
    ss_hot and code 15 and at tt and code 8.
 
@@ -264,13 +267,16 @@ Noise margin lost to the gate resistors and the layout
         - 4.80, 4.61, 4.53, 4.47 dB
 
    Narrower tails lower gmf, which costs gain but lowers the tails' noise,
-   which leads at every corner. The tails are eight fingers of 2 um,
-   16 um in all, because narrower fingers leave no room for the row's
-   tracks and 14 um would need an odd count, which the common-centroid row
-   does not take. Longer tails were worse, because their larger gate
-   capacitance takes part of the cross-coupling, and 0.35 um tails put S11
-   at -7.96 dB at ss_cold. The margin to the 6 dB limit is now 0.39 dB on
-   the extracted core. The 4.5 dB stretch row at tt is missed by 0.30 dB after these
+   which leads at every corner. Narrower tails also raise the input
+   conductance where the bias runs low. With fast transistors, high
+   resistors and capacitors and -40 C, 16 um tails left S11 at -7.64 dB,
+   and 12 um tails give -8.21 dB. The tails are six fingers of 2 um,
+   since narrower fingers leave no room for the row's tracks, the tail copy
+   is one such finger and the M1 replica four fingers of 3.3 um, a sixth of
+   each. Longer tails were worse, because their larger gate capacitance
+   takes part of the cross-coupling, and 0.35 um tails put S11 at -7.96 dB
+   at ss_cold. The margin to the 6 dB limit is now 0.42 dB on the extracted
+   core. The 4.5 dB stretch row at tt is missed by 0.22 dB after these
    three attempts.
 
 Tail fingers of 2.5 um
@@ -280,7 +286,7 @@ Tail fingers of 2.5 um
 
 Supply power
    The core current rose from 0.98 to 1.16 mA a side for the noise margin,
-   and supply power from 4.24 to 5.00 mW at typical (wake bench).
+   and supply power from 4.24 to 4.88 mW at typical (wake bench).
 
 Match at the top codes
 ----------------------
@@ -289,16 +295,33 @@ Input nodes rose with the code
    S11 reached -7.96 dB at ss_cold and code 15, because the bias replica of
    M1 had its body on vss while M1's body is the well, so the input nodes
    rose 24 mV from code 8 to 15 while the replica stayed. The replica now
-   sits in M1's well in lna_core with the well on its body. The input nodes
-   sit 14 to 28 mV under the replica over the corners and move 1 to 4 mV
-   from code 0 to 15 (operating point, schematic, tt, ss_cold and ff_hot).
-   The worst S11 is now -9.12 dB at ss_cold and code 15, on the extracted
-   core.
+   sits in M1's well in lna_core with the well on its body, and the input
+   nodes move 1 to 4 mV from code 0 to 15. The worst S11 is now -9.52 dB at
+   ss_cold and code 15, on the extracted core.
+
+Replica drain on gtail
+   With its drain on gtail the M1 replica saw 0.53 to 0.64 V against M1's
+   0.20 to 0.33 V, and its drain-induced threshold shift held the replica
+   node 14 to 39 mV over the input nodes. A sixth-size copy of the cascode
+   on gcas now holds the replica's drain where M1's drain sits, and the
+   input nodes sit within 15 mV of the replica at every corner but ff_cold,
+   where the string current's error below leaves 28 mV.
+
+gcas feed in triode
+   With 10 um of offset resistor, gcas reached 1.48 V at ss_hot and the
+   gcas feed, a mirror unit on pg with 0.2 V of overdrive, sat 60 mV into
+   triode, which cut its current by a sixth and the servo's loop gain from
+   31 to 14 dB. The feed now takes its gate from its own diode at a quarter
+   of the unit's current density, and the offset resistor is 7 um, which
+   leaves the feed 28 mV in saturation at ss_hot and M1 70 mV over vdsat
+   at ss_cold.
 
 String current into the replica node
    The 3.5 mirror units that feed the well string's current into the
-   replica node follow the bias and not the string, so at ss_cold the core
-   runs 4.2% under its share of the replica current (operating point,
+   replica node follow the bias and not the string, so the tail copy runs
+   off the replica's current by the difference. With the replicas at a
+   sixth of the core the error weighs more, and the core runs 4% under its
+   share at ss_cold, 6% at ff_cold and 3% over at ss_hot (operating point,
    schematic). This is still open.
 
 Layout
@@ -432,7 +455,10 @@ Two-tone IIP3 against the code
    from the best code at ss_cold and ff_hot are not met.
 
 Well at code 15 under mismatch
-   ``signoff sim signoff/anslo.toml well --corner ss_cold --samples 10``
-   puts code 15 between 0.3636 and 0.3844 V over the 10 samples, over the
-   0.36 V floor of row well_top, and the well stays within 1.62 mV of
-   code / 15 of its feed. CI runs the well rows without mismatch.
+   ``signoff sim signoff/anslo.toml well --corner ss_cold --samples 10
+   --seed 4`` put code 15 at 0.3589 V, under the 0.36 V floor of row
+   well_top. The reference divider now sets ref 2.7% higher, and with seeds
+   1 and 4 code 15 lies between 0.3658 and 0.3934 V over the 20 samples,
+   with the well within 1.70 mV of code / 15 of its feed. Code 15 reads
+   0.433 V at ff_hot without mismatch. CI runs the well rows without
+   mismatch.

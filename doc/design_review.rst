@@ -196,8 +196,7 @@ transistor two-tone.
      - Serious
      - The replica of M1 moved into M1's well in lna_core and carries the
        well on its body, so the input nodes move under 4 mV over the codes.
-       The core current rose by a fifth and M1 got 0.1 V more drain-source
-       voltage, and S11 is -9.12 dB at worst.
+       The core current rose by a fifth, and S11 is -9.52 dB at worst.
      - Row s11 at codes 0, 8 and 15 at every corner, on the extracted
        core.
    * - D3
@@ -206,7 +205,7 @@ transistor two-tone.
      - The top carries an estimated resistor in series with each gate port
        of the core, from fingers contacted at both ends. Narrower tails at
        minimum length, more core current and less drain-to-source wiring in
-       the layout brought the margin back to 0.39 dB at ss_hot.
+       the layout brought the margin back to 0.42 dB at ss_hot.
      - Row nf at codes 0, 8 and 15 at every corner, on the extracted core.
    * - D4
      - The worst figures printed left out the codes and the crossings of
@@ -214,3 +213,48 @@ transistor two-tone.
      - Minor
      - Rows at the three codes, and one recorded run at each crossing.
      - The rows, and the crossings in the design notes.
+
+Review of the changed core and bias
+-----------------------------------
+
+The replica's move into the well, the split gate ports, the resized tails
+and the drawn core changed the architecture, so a reviewer who had no part
+in these changes worked cases through them by simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With mismatch at ss_cold (seed 4), code 15 put the well at
+       0.3589 V, under the 0.36 V floor of row well_top.
+     - Minor
+     - The reference divider sets ref 2.7% higher.
+     - One recorded run of 20 samples at ss_cold, in the design notes.
+   * - H1
+     - The gcas feed sat 60 mV into triode at ss_hot, which cut the servo's
+       loop gain from 31 to 14 dB.
+     - Minor
+     - The feed takes its gate from its own low-overdrive diode, and the
+       gcas offset resistor is 7 um.
+     - An operating point at every corner and crossing, in the design
+       notes.
+   * - R1
+     - The M1 replica's drain sat on gtail, 0.3 V over M1's drain, so the
+       replica node stood up to 39 mV over the input nodes and the core ran
+       up to 12% under its share of the replica current with mismatch.
+     - Minor
+     - A cascode copy on gcas holds the replica's drain at M1's drain
+       voltage. The share error left by the string current stays open.
+     - Listed as replica_string_current in signoff/pending.
+   * - G1
+     - The gate resistor estimates left out the 152 ohm poly contact at
+       each finger end, which cost 0.07 dB of NF at ss_hot.
+     - Minor
+     - The estimates count the contacts.
+     - Row nf at every corner and code.

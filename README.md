@@ -79,24 +79,24 @@ worst is the worst corner, code or sample.
 
 | Figure | Limit | Typical | Worst | Worst at |
 | --- | --- | --- | --- | --- |
-| Voltage gain, 2.40 to 2.48 GHz | at least 9 dB | 13.58 dB | 11.63 dB | ss_cold, code 15 |
-| Voltage gain, mismatch samples | at least 9 dB | | 11.42 dB | ss_cold sample 10 |
-| Noise figure at 2.44 GHz | at most 6 dB | 4.80 dB | 5.61 dB | ss_hot, code 15 |
-| Differential S11 | at most -8 dB | -10.22 dB | -9.12 dB | ss_cold, code 15 |
-| Differential-mode K, 0.1 to 20 GHz | above 1 | 7.40 | 3.43 | ff_cold, code 8 |
-| Differential-mode K, mismatch samples | above 1 | | 3.28 | ff_cold sample 4 |
-| Common-mode input conductance | above 0 mS | 0.89 mS | 0.61 mS | ff_hot, code 15 |
+| Voltage gain, 2.40 to 2.48 GHz | at least 9 dB | 13.23 dB | 11.27 dB | ss_cold, code 15 |
+| Voltage gain, mismatch samples | at least 9 dB | | 10.94 dB | ss_cold sample 3 |
+| Noise figure at 2.44 GHz | at most 6 dB | 4.72 dB | 5.58 dB | ss_hot, code 15 |
+| Differential S11 | at most -8 dB | -10.44 dB | -9.52 dB | ss_cold, code 15 |
+| Differential-mode K, 0.1 to 20 GHz | above 1 | 6.70 | 3.32 | ff_cold, code 0 |
+| Differential-mode K, mismatch samples | above 1 | | 3.20 | ff_cold sample 6 |
+| Common-mode input conductance | above 0 mS | 0.94 mS | 0.65 mS | ff_hot, code 15 |
 | Power-down current | at most 1 uA | 0.006 uA | 0.051 uA | ff_hot |
-| Supply current settled after pd falls | at most 1 us | 0.51 us | 0.57 us | ss_hot |
+| Supply current settled after pd falls | at most 1 us | 0.51 us | 0.57 us | ss_cold |
 | READY after pd falls | at most 1 us | 0.81 us | 0.81 us | every corner |
-| READY after the current settles | at least 0 us | 0.30 us | 0.24 us | ss_hot |
-| Supply current after wake | at least 1 mA | 2.78 mA | 1.57 mA | ss_cold |
-| Supply power | at most 8 mW | 5.00 mW | | |
-| Well at code 15 | 0.36 to 0.45 V | 0.394 V | 0.378 V | ss_cold |
+| READY after the current settles | at least 0 us | 0.30 us | 0.24 us | ss_cold |
+| Supply current after wake | at least 1 mA | 2.71 mA | 1.54 mA | ss_cold |
+| Supply power | at most 8 mW | 4.88 mW | | |
+| Well at code 15 | 0.36 to 0.45 V | 0.399 V | 0.382 V | ss_cold |
 | IIP3, default code | at least -10 dBm | not built | | |
 | Model gain against transistors | within 1 dB | not built | | |
 
-The noise figure misses the 4.5 dB stretch row at typical by 0.30 dB. The
+The noise figure misses the 4.5 dB stretch row at typical by 0.22 dB. The
 sequencer's self-checking bench and its reset test pass with no failure and no
 unknown output. The model and the sequencer's flow are not built yet, and
 signoff/pending lists them with every other open item.
@@ -122,7 +122,7 @@ script prints the isolated p-well's area and perimeter, which the well junction
 | Row, from the bottom | Units from the left | Fingers a unit | Tap ring |
 | --- | --- | --- | --- |
 | Clamps | xcgtp, xcwell, xcgtn | 1 | vss |
-| Tails | dummy, Mf1, Mf2, Mf2, Mf1, dummy | 4, dummies 2 | vss |
+| Tails | dummy, Mf1, Mf2, Mf2, Mf1, dummy | 3, dummies 2 | vss |
 | Input pair | well dummy, M1, M3, M3, M1, M3, M1, M1, M3, replica | 4 | well, inside an n-well ring on vdd over the deep n-well |
 | Cascodes | dummy, M2, M4, M4, M2, dummy | 4, dummies 2 | vss |
 
@@ -147,8 +147,8 @@ transistors.
 | LVS against spice/lna_core.spice | match |
 | Cell | 43.41 x 39.60 um, 1719.0 um2 |
 | Isolated p-well | 35.41 x 10.70 um, 378.89 um2, perimeter 92.22 um |
-| Extracted wiring capacitance | 260.7 fF |
-| Gain, 2.40 to 2.48 GHz, at least 9 dB | 13.58 dB at tt, 11.64 dB worst at ss_cold |
+| Extracted wiring capacitance | 257.5 fF |
+| Gain, 2.40 to 2.48 GHz, at least 9 dB | 13.23 dB at tt, 11.33 dB worst at ss_cold |
 
 The wiring capacitance that costs the most noise figure sits between each
 pair device's drain and source, mostly in the li columns themselves. The input
@@ -156,10 +156,10 @@ tracks cross each other's full-height columns, which gives most of inn to inp.
 
 | Net pair | Extracted |
 | --- | --- |
-| d1p to inp, d1n to inn | 8.6 fF, 8.9 fF |
+| d1p to inp, d1n to inn | 9.2 fF, 9.4 fF |
 | d1p to outp, d1n to outn | 3.4 fF, 3.3 fF |
-| d1n to d1p, inn to inp, gtn to gtp | 1.6 fF, 2.8 fF, 1.3 fF |
-| gtp to vss, gtn to vss | 4.8 fF, 5.3 fF |
+| d1n to d1p, inn to inp, gtn to gtp | 1.6 fF, 3.2 fF, 1.2 fF |
+| gtp to vss, gtn to vss | 4.2 fF, 4.6 fF |
 
 The planted fault tests/faults/well_stack_open.patch leaves the well's via
 stack without its li contact, and LVS catches it.
