@@ -388,71 +388,116 @@ Two-tone IIP3 against the code
         - Upper side (dBm)
       * - tt
         - 0
-        - 1.33
-        - 1.86
-        - 1.33
+        - 1.42
+        - 1.93
+        - 1.42
       * - tt
         - 4
-        - 1.29
-        - 1.82
-        - 1.29
+        - 1.35
+        - 1.86
+        - 1.35
       * - tt
         - 8
-        - 1.25
+        - 1.26
         - 1.78
-        - 1.25
+        - 1.26
       * - tt
         - 12
-        - 1.19
-        - 1.72
-        - 1.19
-      * - tt
-        - 14
-        - 1.16
-        - 1.68
-        - 1.16
+        - 1.15
+        - 1.66
+        - 1.15
       * - tt
         - 15
-        - 1.27
-        - 1.79
-        - 1.27
+        - 1.04
+        - 1.55
+        - 1.04
       * - ss_cold
         - 0
-        - -2.98
-        - -2.98
-        - -2.54
+        - -3.02
+        - -3.02
+        - -2.57
       * - ss_cold
         - 8
-        - -3.11
-        - -3.11
-        - -2.67
+        - -3.18
+        - -3.18
+        - -2.72
       * - ss_cold
         - 15
-        - -3.26
-        - -3.26
-        - -2.82
+        - -3.39
+        - -3.39
+        - -2.92
       * - ff_hot
         - 0
-        - 6.08
-        - 7.60
-        - 6.08
+        - 5.17
+        - 6.51
+        - 5.17
       * - ff_hot
         - 8
-        - 4.71
-        - 6.12
-        - 4.71
+        - 5.12
+        - 6.45
+        - 5.12
       * - ff_hot
         - 15
-        - 4.68
-        - 6.07
-        - 4.68
+        - 5.04
+        - 6.36
+        - 5.04
 
-   At tt IIP3 falls by 0.01 dB a code from code 0 to 14, and every code in
-   between lies on that line (the run prints all 16). Code 15 stands
-   0.11 dB over code 14, so the curve has no maximum inside the range. The
-   default code is 0.08 dB under the best at tt, 0.13 dB at ss_cold and
-   1.37 dB at ff_hot, so the aims of +6 dBm at the default code and of 3 dB
-   from the best code at ss_cold and ff_hot are not met.
+   At tt IIP3 falls steadily with the code, from +1.42 dBm at code 0 to
+   +1.04 dBm at code 15, with every code between on the same slope (the
+   run prints all 16), so the curve has its maximum at code 0, an end of
+   the range. The default code is 0.16 dB under the best at tt, 0.16 dB at
+   ss_cold and 0.05 dB at ff_hot, so the aims of +6 dBm at the default
+   code and of 3 dB from the best code at ss_cold and ff_hot are not met.
+
+Crossings
+   ``make crossings`` runs ac, noise and stab at codes 0, 8 and 15, and
+   well, sleep and wake, at the eight crossings that the corners leave out:
+   ss at 1.98 V and -40 C, ff at 1.62 V and 85 C, tt at -40 and 85 C, ss
+   with low resistors and capacitors at -40 and 85 C, and ff with high ones
+   at -40 and 85 C, with lna_core extracted. It writes
+   build/crossings/table.txt and takes every verdict from signoff's row
+   lines. On the 16 um tails, ff with high resistors and capacitors at
+   -40 C left S11 at -7.64 dB, because the constant-gm bias runs the core
+   lowest there and the input conductance fell to 2.9 mS against 5 mS.
+   With the 12 um tails every figure meets its limit at every crossing.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Worst
+        - At
+      * - Gain
+        - 10.93 dB
+        - ff, high R and C, -40 C, code 15
+      * - NF
+        - 5.63 dB
+        - ff, high R and C, 85 C, code 15
+      * - S11
+        - -8.21 dB
+        - ff, high R and C, -40 C, code 15
+      * - K
+        - 3.56
+        - ff at 1.62 V and 85 C, code 0
+      * - Common-mode input conductance
+        - 0.69 mS
+        - ss, low R and C, 85 C, code 0
+      * - Well at code 15
+        - 0.376 to 0.415 V
+        - over the crossings
+      * - Power-down current
+        - 0.051 uA
+        - ff, high R and C, 85 C
+      * - Settle after pd falls
+        - 0.62 us
+        - ff, high R and C, -40 C
+      * - READY after the current settles
+        - 0.19 us
+        - ff, high R and C, -40 C
+
+   At the crossing of ss, low resistors and capacitors and 85 C, the beta
+   multiplier's xnb and the gcas feed sit 69 and 44 mV into triode (an
+   operating point with the core as schematic), with every figure still met.
 
 Well at code 15 under mismatch
    ``signoff sim signoff/anslo.toml well --corner ss_cold --samples 10

@@ -7,7 +7,7 @@ carry more than the 10 mS a side that the 200 ohm match allows and the gain
 rises above the matched limit. The input pair sits in an isolated p-well whose
 voltage is set by a four-bit code. The well was meant to bias the body so that
 the third-order terms of gm and gmb cancel, but the code moves IIP3 by under
-0.2 dB at typical, and no code cancels the cubic (see Results). Between packets the LNA sleeps under a microamp, and a
+0.4 dB at typical, and no code cancels the cubic (see Results). Between packets the LNA sleeps under a microamp, and a
 small sequencer clocked at 32 MHz wakes it in under a microsecond.
 
 ```
@@ -64,9 +64,9 @@ The well code selects one of 16 taps of a string that is fed from the replica
 of the input source node. Code 0 ties the well to vss and code 15 puts it at
 the source node voltage, near 0.4 V. The replica of M1 sits in M1's well, so
 the input nodes stay within 4 mV of where they sit at code 0 over the whole
-code range. At tt the code moves IIP3 only between +1.16 and +1.33 dBm, and
-every RF row holds at codes 0, 8 and 15, so you can leave it at its default
-of 8. At ff_hot code 0 gives 1.4 dB more IIP3 than code 8.
+code range. At tt IIP3 falls from +1.42 dBm at code 0 to +1.04 dBm at code
+15, and every RF row holds at codes 0, 8 and 15, so you can leave the code at
+its default of 8.
 
 ## Results
 
@@ -102,10 +102,11 @@ unknown output. The model and the sequencer's flow are not built yet, and
 signoff/pending lists them with every other open item.
 
 A transistor two-tone on the same netlists (`make iip3-codes`, tones at 2.42
-and 2.46 GHz of -30 dBm available each) gives IIP3 of +1.25 dBm at tt and code
-8, +1.33 dBm at code 0 and +1.27 dBm at code 15, -3.11 dBm at ss_cold and
-+4.71 dBm at ff_hot. The code does not trim it, which signoff/pending lists as
-body_bias_trim.
+and 2.46 GHz of -30 dBm available each) gives IIP3 of +1.26 dBm at tt and code
+8, -3.18 dBm at ss_cold and +5.12 dBm at ff_hot. The code does not trim it,
+which signoff/pending lists as body_bias_trim. `make crossings` runs the
+benches at the crossings of supply, temperature and passives that the corners
+leave out, and every figure meets its limit there.
 
 ## Layout
 
@@ -190,7 +191,7 @@ Beside tt, the five corners pair slow transistors with low supply and high
 resistors and capacitors, and fast ones with the opposite. `make crossings`
 runs ac, noise and stab at well codes 0, 8 and 15, and well, sleep and wake,
 once at each crossing that the corners leave out. It runs two `signoff sim` at
-a time, stays out of CI, and takes about five minutes.
+a time, stays out of CI, and takes about ten minutes.
 
 | Crossing | Transistors | Supply | Temperature | Resistors and capacitors |
 | --- | --- | --- | --- | --- |
