@@ -16,7 +16,7 @@ xrb nr vss vss sky130_fd_pr__res_high_po w=1.41 l=40
 
 * Mirror
 * One unit is 12 um of 2 um long PMOS carrying 8 uA at typical, long for the ratio and wide enough
-* to leave xnb and xpc in saturation at ss_hot
+* to leave xnb in saturation at ss_hot
 xpa nb pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xpb pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
@@ -64,8 +64,8 @@ xrc gcas gin vss sky130_fd_pr__res_high_po w=0.35 l=7
 
 * Core replica
 * Twenty-four units feed a sixth of M1 and a sixth of a tail, both at the core's current density,
-* so gtail holds near 1.17 mA a side at typical and the replica's source sits within 11 mV of the
-* input nodes
+* so gtail holds near 1.17 mA a side at typical and the replica's source sits within 15 mV of the
+* input nodes, and within 32 mV at ff_cold, where the string current's error grows
 * The tail copy keeps the tails' 2 um finger, because copies of another finger width miss the tail's
 * gate voltage by 26 to 75 mV over the corners. Its single finger spreads the core current by about
 * 5% at one sigma, which the match and gain keep margin for.

@@ -3,8 +3,8 @@
 .subckt lna_core outp outn inp inn gtp gtn ginp ginn gcasp gcasn gin replica_drain replica well clamp vdd vss
 
 * Input pair in the isolated p-well
-* 16 fingers of 5 um give gm1 + gmb1 near 16.8 mS at 1.16 mA, so the input conductance is near 13 mS
-* at typical and 9.3 mS at ss_cold, where the constant-gm bias runs 0.68 mA
+* 16 fingers of 5 um give gm1 + gmb1 near 16.7 mS at 1.17 mA, so the input conductance is near 14 mS
+* at typical and 10 mS at ss_cold, where the constant-gm bias runs 0.68 mA
 xm1 d1p ginp inp well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.60 pd=95.22 ps=84.64
 xm3 d1n ginn inn well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.60 pd=95.22 ps=84.64
 
@@ -14,7 +14,7 @@ xm3 d1n ginn inn well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.6
 xmr replica_drain gin replica well sky130_fd_pr__nfet_01v8 w=13.2 l=0.15 nf=4 ad=1.91 as=2.87 pd=14.4 ps=21.6
 
 * Cross-coupled tails
-* 12 um at minimum length gives gmf near 4.9 mS at 1.16 mA. Wider tails buy gain but add their
+* 12 um at minimum length gives gmf near 4.7 mS at 1.17 mA. Wider tails buy gain but add their
 * noise, which leads at every corner, and lower the input conductance, which leaves S11 at -7.6 dB
 * with fast transistors, high resistors and capacitors and -40 C for 16 um
 xmf1 inp gtp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
