@@ -5,11 +5,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise stab well sleep wake
 
 LAYOUT := build/layout
+MODEL := build/model
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq layout plot sim test pytest signoff clean iip3-codes crossings
+.PHONY: all seq layout model plot sim test pytest signoff clean iip3-codes iip3-model two-tone-extracted crossings
 
-all: seq layout
+all: seq layout model
 
 # Build the sequencer for co-simulation and for the sleep bench
 seq: $(SEQ)/anslo_seq.spice $(SEQ)/anslo_seq.vvp
@@ -29,6 +30,13 @@ layout: $(LAYOUT)/lna_core.gds
 $(LAYOUT)/lna_core.gds: layout/lna_core.tcl
 	$(MAGIC) layout/lna_core.tcl
 	test -f $@
+
+# Compile the behavioural model for ngspice
+model: $(MODEL)/anslo_lna.osdi
+
+$(MODEL)/anslo_lna.osdi: model/anslo_lna.va
+	mkdir -p $(MODEL)
+	openvaf model/anslo_lna.va -o $@
 
 # Plot the drawn core for the documents
 plot: doc/lna_core.png
@@ -63,6 +71,15 @@ test: pytest signoff
 # Two-tone IIP3 at every well code at tt and at codes 0, 8 and 15 at ss_cold and ff_hot, run by hand
 iip3-codes: all
 	python3 measure/iip3_codes.py
+
+# Model IIP3 against code at every corner, recorded in doc/iip3_model.txt, run by hand
+iip3-model: all
+	python3 measure/iip3_record.py model
+
+# Transistor two-tone at tt at the default and the model's best code, recorded in
+# doc/iip3_extracted.txt beside the model, run by hand
+two-tone-extracted: all
+	python3 measure/iip3_record.py extracted
 
 # Every bench at the supply, temperature and passives crossings that the corners leave out, run by hand
 crossings: all

@@ -39,6 +39,22 @@ def final_current(time, current):
     return area / (time[-1] - start)
 
 
+def settle_time(time, current, start, final):
+    """Last time after start at which the current enters 5% of final and stays there."""
+    after = time > start
+    span_time = np.concatenate(([start], time[after]))
+    span_current = np.concatenate(([np.interp(start, time, current)], current[after]))
+    outside = np.nonzero(np.abs(span_current - final) > SETTLE_BAND * final)[0]
+    if len(outside) and outside[-1] == len(span_time) - 1:
+        raise InputError("the supply current is still outside 5% of its final value at the end of the run")
+    if not len(outside):
+        return start
+    k = outside[-1]
+    edge = final * (1 + SETTLE_BAND if span_current[k] > final else 1 - SETTLE_BAND)
+    share = (edge - span_current[k]) / (span_current[k + 1] - span_current[k])
+    return span_time[k] + share * (span_time[k + 1] - span_time[k])
+
+
 def wake_figures(time, current, ready, pd, vdd):
     """Settle and ready times in us, ready after settle in us, final current in mA and power in mW."""
     if len(time) < 3 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
@@ -59,20 +75,7 @@ def wake_figures(time, current, ready, pd, vdd):
     if final <= 0:
         raise InputError(f"final supply current {final:.4g} A is not positive")
 
-    # Find the last time the current is outside the band after the wake
-    after = time > wake
-    settle_time = np.concatenate(([wake], time[after]))
-    settle_current = np.concatenate(([np.interp(wake, time, current)], current[after]))
-    outside = np.nonzero(np.abs(settle_current - final) > SETTLE_BAND * final)[0]
-    if len(outside) and outside[-1] == len(settle_time) - 1:
-        raise InputError("the supply current is still outside 5% of its final value at the end of the run")
-    if len(outside):
-        k = outside[-1]
-        edge = final * (1 + SETTLE_BAND if settle_current[k] > final else 1 - SETTLE_BAND)
-        share = (edge - settle_current[k]) / (settle_current[k + 1] - settle_current[k])
-        settled = settle_time[k] + share * (settle_time[k + 1] - settle_time[k])
-    else:
-        settled = wake
+    settled = settle_time(time, current, wake, final)
 
     # Find the last rise of ready after the wake
     rises = [t for t in crossings(time, ready, half, rising=True) if t >= wake]
