@@ -7,7 +7,7 @@ BENCHES := ac noise stab well sleep wake
 LAYOUT := build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq layout plot sim test pytest signoff clean iip3-codes crossings
+.PHONY: all seq layout plot plots sim test pytest signoff clean iip3-codes crossings
 
 all: seq layout
 
@@ -35,6 +35,10 @@ plot: doc/lna_core.png
 
 doc/lna_core.png: $(LAYOUT)/lna_core.gds doc/plot_layout.py
 	$(PYTHON_EXE) doc/plot_layout.py $(PDK_ROOT)
+
+# Simulate the datasheet's curves and draw them into doc/, run by hand
+plots: all
+	python3 doc/plot_datasheet.py
 
 # Run every bench once at the typical corner
 sim: all

@@ -14,6 +14,20 @@ FIGURES = ("gain_min_db", "s11_max_db", "gain_db", "k_min", "gcm_min_ms")
 DECKS = {"ac": [], "stab": ["stab.txt"], "noise": ["noise.txt"], "twotone": ["twotone.txt"]}
 
 
+def bench_lines(deck, lines):
+    """Deck lines without the cells, with the bench's own included files written in place."""
+    body = []
+    for line in lines:
+        if line.startswith(".include ../spice/"):
+            continue
+        if line.startswith(".include "):
+            included = deck.parent / line.split()[1]
+            body += bench_lines(included, included.read_text().splitlines())
+            continue
+        body.append(line)
+    return body
+
+
 def unbiased_deck(deck, cells):
     """The bench deck with the kit models, the cells and en tied to vss."""
     pdk = os.environ.get("PDK_ROOT")
@@ -24,15 +38,7 @@ def unbiased_deck(deck, cells):
         ".param vdd=1.8",
         ".temp 27",
     ] + [f".include {cell}" for cell in cells]
-
-    body = []
-    for line in lines[1:]:
-        if line.startswith(".include ../spice/"):
-            continue
-        if line.startswith(".include "):
-            line = f".include {deck.parent / line.split()[1]}"
-        body.append(line)
-    text = "\n".join([lines[0]] + header + body) + "\n"
+    text = "\n".join([lines[0]] + header + bench_lines(deck, lines[1:])) + "\n"
 
     # Hold en low in place of the supply
     held, count = re.subn(r"^ven en 0 \{vdd\}$", "ven en 0 0", text, flags=re.MULTILINE)
