@@ -1,0 +1,5 @@
+# ANSLO xschem set-up
+
+# Find the project's symbols, then xschem's own devices
+set XSCHEM_LIBRARY_PATH [file dirname [file normalize [info script]]]
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices

@@ -96,6 +96,18 @@ worst is the worst corner, code or sample.
 | IIP3, default code | at least -10 dBm | not built | | |
 | Model gain against transistors | within 1 dB | not built | | |
 
+`make plots` draws the curves behind these figures at well code 8 into
+doc/gain_s11.png (gain and differential S11 from 2.2 to 2.7 GHz at the five
+corners), doc/noise_figure.png (noise figure over the same span, taken from
+the input-referred density as measure/nf.py takes it at 2.44 GHz) and
+doc/wake.png (supply current, pd, en, clamp and READY at tt). The benches
+bench/ac_plot.spice, bench/noise_plot.spice and bench/wake_plot.spice include
+the circuits of the ac, noise and wake rows, and doc/plot_datasheet.py runs
+them one at a time through `signoff sim doc/anslo_datasheet.toml`, which
+includes signoff/anslo.toml, so lna_core is extracted as in sign-off. The
+script stops on a run that fails or leaves a missing or garbled curve file,
+and each plot names its run in its bottom line. It stays out of CI.
+
 The noise figure misses the 4.5 dB stretch row at typical by 0.22 dB. The
 sequencer's self-checking bench and its reset test pass with no failure and no
 unknown output. The model and the sequencer's flow are not built yet, and
@@ -168,7 +180,7 @@ stack without its li contact, and LVS catches it.
 ## Set-up
 
 The project needs the machine's EDA tools (ngspice, Icarus Verilog, Yosys,
-Magic, and KLayout's Python module in $PYTHON_EXE for the plot) with
+Magic, xschem, and KLayout's Python module in $PYTHON_EXE for the layout plot) with
 the SKY130 kit under PDK_ROOT, and the sign-off command `signoff`. Only a run
 whose last line is SIGNOFF PASS is signed off. You set up a clone with these two
 commands:
@@ -184,6 +196,24 @@ and prints its figures. `make test` runs the measurement tests with pytest,
 then `signoff run` on every configuration in signoff/, and prints
 signoff/pending, the list of figures and parts that are not met or not built
 yet.
+
+## Schematic symbols
+
+You place the macro in an xschem schematic with two symbols, one for each
+subcircuit. Start xschem with `xschem --rcfile xschem/xschemrc`, which puts the
+project's xschem folder and xschem's own devices library on the symbol path,
+or add the xschem folder to XSCHEM_LIBRARY_PATH in your own xschemrc.
+
+| Symbol | Subcircuit | Pins, in port order | Netlists to include |
+| --- | --- | --- | --- |
+| xschem/anslo.sym | anslo | rf_inp rf_inn outp outn en clamp b3 b2 b1 b0 vdd vss | spice/lna_*.spice and spice/anslo.spice |
+| xschem/anslo_seq.sym | anslo_seq | clk rst_n pd en clamp ready vdd vss | build/seq/anslo_seq.spice and the kit's sky130_fd_sc_hd netlist |
+
+The netlister writes only the call, such as `xlna rf_inp ... vdd vss anslo`,
+and no definition, so you include the netlists above and the kit's models in a
+code block of your schematic. Wire en and clamp from the sequencer to the LNA
+as tests/cases/anslo_wake.sch does. `make pytest` netlists that schematic with
+xschem in batch mode and checks each call against the .subckt lines.
 
 ## Crossings
 
