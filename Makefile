@@ -8,7 +8,7 @@ LAYOUT := build/layout
 MODEL := build/model
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq layout model plot sim test pytest signoff clean iip3-codes iip3-model two-tone-extracted crossings
+.PHONY: all seq layout model plot plots sim test pytest signoff clean iip3-codes iip3-model two-tone-extracted crossings
 
 all: seq layout model
 
@@ -43,6 +43,10 @@ plot: doc/lna_core.png
 
 doc/lna_core.png: $(LAYOUT)/lna_core.gds doc/plot_layout.py
 	$(PYTHON_EXE) doc/plot_layout.py $(PDK_ROOT)
+
+# Simulate the datasheet's curves and draw them into doc/, run by hand
+plots: all
+	python3 doc/plot_datasheet.py
 
 # Run every bench once at the typical corner
 sim: all
