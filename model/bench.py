@@ -30,7 +30,9 @@ SETTLE = 20e-9
 RECORD = 50e-9
 MARGIN = 10
 
-# The model's two-tone must land within this of the intercept that its coefficients give
+# The mean of the model's two IM3 sides must land within this of the intercept that its
+# coefficients give. Each side alone also carries the tank's tilt between the tone and its
+# product, 0.9 dB between the sides at ss_cold, where the tank sits low in the band.
 INTERCEPT_TOLERANCE_DB = 0.3
 
 
@@ -128,7 +130,7 @@ def twotone_deck(folder, codes, vdd):
 
 
 def model_iip3(folder, codes):
-    """IIP3 of each code from the model's two-tone, worst of the two IM3 sides."""
+    """IIP3 of each code from the model's two-tone, the worst of the two IM3 sides and their mean."""
     columns = fit.read_table(folder / "twotone_model.txt", ["time"] + [f"record{code}" for code in codes])
     time = columns[0]
     count = round(RECORD / STEP)
@@ -141,7 +143,8 @@ def model_iip3(folder, codes):
     for index, code in enumerate(codes, start=1):
         print(f"model: code {code}", flush=True)
         figures = twotone_figures(values, time[first:first + count], columns[index][first:first + count])
-        results[code] = figures["iip3_dbm"]
+        mean = (figures["iip3_low_dbm"] + figures["iip3_high_dbm"]) / 2
+        results[code] = (figures["iip3_dbm"], mean)
     return results
 
 
@@ -208,14 +211,16 @@ def main():
     model_tau, model_rise, model_settled, _ = fit.wake_lag(wake_time, wake_supply, wake_en, vdd)
 
     # Find IIP3 at every code, and check it against the coefficients
-    iip3 = model_iip3(folder, fit.CODES)
+    results = model_iip3(folder, fit.CODES)
+    iip3 = {code: worst for code, (worst, _) in results.items()}
     for code in fit.CODES:
         gm = fit.pair_coefficients(*transfers[code])
         scale = fit.emf_transconductance(1.0, admittance)
         expected = fit.iip3_dbm(gm[0] * scale, gm[2] * scale ** 3)
-        if abs(iip3[code] - expected) > INTERCEPT_TOLERANCE_DB:
-            raise InputError(f"code {code}: the model's two-tone gives {iip3[code]:.3f} dBm, against "
-                             f"{expected:.3f} dBm from its coefficients")
+        mean = results[code][1]
+        if abs(mean - expected) > INTERCEPT_TOLERANCE_DB:
+            raise InputError(f"code {code}: the model's two-tone gives {mean:.3f} dBm over both sides, "
+                             f"against {expected:.3f} dBm from its coefficients")
     best = max(fit.CODES, key=lambda code: iip3[code])
 
     figures = {
