@@ -1,25 +1,31 @@
 # ANSLO build, simulation and sign-off
 
 SEQ := build/seq
+FLOW := build/flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise stab well sleep wake
 
 LAYOUT := build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq layout plot sim test pytest signoff clean iip3-codes crossings
+.PHONY: all seq flow layout plot sim test pytest signoff clean iip3-codes crossings
 
-all: seq layout
+all: seq flow layout
 
-# Build the sequencer for co-simulation and for the sleep bench
-seq: $(SEQ)/anslo_seq.spice $(SEQ)/anslo_seq.vvp
-
-$(SEQ)/anslo_seq.spice: rtl/anslo_seq.sv rtl/synth.tcl rtl/synth.py
-	python3 rtl/synth.py
+# Build the sequencer for co-simulation
+seq: $(SEQ)/anslo_seq.vvp
 
 $(SEQ)/anslo_seq.vvp: rtl/anslo_seq.sv
 	mkdir -p $(SEQ)
 	iverilog -g2012 -o $@ rtl/anslo_seq.sv
+
+# Place and route the sequencer with the stock flow, check and time it, and write its routed netlist
+# The script empties build/flow first and writes the netlist last, after every check has passed.
+flow: $(FLOW)/anslo_seq.spice
+
+$(FLOW)/anslo_seq.spice: rtl/anslo_seq.sv flow/seq_flow.py flow/spice_netlist.py flow/config.mk \
+		flow/anslo_seq.sdc flow/keep_gate.tcl flow/connect_gate.tcl
+	python3 flow/seq_flow.py build
 
 # Draw the core with the kit's device generators
 # Magic leaves a script at its first Tcl error and still exits 0, so the script empties

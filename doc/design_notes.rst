@@ -136,8 +136,47 @@ Latch set gate folded into the enable
    behavioural form.
 
 Isolation cells chosen by abc
-   abc picked lpflow isolation cells, which carry extra supplies. Synthesis
-   now excludes the lpflow and probe cells.
+   abc picked lpflow isolation cells, which carry extra supplies. The stock
+   flow's sky130hd settings leave the lpflow and probe cells out of
+   synthesis.
+
+Clock tree ahead of the gate
+   With the stock clock tree arguments, the flow found clk and gated_clk as
+   clock nets and built a tree on each, so clk drove a clkbuf_8 root and two
+   more clkbuf_8 behind delay buffers, which would switch through sleep
+   (scratch copy of ``make flow``). buffer_ports left clk alone. The flow
+   now builds the tree only on gated_clk, and marks the clk net and the
+   three gate cells do not touch before the floorplan. flow/seq_flow.py
+   fails when the routed clk net reaches anything but the gate's nor2b and
+   and2 inputs, and a scratch copy with a clkbuf_1 ahead of the gate failed
+   there.
+
+Gate cells without supplies
+   The grid's global connection skips cells marked do not touch (ODB-0383),
+   so the three gate cells had no supply in the routed database, and the
+   netlist writer stopped at gate_and's open VGND. flow/connect_gate.tcl
+   lifts the mark after the grid, connects the supplies and sets it again.
+
+Slow and fast Liberty corners
+   On the first routed design, ss_n40C_1v60 left 0.29 ns less setup slack
+   than ss_100C_1v60 and ff_n40C_1v95 0.013 ns less hold slack than
+   ff_100C_1v95 (OpenROAD sessions by hand, one corner each), so the flow
+   repairs and is timed at those two.
+
+Routed netlist in the testbench
+   The routed netlist has no parameters, and the flow renames some state
+   nets, such as sync_second's, which becomes the output buffer's input. The
+   testbench under ROUTED instantiates it without parameters and probes the
+   kit cells' pins by the gate's and the registers' instance names. A broken
+   netlist could leave the bench waiting for en forever, so the bench ends
+   with a failure after 100 us of simulated time.
+
+Sleep current on the routed netlist
+   The routed netlist adds port buffers, a clock tree behind the gate,
+   larger cells that synthesis chose for speed and the wire capacitance.
+   The power-down current went from 0.006 to 0.0055 uA at tt and from
+   0.051 to 0.056 uA at ff_hot (``signoff sim`` of bench sleep at each
+   corner).
 
 Wake transient step
    With a 0.1 ns step the wake run took 4.4 minutes at tt. A 0.5 ns step

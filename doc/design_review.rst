@@ -21,7 +21,7 @@ arrives with a later part of the design says so.
      - Serious
      - One supply for everything. The sequencer gates its own clock at its
        input with a latch and an AND gate while pd is high.
-     - The sleep bench, with the synthesised sequencer as kit cells on vdd
+     - The sleep bench, with the routed sequencer as kit cells on vdd
        and the clock running (row pd_current).
    * - R2
      - pd held the outputs but not the counter, so a short pd pulse, or pd
@@ -77,7 +77,10 @@ arrives with a later part of the design says so.
      - Serious
      - The sleep bench must run on the routed netlist with its wire
        capacitance, with no clock buffer ahead of the clock gate.
-     - Comes with the sequencer's flow.
+     - flow/seq_flow.py, which fails unless the routed clk net reaches
+       only the gate's nor2b and and2 inputs (``make flow`` and bench
+       seq_flow), and row pd_current on the routed netlist with its wire
+       capacitance.
    * - C2
      - A model gain fitted to the transistors hides an EMF axis that is off
        by a factor of 2, which reads IIP3 6 dB high.

@@ -9,6 +9,7 @@ module anslo_seq_tb;
     localparam int READY_CYCLES = 24;
     localparam real WAKE_LIMIT = 1000.0;
     localparam real TOLERANCE = 0.001;
+    localparam real RUN_LIMIT = 100000.0;
 
     logic clk = 1'b0;
     logic clock_running = 1'b1;
@@ -28,6 +29,33 @@ module anslo_seq_tb;
     real clamp_time;
     real ready_time;
 
+    logic gated_clk;
+    logic gate_open;
+    logic sync_first;
+    logic sync_second;
+    logic [$clog2(READY_CYCLES)-1:0] count;
+
+    // Run the RTL, or the routed netlist under ROUTED
+    // The routed netlist has no parameters, and its state sits on the kit cells' pins, named
+    // after the RTL's gate instances and registers.
+`ifdef ROUTED
+    anslo_seq dut (
+        .clk(clk),
+        .rst_n(rst_n),
+        .pd(pd),
+        .en(en),
+        .clamp(clamp),
+        .ready(ready)
+    );
+
+    assign gated_clk = dut.gate_and.X;
+    assign gate_open = dut.gate_latch.Q;
+    assign sync_first = dut.\sync_first$_DFF_PN0_ .Q;
+    assign sync_second = dut.\sync_second$_DFF_PN0_ .Q;
+    assign count = {dut.\count[4]$_DFFE_PN0P_ .Q, dut.\count[3]$_DFFE_PN0P_ .Q,
+                    dut.\count[2]$_DFFE_PN0P_ .Q, dut.\count[1]$_DFFE_PN0P_ .Q,
+                    dut.\count[0]$_DFFE_PN0P_ .Q};
+`else
     anslo_seq #(
         .CLAMP_CYCLES(CLAMP_CYCLES),
         .READY_CYCLES(READY_CYCLES)
@@ -39,6 +67,13 @@ module anslo_seq_tb;
         .clamp(clamp),
         .ready(ready)
     );
+
+    assign gated_clk = dut.gated_clk;
+    assign gate_open = dut.gate_open;
+    assign sync_first = dut.sync_first;
+    assign sync_second = dut.sync_second;
+    assign count = dut.count;
+`endif
 
     // Run the 32 MHz clock
     always #(PERIOD / 2) if (clock_running) clk = ~clk;
@@ -59,7 +94,7 @@ module anslo_seq_tb;
         ready_time = $realtime;
     end
 
-    always @(posedge dut.gated_clk) gated_edges++;
+    always @(posedge gated_clk) gated_edges++;
 
     task automatic check(input string name, input bit condition);
         checks++;
@@ -80,9 +115,9 @@ module anslo_seq_tb;
         check({name, ": en low"}, en === 1'b0);
         check({name, ": clamp high"}, clamp === 1'b1);
         check({name, ": ready low"}, ready === 1'b0);
-        check({name, ": synchroniser cleared"}, dut.sync_first === 1'b0 && dut.sync_second === 1'b0);
-        check({name, ": counter cleared"}, dut.count === '0);
-        check({name, ": clock gate closed"}, dut.gate_open === 1'b0);
+        check({name, ": synchroniser cleared"}, sync_first === 1'b0 && sync_second === 1'b0);
+        check({name, ": counter cleared"}, count === '0);
+        check({name, ": clock gate closed"}, gate_open === 1'b0);
     endtask
 
     // Wait until a point inside the clock period after a rising edge
@@ -116,7 +151,7 @@ module anslo_seq_tb;
         check_time({name, ": clamp"}, clamp_time, first_edge + (1 + CLAMP_CYCLES) * PERIOD);
         check_time({name, ": ready"}, ready_time, first_edge + (1 + READY_CYCLES) * PERIOD);
         check({name, ": ready within 1 us of pd"}, ready_time - fall_time < WAKE_LIMIT);
-        check({name, ": counter holds its last count"}, dut.count == READY_CYCLES - 1);
+        check({name, ": counter holds its last count"}, count == READY_CYCLES - 1);
         $display("%s: en %.2f ns, clamp %.2f ns, ready %.2f ns after pd fell",
                  name, en_time - fall_time, clamp_time - fall_time, ready_time - fall_time);
     endtask
@@ -130,9 +165,9 @@ module anslo_seq_tb;
         after_rising_edge(1.0);
         pd = 1'b0;
         wait (en === 1'b1);
-        repeat (cycles) @(posedge dut.gated_clk);
+        repeat (cycles) @(posedge gated_clk);
         #7.0;
-        check({name, ": counter reached"}, dut.count == cycles);
+        check({name, ": counter reached"}, count == cycles);
         pd = 1'b1;
         check_asleep(name);
         #(3 * PERIOD);
@@ -140,6 +175,16 @@ module anslo_seq_tb;
         after_rising_edge(1.0);
         wake_and_check(name);
     endtask
+
+    // End a run that hangs
+    // A netlist that never raises en would leave the wait for it running forever.
+    initial begin
+        #(RUN_LIMIT);
+        check($sformatf("run finished within %.0f ns", RUN_LIMIT), 1'b0);
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
 
     initial begin
         $display("sequencer testbench");
@@ -224,12 +269,12 @@ module anslo_seq_tb;
         after_rising_edge(1.0);
         pd = 1'b0;
         wait (en === 1'b1);
-        repeat (5) @(posedge dut.gated_clk);
+        repeat (5) @(posedge gated_clk);
         #7.0;
         rst_n = 1'b0;
         check_asleep("rst_n mid-sequence");
         #(3 * PERIOD);
-        check("rst_n mid-sequence: no gated edge held", dut.gate_open === 1'b0);
+        check("rst_n mid-sequence: no gated edge held", gate_open === 1'b0);
         after_rising_edge(1.0);
         rst_n = 1'b1;
         pd = 1'b1;

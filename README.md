@@ -86,7 +86,7 @@ worst is the worst corner, code or sample.
 | Differential-mode K, 0.1 to 20 GHz | above 1 | 6.70 | 3.32 | ff_cold, code 0 |
 | Differential-mode K, mismatch samples | above 1 | | 3.20 | ff_cold sample 6 |
 | Common-mode input conductance | above 0 mS | 0.94 mS | 0.65 mS | ff_hot, code 15 |
-| Power-down current | at most 1 uA | 0.006 uA | 0.051 uA | ff_hot |
+| Power-down current | at most 1 uA | 0.0055 uA | 0.056 uA | ff_hot |
 | Supply current settled after pd falls | at most 1 us | 0.51 us | 0.57 us | ss_cold |
 | READY after pd falls | at most 1 us | 0.81 us | 0.81 us | every corner |
 | READY after the current settles | at least 0 us | 0.30 us | 0.24 us | ss_cold |
@@ -96,10 +96,12 @@ worst is the worst corner, code or sample.
 | IIP3, default code | at least -10 dBm | not built | | |
 | Model gain against transistors | within 1 dB | not built | | |
 
+The power-down row is from `signoff sim signoff/anslo.toml sleep --corner C
+--samples 0` at each corner, on the routed sequencer that `make flow` wrote.
 The noise figure misses the 4.5 dB stretch row at typical by 0.22 dB. The
 sequencer's self-checking bench and its reset test pass with no failure and no
-unknown output. The model and the sequencer's flow are not built yet, and
-signoff/pending lists them with every other open item.
+unknown output. The model is not built yet, and signoff/pending lists it with
+every other open item.
 
 A transistor two-tone on the same netlists (`make iip3-codes`, tones at 2.42
 and 2.46 GHz of -30 dBm available each) gives IIP3 of +1.26 dBm at tt and code
@@ -165,11 +167,71 @@ tracks cross each other's full-height columns, which gives most of inn to inp.
 The planted fault tests/faults/well_stack_open.patch leaves the well's via
 stack without its li contact, and LVS catches it.
 
+## Sequencer flow
+
+`make flow`, which `make` runs too, places and routes anslo_seq with the stock
+OpenROAD-flow-scripts flow in $FLOW_HOME on sky130hd, with a 32 MHz clock. The
+flow reads rtl/anslo_seq.sv with SYNTHESIS defined, so the clock gate is the
+kit's nor2b_1, dlrtp_1 and and2_1. flow/seq_flow.py empties build/flow, runs
+the flow on two cores, checks and times the routed design, and only then
+writes build/flow/anslo_seq.spice, the routed netlist that the sleep bench
+simulates. It has every placed cell that holds devices, and one capacitor to
+vss on each net with the wire capacitance that the flow extracted. The whole
+run takes about a minute.
+
+In sleep the clock keeps running at clk, so any buffer on clk ahead of the
+gate would draw from vdd. The flow marks the clk net and the three gate cells
+do not touch before the floorplan (flow/keep_gate.tcl), builds the clock tree
+only on gated_clk, behind the gate's AND, and connects the gate cells'
+supplies after the grid (flow/connect_gate.tcl), since the grid's global
+connection skips cells marked do not touch.
+
+| Check | Passes when |
+| --- | --- |
+| clk port net | It reaches only gate_set_cell/A (nor2b_1) and gate_and/A (and2_1) |
+| Detailed routing | 5_route_drc.rpt lists no violation, and the router's last count agrees |
+| Antennas | check_antennas finds no violating net on the routed wires |
+| Slow corner, ss_n40C_1v60 | Worst setup or hold slack is not negative |
+| Fast corner, ff_n40C_1v95 | Worst setup or hold slack is not negative |
+
+Each corner is timed in its own OpenROAD session with only its Liberty file
+loaded, with flow/anslo_seq.sdc and its 5% derates, propagated clocks and the
+routed parasitics. A driver without parasitics passes only where it drives
+nothing. pd and rst_n only clear the flops and the gate, and en, clamp and
+ready drive the unclocked bias, so the SDC bounds those paths to 10 ns and
+gives them no hold check. A missing report or a line that the script does not
+understand stops it with an error.
+
+Bench seq_flow runs `python3 flow/seq_flow.py report`, which repeats the checks
+and timing on the built design and prints the three figures. Bench seq_bench
+runs rtl/anslo_seq_tb.sv on the RTL and, with ROUTED defined, on the routed
+6_final.v over the kit's cell models as zero-delay logic, and prints the sum
+of both runs' failures. The figures below come from `signoff sim
+signoff/anslo.toml seq_flow` and `signoff sim signoff/anslo.toml seq_bench`
+after `make flow` from an empty build/flow.
+
+| Figure | Limit | Value |
+| --- | --- | --- |
+| Worst slack, slow corner | at least 0 ns | 0.6906 ns, hold (setup 7.89 ns) |
+| Worst slack, fast corner | at least 0 ns | 0.2061 ns, hold (setup 9.33 ns) |
+| Routing and antenna violations | none | 0 |
+| seq_bench failures, RTL and routed | none | 0 of 138 checks in each run |
+| Die | | 34.57 x 34.57 um, 58% of the core used |
+| Cells | | 42 with devices, 89 fill and tap cells |
+
+`signoff sim signoff/anslo.toml sleep --corner C --samples 0` on the routed
+netlist gives these power-down currents.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| i_pd_ua | 0.0055 | 0.0039 | 0.0059 | 0.0054 | 0.056 |
+
 ## Set-up
 
 The project needs the machine's EDA tools (ngspice, Icarus Verilog, Yosys,
-Magic, and KLayout's Python module in $PYTHON_EXE for the plot) with
-the SKY130 kit under PDK_ROOT, and the sign-off command `signoff`. Only a run
+OpenROAD, KLayout, Magic, and KLayout's Python module in $PYTHON_EXE for the
+plot) with the SKY130 kit under PDK_ROOT, OpenROAD-flow-scripts under
+FLOW_HOME, and the sign-off command `signoff`. Only a run
 whose last line is SIGNOFF PASS is signed off. You set up a clone with these two
 commands:
 
@@ -178,8 +240,8 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-`make` builds the sequencer for co-simulation and its synthesised netlist of
-kit cells, and draws the core's layout in Magic. `make sim` runs every bench of the whole LNA at the typical corner
+`make` builds the sequencer for co-simulation, runs its stock flow, which
+writes its routed netlist of kit cells, and draws the core's layout in Magic. `make sim` runs every bench of the whole LNA at the typical corner
 and prints its figures. `make test` runs the measurement tests with pytest,
 then `signoff run` on every configuration in signoff/, and prints
 signoff/pending, the list of figures and parts that are not met or not built
