@@ -15,7 +15,7 @@ SCHEMATIC = ROOT / "tests" / "cases" / "anslo_wake.sch"
 # Subcircuit, the netlist that defines it, and its instance in the test schematic
 SUBCIRCUITS = [
     ("anslo", ROOT / "spice" / "anslo.spice", "xlna"),
-    ("anslo_seq", ROOT / "build" / "seq" / "anslo_seq.spice", "xseq"),
+    ("anslo_seq", ROOT / "build" / "flow" / "anslo_seq.spice", "xseq"),
 ]
 FAILURES = ("Symbol not found", "IS MISSING", "Error:", "unable to open")
 
