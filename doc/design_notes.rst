@@ -223,6 +223,73 @@ Two-tone record step
    on the odd bins, where the products sit, so the deck holds its internal
    step at the 5 ps record step with reltol 1e-4.
 
+Model bench
+-----------
+
+Tail gates on the absolute node
+   The DC sweep's tail gates follow the opposite input through a voltage
+   source referred to that input's bias. Before the bias was known the
+   reference sat at 0 V, so the first operating point drove the tails
+   0.33 V over gtail and settled at 5.9 mA, and each later code crept
+   towards the right point. The deck now finds the bias with the tail
+   gates on gtail, then sets the references and sweeps (hand run of
+   model/dc_sweep.spice at tt).
+
+Common mode held by the source
+   Each side first had its own source EMF tied to ground at the input's
+   bias, which loads the inputs' common mode with 50 ohm. The balun sits
+   behind 5 pF at the 40 MHz tone spacing, so it hardly loads that common
+   mode at all. The held common mode read the DC sweep's IIP3 at
+   +4.15 dBm at tt and code 8, against +2.94 dBm with one floating
+   source across the two 100 ohm resistors, which the deck now uses (hand
+   runs of both decks under signoff's start-up file).
+
+Hand runs without signoff's start-up file
+   signoff runs ngspice with its own .spiceinit, which sets
+   ngbehavior=hsa. Run by hand without it, the same netlists gave 3.13 mA
+   of supply current at tt against 2.71 mA, so every hand run of a model
+   deck points SPICE_USERINIT_DIR at the folder that signoff writes.
+
+Co-simulation path in a command bench
+   signoff puts the project's path in place of $ROOT in the decks that it
+   runs, but not in the decks that a command runs, so d_cosim found no
+   sequencer and en never rose. The model's wake deck drives en and clamp
+   through the kit's buffers at the times that the sequencer makes them,
+   since the model's lag starts at en.
+
+Tank fit scale
+   A least-squares fit of C and 1/L against w and 1/w lost 1/L to
+   rounding, because the two columns differ by twenty orders of magnitude.
+   The fit now scales both by the band centre.
+
+Intercept check and the tank's tilt
+   The model's two-tone is checked against the intercept of its own
+   polynomial. At ss_cold the tank sits low in the band, so the product at
+   2.38 GHz gains against its tone and the product at 2.50 GHz loses, and
+   the two sides differ by 0.9 dB. The check takes the mean of the two
+   sides, and the row takes the worse side, as the transistor two-tone
+   does.
+
+Kink in the DC sweep at ff_cold
+   At ff_cold and codes 1 and 2 the output current carries a 7 nA kink
+   near 60 mV of EMF, which tighter tolerances and a smaller gmin leave in
+   place, so it comes from the device models. A fifth-order fit follows it
+   with the wrong fifth-order term, and the cubic alone would read IIP3
+   0.3 dB off the model's two-tone. The intercept check therefore drives
+   the whole fitted polynomial, and the model's IIP3 moves by up to
+   0.25 dB between neighbouring codes at ff_cold.
+
+Planted fault for the model
+   IIP3 holds more than 8 dB over its limit at every corner, and slips in
+   the bias move it little. At ss_cold the DC sweep gave -1.6 dBm with the
+   gcas offset resistor a tenth of its length, -6.5 dBm and -8.2 dBm with
+   the core current halved and cut to a third, and -1.2 dBm with standard
+   threshold cascodes, against -1.6 dBm as drawn, so none of these reaches
+   -10 dBm. The planted fault enters the input pair's gate resistors in
+   kilohms. The DC sweep sees no change, while at 2.44 GHz the gates
+   follow the sources, and the model reads 7.0 dB over the transistors at
+   tt (signoff sim of bench model on a patched copy).
+
 Noise
 -----
 

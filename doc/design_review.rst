@@ -37,7 +37,11 @@ arrives with a later part of the design says so.
      - Serious
      - The model bench drives each input from a source EMF through 100 ohm
        and fits the output current to fifth order.
-     - The model bench, which comes with the Verilog-A model.
+     - Rows iip3 and model_gain at every corner, from bench model, whose DC
+       sweep drives a floating source EMF through 100 ohm a side with the
+       tail gates following the opposite input, and fails when a
+       third-order product sits under the FFT floor. doc/iip3_extracted.txt
+       records the transistor two-tone beside the model.
    * - R4
      - A string fed from vdd puts code 15 at 0.495 V at 1.98 V and moves the
        default code with the supply.
@@ -88,7 +92,11 @@ arrives with a later part of the design says so.
      - The model takes its gain from the DC sweep's linear term and the
        separately simulated input and tank, and uses the whole LNA's gain
        only for the comparison.
-     - Comes with the Verilog-A model.
+     - Row model_gain at every corner, and tests/test_model_fit.py, where
+       the same currents against the per-side EMF read IIP3 6.02 dB low and
+       the model's two-tone sources carry half the differential EMF a
+       side. The model bench also fails when its two-tone misses the
+       intercept of its own polynomial by more than 0.3 dB.
    * - C3
      - No deck printed the well voltage against code, so reversed tap bits
        or a stuck tap passed every row.
@@ -96,7 +104,9 @@ arrives with a later part of the design says so.
      - The well bench steps all 16 codes on the transistor lna_well loaded
        by the core.
      - Rows well_zero, well_top, well_monotonic and well_step at every
-       corner.
+       corner. Bench model also fails when the well of its 16 DC sweeps
+       strays more than half a step from a straight line rising with the
+       code.
 
 Review of the first cut
 -----------------------

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.crossings import load_specs  # noqa: E402
+from measure.iip3_record import RecordError, read_extracted_record, read_model_table  # noqa: E402
 from measure.nf import noise_figure_db  # noqa: E402
 from measure.reader import InputError, read_columns, read_named_values  # noqa: E402
 from measure.wake import crossings, wake_figures  # noqa: E402
@@ -256,7 +257,43 @@ def plot_wake():
     save(figure, "wake.png")
 
 
-PLOTS = {"gain": plot_gain, "noise": plot_noise, "wake": plot_wake}
+def plot_iip3():
+    """IIP3 against code, the model at every corner and the extracted transistors at tt."""
+    iip3_limit = limit("iip3")
+    try:
+        model = read_model_table()
+        extracted = read_extracted_record()
+    except RecordError as error:
+        raise InputError(str(error)) from None
+    figure, axes = plt.subplots(figsize=(6.4, 3.8))
+    for corner in CORNERS:
+        codes = sorted(model[corner])
+        axes.plot(codes, [model[corner][code] for code in codes], color=COLOURS[corner],
+                  linewidth=1.2, marker=".", label=f"{corner}, model")
+    codes = sorted(extracted)
+    axes.plot(codes, [extracted[code] for code in codes], linestyle="none", marker="s",
+              color=COLOURS["tt"], markerfacecolor="none", label="tt, transistors")
+    print(f"datasheet: iip3 at code {CODE}: model " +
+          ", ".join(f"{corner} {model[corner][CODE]:.2f}" for corner in CORNERS) +
+          f" dBm, transistors tt {extracted[CODE]:.2f} dBm", flush=True)
+
+    # Draw the limit across the codes
+    axes.axhline(iip3_limit, color="red", linewidth=2.5)
+    axes.annotate(f"at least {iip3_limit:g} dBm", (0, iip3_limit), xytext=(4, 4),
+                  textcoords="offset points", color="red", fontsize=8)
+    axes.set_xticks(range(0, 16))
+    axes.grid(True, color="0.8", linewidth=0.5)
+    axes.set_xlabel("Well code")
+    axes.set_ylabel("IIP3 available (dBm)")
+    axes.legend(fontsize=7, ncol=3, loc="lower left", bbox_to_anchor=(0, 0.1))
+    axes.set_title("ANSLO IIP3 against well code, tones at 2.42 and 2.46 GHz", fontsize=10)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    caption(figure, "doc/iip3_model.txt (make iip3-model) and doc/iip3_extracted.txt "
+                    "(make two-tone-extracted), lna_core extracted")
+    save(figure, "iip3.png")
+
+
+PLOTS = {"gain": plot_gain, "noise": plot_noise, "iip3": plot_iip3, "wake": plot_wake}
 
 
 def main():

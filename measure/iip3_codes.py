@@ -1,9 +1,14 @@
 """ANSLO two-tone IIP3 against the well code"""
 
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+# Put the project root on the path, because make starts this file as a script
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.reader import InputError, sim_figures
 
 CONFIG = "signoff/anslo.toml"
 BENCH = "twotone"
@@ -31,22 +36,10 @@ def command(corner, codes):
 
 def parse_figures(output, corner, codes):
     """Figures of each code from the printed lines 'twotone CORNER code=N: name=value, ...'."""
-    figures = {}
-    pattern = re.compile(rf"^{BENCH} {re.escape(corner)} code=(\d+)(?:\.0)?: (.*)$")
-    for line in output.splitlines():
-        match = pattern.match(line.strip())
-        if not match:
-            continue
-        code = int(match.group(1))
-        values = {}
-        for item in match.group(2).split(", "):
-            name, equals, text = item.partition("=")
-            if equals:
-                try:
-                    values[name.strip()] = float(text)
-                except ValueError:
-                    pass
-        figures[code] = values
+    try:
+        figures = sim_figures(output, BENCH, corner)
+    except InputError as error:
+        raise TableError(str(error)) from None
     rows = []
     for code in codes:
         values = figures.get(code)

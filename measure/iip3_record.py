@@ -1,9 +1,15 @@
 """ANSLO IIP3 records of the model and the extracted transistors"""
 
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+# Put the project root on the path, because make starts this file as a script
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.reader import InputError, sim_figures
+from model.fit import read_sweep
 
 CONFIG = "signoff/anslo.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -12,6 +18,8 @@ DEFAULT_CODE = 8
 OUT = Path("build/iip3_record")
 MODEL_RECORD = Path("doc/iip3_model.txt")
 EXTRACTED_RECORD = Path("doc/iip3_extracted.txt")
+TRIM_TABLE = Path("doc/trim.rst")
+COMPARE_TABLE = Path("doc/iip3_compare.rst")
 CORES = 4
 
 
@@ -20,25 +28,10 @@ class RecordError(Exception):
 
 
 def figures_of(output, bench, corner):
-    """Figures of each run from the printed lines 'BENCH CORNER[ code=N]: name=value, ...'."""
-    pattern = re.compile(rf"^{bench} {re.escape(corner)}(?: code=(\d+)(?:\.0)?)?: (.*)$")
-    runs = {}
-    for line in output.splitlines():
-        match = pattern.match(line.strip())
-        if not match:
-            continue
-        values = {}
-        for item in match.group(2).split(", "):
-            name, equals, text = item.partition("=")
-            if not equals:
-                raise RecordError(f"{bench} {corner}: unreadable figure '{item}'")
-            try:
-                values[name.strip()] = float(text)
-            except ValueError:
-                raise RecordError(f"{bench} {corner}: '{item}' is not a number") from None
-        code = int(match.group(1)) if match.group(1) is not None else None
-        runs[code] = values
-    return runs
+    try:
+        return sim_figures(output, bench, corner)
+    except InputError as error:
+        raise RecordError(str(error)) from None
 
 
 def simulate(bench, corner, extra=()):
@@ -67,8 +60,16 @@ def model_record():
     names = [f"iip3_code{code}_dbm" for code in CODES]
     table = {}
     summary = {}
+    wells = {}
     for corner in CORNERS:
         runs = figures_of(simulate("model", corner), "model", corner)
+
+        # Read the well at every code from the run's own DC sweep
+        sweep = OUT / "model" / corner / "spec" / "model" / corner / "dc_sweep.txt"
+        try:
+            wells[corner] = {code: values["well"] for code, values in read_sweep(sweep).items()}
+        except InputError as error:
+            raise RecordError(str(error)) from None
         if None not in runs:
             raise RecordError(f"model {corner}: signoff sim printed no line for this run")
         values = runs[None]
@@ -78,30 +79,63 @@ def model_record():
 
     lines = ["# Written by measure/iip3_record.py (make iip3-model) from signoff sim of bench model,",
              "# the Verilog-A model fitted at each corner to the extracted core, two tones at 2.42 and",
-             "# 2.46 GHz of -30 dBm available each, worst IM3 side, IIP3 in dBm",
-             "code " + " ".join(f"{corner:>8}" for corner in CORNERS)]
+             "# 2.46 GHz of -30 dBm available each, worst IM3 side, IIP3 in dBm, then the well in V",
+             "code " + " ".join(f"{corner:>8}" for corner in CORNERS) + " "
+             + " ".join(f"{'well_' + corner:>12}" for corner in CORNERS)]
     for index, code in enumerate(CODES):
-        lines.append(f"{code:>4} " + " ".join(f"{table[corner][index]:>8.2f}" for corner in CORNERS))
+        lines.append(f"{code:>4} " + " ".join(f"{table[corner][index]:>8.2f}" for corner in CORNERS) + " "
+                     + " ".join(f"{wells[corner][code]:>12.4f}" for corner in CORNERS))
     lines.append("")
     lines.append("# Gain at 2.44 GHz in dB, model against transistors, best code, and the DC sweep's own IIP3")
     lines.append(f"{'corner':<8} {'model':>7} {'trans':>7} {'error':>6} {'best':>5} {'dc_dbm':>7}")
     for corner in CORNERS:
         error, model, transistor, best, direct = summary[corner]
         lines.append(f"{corner:<8} {model:>7.2f} {transistor:>7.2f} {error:>6.2f} {best:>5.0f} {direct:>7.2f}")
-    return "\n".join(lines) + "\n"
+
+    # Tabulate the trim for the datasheet
+    trim = [".. Written by measure/iip3_record.py (make iip3-model) with doc/iip3_model.txt", "",
+            ".. list-table::", "   :header-rows: 1", "",
+            "   * - Code", "     - Well at tt (V)", "     - IIP3 at tt (dBm)", "     - Lowest IIP3 (dBm)",
+            "     - At"]
+    for index, code in enumerate(CODES):
+        lowest = min(CORNERS, key=lambda corner: table[corner][index])
+        trim += [f"   * - {code}", f"     - {wells['tt'][code]:.3f}", f"     - {table['tt'][index]:+.2f}",
+                 f"     - {table[lowest][index]:+.2f}", f"     - {lowest}"]
+    return {MODEL_RECORD: "\n".join(lines) + "\n", TRIM_TABLE: "\n".join(trim) + "\n"}
+
+
+def read_model_table():
+    """IIP3 of the model against code at every corner, from the committed record."""
+    if not MODEL_RECORD.is_file():
+        raise RecordError(f"{MODEL_RECORD} is missing: run make iip3-model first")
+    table = {corner: {} for corner in CORNERS}
+    for line in MODEL_RECORD.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 * len(CORNERS) + 1 and fields[0].isdigit():
+            for corner, text in zip(CORNERS, fields[1:]):
+                table[corner][int(fields[0])] = float(text)
+    for corner in CORNERS:
+        if sorted(table[corner]) != list(CODES):
+            raise RecordError(f"{MODEL_RECORD} does not hold every code at {corner}")
+    return table
 
 
 def read_model_record():
-    """IIP3 of the model at tt against code, from the committed record."""
-    if not MODEL_RECORD.is_file():
-        raise RecordError(f"{MODEL_RECORD} is missing: run make iip3-model first")
+    """IIP3 of the model at tt against code."""
+    return read_model_table()["tt"]
+
+
+def read_extracted_record():
+    """Transistor IIP3 at tt against code, from the committed record."""
+    if not EXTRACTED_RECORD.is_file():
+        raise RecordError(f"{EXTRACTED_RECORD} is missing: run make two-tone-extracted first")
     rows = {}
-    for line in MODEL_RECORD.read_text().splitlines():
+    for line in EXTRACTED_RECORD.read_text().splitlines():
         fields = line.split()
-        if len(fields) == len(CORNERS) + 1 and fields[0].isdigit():
-            rows[int(fields[0])] = float(fields[1 + CORNERS.index("tt")])
-    if sorted(rows) != list(CODES):
-        raise RecordError(f"{MODEL_RECORD} does not hold every code at tt")
+        if len(fields) == 4 and fields[0].isdigit():
+            rows[int(fields[0])] = float(fields[1])
+    if DEFAULT_CODE not in rows:
+        raise RecordError(f"{EXTRACTED_RECORD} holds no figure at code {DEFAULT_CODE}")
     return rows
 
 
@@ -112,6 +146,10 @@ def extracted_record():
     codes = sorted({DEFAULT_CODE, best})
     at = ["--at", "code=" + ",".join(str(code) for code in codes)]
     runs = figures_of(simulate("twotone", "tt", at), "twotone", "tt")
+    compare = [".. Written by measure/iip3_record.py (make two-tone-extracted) with doc/iip3_extracted.txt", "",
+               ".. list-table::", "   :header-rows: 1", "",
+               "   * - Code at tt", "     - Transistors, extracted core (dBm)", "     - Model (dBm)",
+               "     - Model minus transistors (dB)"]
     lines = ["# Written by measure/iip3_record.py (make two-tone-extracted) from signoff sim of bench",
              "# twotone at tt, the whole LNA with lna_core extracted, two tones at 2.42 and 2.46 GHz of",
              "# -30 dBm available each, worst IM3 side, beside the model's record, IIP3 in dBm",
@@ -121,22 +159,24 @@ def extracted_record():
             raise RecordError(f"twotone tt code={code}: signoff sim printed no line for this run")
         (extracted,) = need(runs[code], ["iip3_dbm"], f"twotone tt code={code}")
         lines.append(f"{code:>4} {extracted:>9.2f} {model[code]:>7.2f} {model[code] - extracted:>21.2f}")
-    return "\n".join(lines) + "\n"
+        compare += [f"   * - {code}", f"     - {extracted:+.2f}", f"     - {model[code]:+.2f}",
+                    f"     - {model[code] - extracted:.2f}"]
+    return {EXTRACTED_RECORD: "\n".join(lines) + "\n", COMPARE_TABLE: "\n".join(compare) + "\n"}
 
 
 def main():
-    kinds = {"model": (model_record, MODEL_RECORD), "extracted": (extracted_record, EXTRACTED_RECORD)}
+    kinds = {"model": model_record, "extracted": extracted_record}
     if len(sys.argv) != 2 or sys.argv[1] not in kinds:
         sys.exit("usage: iip3_record.py model|extracted")
-    make, target = kinds[sys.argv[1]]
     try:
-        text = make()
+        files = kinds[sys.argv[1]]()
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
-    target.write_text(text)
-    print(f"iip3_record: wrote {target}")
-    print(text, end="")
+    for target, text in files.items():
+        target.write_text(text)
+        print(f"iip3_record: wrote {target}")
+    print(files[next(iter(files))], end="")
 
 
 if __name__ == "__main__":

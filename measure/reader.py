@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -92,6 +93,27 @@ def read_columns(path, count):
     if not rows:
         raise InputError(f"{path}: a header and no data")
     return header, rows
+
+
+def sim_figures(output, bench, corner):
+    """Figures of each run from signoff sim's lines 'BENCH CORNER[ code=N]: name=value, ...'.
+
+    The runs are keyed by code, or by None for a bench run without one.
+    """
+    pattern = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}(?: code=(\d+)(?:\.0)?)?: (.*)$")
+    runs = {}
+    for line in output.splitlines():
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        values = {}
+        for item in match.group(2).split(", "):
+            name, equals, text = item.partition("=")
+            if not equals:
+                raise InputError(f"{bench} {corner}: unreadable figure '{item}'")
+            values[name.strip()] = finite_number(text, f"{bench} {corner}, {name.strip()}")
+        runs[int(match.group(1)) if match.group(1) is not None else None] = values
+    return runs
 
 
 def report(figures):

@@ -31,8 +31,8 @@ RECORD = 50e-9
 MARGIN = 10
 
 # The mean of the model's two IM3 sides must land within this of the intercept that its
-# coefficients give. Each side alone also carries the tank's tilt between the tone and its
-# product, 0.9 dB between the sides at ss_cold, where the tank sits low in the band.
+# polynomial gives when driven alone. Each side also carries the tank's tilt between the tone
+# and its product, 0.9 dB between the sides at ss_cold, where the tank sits low in the band.
 INTERCEPT_TOLERANCE_DB = 0.3
 
 
@@ -67,9 +67,14 @@ def bias_current(sweep):
     return float(np.polynomial.polynomial.polyfit(sweep["emf"], mean, fit.ORDER)[0])
 
 
+def emf_amplitude():
+    """Peak differential EMF of each tone, which delivers PIN_DBM into a matched load."""
+    return math.sqrt(8 * fit.SOURCE_OHM * 1e-3 * 10 ** (PIN_DBM / 10))
+
+
 def twotone_deck(folder, codes, vdd):
     """A deck that drives one model for each code with the same two tones."""
-    emf = math.sqrt(8 * fit.SOURCE_OHM * 1e-3 * 10 ** (PIN_DBM / 10))
+    emf = emf_amplitude()
     lines = [
         "ANSLO model two-tone",
         "",
@@ -216,11 +221,12 @@ def main():
     for code in fit.CODES:
         gm = fit.pair_coefficients(*transfers[code])
         scale = fit.emf_transconductance(1.0, admittance)
-        expected = fit.iip3_dbm(gm[0] * scale, gm[2] * scale ** 3)
+        coefficients = [0.0] + [value * scale ** order for order, value in enumerate(gm, start=1)]
+        expected = fit.polynomial_iip3(coefficients, emf_amplitude())
         mean = results[code][1]
         if abs(mean - expected) > INTERCEPT_TOLERANCE_DB:
             raise InputError(f"code {code}: the model's two-tone gives {mean:.3f} dBm over both sides, "
-                             f"against {expected:.3f} dBm from its coefficients")
+                             f"against {expected:.3f} dBm from its polynomial")
     best = max(fit.CODES, key=lambda code: iip3[code])
 
     figures = {

@@ -124,6 +124,23 @@ def iip3_dbm(linear, cubic, source_ohm=SOURCE_OHM):
     return 10 * math.log10(emf_squared / (8 * source_ohm) / 1e-3)
 
 
+def polynomial_iip3(coefficients, emf, source_ohm=SOURCE_OHM):
+    """IIP3 of a memoryless polynomial in differential EMF, driven by two tones of the given peak EMF.
+
+    The tones sit on bins 121 and 123 of a 4096-point record, so every product of fifth order
+    falls on a bin of its own.
+    """
+    count, first, second = 4096, 121, 123
+    phase = 2 * np.pi * np.arange(count) / count
+    drive = emf * (np.cos(first * phase) + np.cos(second * phase))
+    spectrum = 2 * np.abs(np.fft.rfft(np.polynomial.polynomial.polyval(drive, coefficients))) / count
+    tone, product = spectrum[first], spectrum[2 * first - second]
+    if product <= 1e-12 * tone:
+        raise InputError("the polynomial makes no third-order product")
+    tone_dbm = 10 * math.log10(emf ** 2 / (8 * source_ohm) / 1e-3)
+    return tone_dbm + 10 * math.log10(tone / product)
+
+
 def check_well(sweeps):
     """The well must rise with the code, each code within half a step of the straight line."""
     wells = [sweeps[code]["well"] for code in CODES]

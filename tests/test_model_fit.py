@@ -221,3 +221,12 @@ def test_wake_lag_recovered():
 
     with pytest.raises(InputError, match="en never rises"):
         fit.wake_lag(time, supply, 0 * en, 1.8)
+
+
+def test_polynomial_two_tone():
+    print("fit: a numerical two-tone of a known cubic at -30 dBm a tone")
+    emf = math.sqrt(8 * 200 * 1e-3 * 1e-3)
+    iip3 = fit.polynomial_iip3([0.0, LINEAR, 0.0, CUBIC], emf)
+    assert iip3 == pytest.approx(IIP3_DBM, abs=0.02)
+    with pytest.raises(InputError, match="no third-order"):
+        fit.polynomial_iip3([0.0, LINEAR], emf)

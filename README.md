@@ -7,8 +7,10 @@ carry more than the 10 mS a side that the 200 ohm match allows and the gain
 rises above the matched limit. The input pair sits in an isolated p-well whose
 voltage is set by a four-bit code. The well was meant to bias the body so that
 the third-order terms of gm and gmb cancel, but the code moves IIP3 by under
-0.4 dB at typical, and no code cancels the cubic (see Results). Between packets the LNA sleeps under a microamp, and a
-small sequencer clocked at 32 MHz wakes it in under a microsecond.
+0.4 dB at typical, and no code cancels the cubic (see Results). Between
+packets the LNA sleeps under a microamp, and a small sequencer clocked at
+32 MHz wakes it in under a microsecond. doc/datasheet.rst is the user's guide
+to the macro.
 
 ```
  rf_inp --Cin--+-- inp --[M1]--[M2]-- outp --+-- 6 nH coil -- vdd
@@ -64,64 +66,69 @@ The well code selects one of 16 taps of a string that is fed from the replica
 of the input source node. Code 0 ties the well to vss and code 15 puts it at
 the source node voltage, near 0.4 V. The replica of M1 sits in M1's well, so
 the input nodes stay within 4 mV of where they sit at code 0 over the whole
-code range. At tt IIP3 falls from +1.42 dBm at code 0 to +1.04 dBm at code
-15, and every RF row holds at codes 0, 8 and 15, so you can leave the code at
-its default of 8.
+code range. At tt the transistor two-tone of `make iip3-codes` falls from
++1.42 dBm at code 0 to +1.04 dBm at code 15, and every RF row holds at codes
+0, 8 and 15, so you can leave the code at its default of 8.
 
 ## Results
 
-All figures below come from `signoff run signoff/anslo.toml`, which simulates
-lna_core extracted from its layout (capacitance only) with the other blocks as
-transistors, over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), the
-well codes 0, 8 and 15 where the row says so, and 10 fixed-seed mismatch
-samples at every corner for the two mismatch rows. Typical is tt at code 8, and
-worst is the worst corner, code or sample.
+The table comes from the last `signoff run` of signoff/anslo.toml and
+signoff/anslo_core.toml, which simulate lna_core extracted from its layout
+(capacitance only) with the other blocks as transistors, over the five
+corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), the well codes 0, 8 and 15
+where the row says so, and 10 fixed-seed mismatch samples at every corner on
+the two mismatch rows. Typical is tt at code 8. `python3
+measure/datasheet_figures.py` writes it here and into doc/figures.rst, which
+doc/datasheet.rst includes, from that run's values.csv files.
 
-| Figure | Limit | Typical | Worst | Worst at |
-| --- | --- | --- | --- | --- |
-| Voltage gain, 2.40 to 2.48 GHz | at least 9 dB | 13.23 dB | 11.27 dB | ss_cold, code 15 |
-| Voltage gain, mismatch samples | at least 9 dB | | 10.94 dB | ss_cold sample 3 |
-| Noise figure at 2.44 GHz | at most 6 dB | 4.72 dB | 5.58 dB | ss_hot, code 15 |
-| Differential S11 | at most -8 dB | -10.44 dB | -9.52 dB | ss_cold, code 15 |
-| Differential-mode K, 0.1 to 20 GHz | above 1 | 6.70 | 3.32 | ff_cold, code 0 |
-| Differential-mode K, mismatch samples | above 1 | | 3.20 | ff_cold sample 6 |
-| Common-mode input conductance | above 0 mS | 0.94 mS | 0.65 mS | ff_hot, code 15 |
-| Power-down current | at most 1 uA | 0.0055 uA | 0.056 uA | ff_hot |
-| Supply current settled after pd falls | at most 1 us | 0.51 us | 0.57 us | ss_cold |
-| READY after pd falls | at most 1 us | 0.81 us | 0.81 us | every corner |
-| READY after the current settles | at least 0 us | 0.30 us | 0.24 us | ss_cold |
-| Supply current after wake | at least 1 mA | 2.71 mA | 1.54 mA | ss_cold |
-| Supply power | at most 8 mW | 4.88 mW | | |
-| Well at code 15 | 0.36 to 0.45 V | 0.399 V | 0.382 V | ss_cold |
-| IIP3, default code | at least -10 dBm | not built | | |
-| Model gain against transistors | within 1 dB | not built | | |
+<!-- figures: written by measure/datasheet_figures.py -->
+<!-- end of figures -->
 
-The power-down row is from `signoff sim signoff/anslo.toml sleep --corner C
---samples 0` at each corner, on the routed sequencer that `make flow` wrote.
+The IIP3 rows come from the Verilog-A model, which bench model fits at each
+corner to DC, ac, noise and transient runs of the extracted core, and then
+drives with two tones at 2.42 and 2.46 GHz of -30 dBm available each.
+`make iip3-model` records the model's IIP3 against code at every corner in
+doc/iip3_model.txt, and `make two-tone-extracted` records the transistor
+two-tone at tt in doc/iip3_extracted.txt beside it. The datasheet explains
+the difference. The well code does not trim IIP3, which signoff/pending
+lists as body_bias_trim, and the noise figure misses the 4.5 dB stretch row
+at typical.
 
-`make plots` draws the curves behind these figures at well code 8 into
-doc/gain_s11.png (gain and differential S11 from 2.2 to 2.7 GHz at the five
-corners), doc/noise_figure.png (noise figure over the same span, taken from
-the input-referred density as measure/nf.py takes it at 2.44 GHz) and
-doc/wake.png (supply current, pd, en, clamp and READY at tt). The benches
-bench/ac_plot.spice, bench/noise_plot.spice and bench/wake_plot.spice include
-the circuits of the ac, noise and wake rows, and doc/plot_datasheet.py runs
-them one at a time through `signoff sim doc/anslo_datasheet.toml`, which
-includes signoff/anslo.toml, so lna_core is extracted as in sign-off. The
-script stops on a run that fails or leaves a missing or garbled curve file,
-and each plot names its run in its bottom line. It stays out of CI.
+`make plots` draws the datasheet's curves into doc/: gain and differential
+S11 from 2.2 to 2.7 GHz and the noise figure over the same span at the five
+corners and well code 8, IIP3 against code from the two records, and the
+wake at tt. The benches bench/ac_plot.spice, bench/noise_plot.spice and
+bench/wake_plot.spice include the circuits of the ac, noise and wake rows,
+and doc/plot_datasheet.py runs them through `signoff sim
+doc/anslo_datasheet.toml`, which includes signoff/anslo.toml, so lna_core is
+extracted as in sign-off. Each plot names its run in its bottom line. It
+stays out of CI.
 
-The noise figure misses the 4.5 dB stretch row at typical by 0.22 dB. The
-sequencer's self-checking bench and its reset test pass with no failure and no
-unknown output. The model is not built yet, and signoff/pending lists it with
-every other open item.
+`make iip3-codes` runs the transistor two-tone at every code at tt and at
+codes 0, 8 and 15 at ss_cold and ff_hot, and `make crossings` runs the
+benches at the crossings of supply, temperature and passives that the
+corners leave out. Every figure met its limit at the crossings.
 
-A transistor two-tone on the same netlists (`make iip3-codes`, tones at 2.42
-and 2.46 GHz of -30 dBm available each) gives IIP3 of +1.26 dBm at tt and code
-8, -3.18 dBm at ss_cold and +5.12 dBm at ff_hot. The code does not trim it,
-which signoff/pending lists as body_bias_trim. `make crossings` runs the
-benches at the crossings of supply, temperature and passives that the corners
-leave out, and every figure meets its limit there.
+## Model
+
+model/anslo_lna.va is a behavioural model of the LNA for OpenVAF, with input
+admittance, a fifth-order transfer from the input swing to the output
+current, a parallel tank on each output, output noise and a first-order wake
+lag on en. `make` compiles it into build/model/anslo_lna.osdi. Bench model
+(model/bench.py) runs at every corner. It simulates the extracted core in a
+DC sweep at all 16 codes, driven from a floating source EMF through 100 ohm a
+side with each tail gate following the opposite input, and in ac runs of the
+input admittance, the output tank and the whole LNA's gain, a noise run and
+a wake transient. model/fit.py fits the model's parameters from these runs,
+and the bench runs the compiled model in ngspice for its gain, noise, wake
+and a two-tone at every code. It prints gain_err_db against the transistors'
+gain at 2.44 GHz, iip3_dbm at code 8 and iip3_best_dbm over the codes. It
+fails when a run fails, when the well does not rise with the code, when a
+third-order product sits less than 20 dB over the FFT floor, or when the
+model's two-tone misses the intercept of its own polynomial.
+
+The planted fault tests/faults/gate_resistor_kilohm.patch enters the input
+pair's gate resistors in kilohms, and row model_gain catches it.
 
 ## Layout
 
@@ -242,7 +249,7 @@ netlist gives these power-down currents.
 ## Set-up
 
 The project needs the machine's EDA tools (ngspice, Icarus Verilog, Yosys,
-OpenROAD, KLayout, Magic, xschem, and KLayout's Python module in $PYTHON_EXE for the
+OpenROAD, KLayout, Magic, xschem, OpenVAF, and KLayout's Python module in $PYTHON_EXE for the
 plot) with the SKY130 kit under PDK_ROOT, OpenROAD-flow-scripts under
 FLOW_HOME, and the sign-off command `signoff`. Only a run
 whose last line is SIGNOFF PASS is signed off. You set up a clone with these two
@@ -254,7 +261,8 @@ make
 ```
 
 `make` builds the sequencer for co-simulation, runs its stock flow, which
-writes its routed netlist of kit cells, and draws the core's layout in Magic. `make sim` runs every bench of the whole LNA at the typical corner
+writes its routed netlist of kit cells, draws the core's layout in Magic and
+compiles the model with OpenVAF. `make sim` runs every bench of the whole LNA at the typical corner
 and prints its figures. `make test` runs the measurement tests with pytest,
 then `signoff run` on every configuration in signoff/, and prints
 signoff/pending, the list of figures and parts that are not met or not built
