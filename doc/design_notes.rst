@@ -264,11 +264,16 @@ Tank fit scale
 
 Intercept check and the tank's tilt
    The model's two-tone is checked against the intercept of its own
-   polynomial. At ss_cold the tank sits low in the band, so the product at
-   2.38 GHz gains against its tone and the product at 2.50 GHz loses, and
-   the two sides differ by 0.9 dB. The check takes the mean of the two
-   sides, and the row takes the worse side, as the transistor two-tone
-   does.
+   polynomial, driven alone. At ss_cold the tank sits low in the band, so
+   the product at 2.38 GHz gains against its tone and the product at
+   2.50 GHz loses, and the two sides differ by 0.9 dB. The check takes the
+   mean of the two sides, and the row takes the worse side, as the
+   transistor two-tone does. A first tolerance of 0.3 dB failed at ss_hot,
+   where the mean sat 0.31 dB over the polynomial's intercept. With linear
+   200 fF loads in place of the mixer gates the difference fell to
+   0.14 dB, the same as at tt, so the kit's mixer gates add a little
+   curvature of their own and the input's slope across the band the rest.
+   The check now allows 1 dB, which still catches a 3 or 6 dB slip.
 
 Kink in the DC sweep at ff_cold
    At ff_cold and codes 1 and 2 the output current carries a 7 nA kink

@@ -19,7 +19,7 @@ from model import fit
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "anslo_lna.osdi"
-BLOCK_RUNS = ("dc_sweep", "input", "tank", "noise", "reference", "wake")
+BLOCK_RUNS = ("input", "dc_sweep", "tank", "noise", "reference", "wake")
 DEFAULT_CODE = 8
 
 # Two-tone of the model, as bench/twotone.spice drives the transistors
@@ -31,9 +31,19 @@ RECORD = 50e-9
 MARGIN = 10
 
 # The mean of the model's two IM3 sides must land within this of the intercept that its
-# polynomial gives when driven alone. Each side also carries the tank's tilt between the tone
-# and its product, 0.9 dB between the sides at ss_cold, where the tank sits low in the band.
-INTERCEPT_TOLERANCE_DB = 0.3
+# polynomial gives when driven alone, which catches a slip of 3 or 6 dB in the drive or the
+# coefficients. Each side also carries the tank's tilt between the tone and its product,
+# 1.1 dB between the sides at ss_hot, and the mixer gates' own curvature and the input's slope
+# across the band move the mean by up to 0.31 dB.
+INTERCEPT_TOLERANCE_DB = 1.0
+
+# The model's noise figure and wake settling are fitted to the transistors', so they must
+# come back within these
+NOISE_TOLERANCE_DB = 0.1
+SETTLE_SHARE = 0.01
+
+# ngspice warns and goes on where a model card names a parameter that the model lacks
+CARD_WARNINGS = ("unrecognized parameter", "model issue")
 
 
 def simulate(deck, folder, environment):
@@ -43,7 +53,8 @@ def simulate(deck, folder, environment):
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{deck.stem}.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")
+              or any(warning in line.lower() for warning in CARD_WARNINGS)]
     if result.returncode != 0 or errors:
         raise InputError(f"{deck.name} failed (status {result.returncode}): "
                          f"{errors[0] if errors else 'see ' + deck.stem + '.log'}")
@@ -161,17 +172,26 @@ def main():
     environment = dict(os.environ, ROOT=str(ROOT))
 
     # Simulate the blocks
+    # The input run comes first, because it gives the share of each input that reaches the
+    # opposite tail gate, which the DC sweep applies.
     for name in BLOCK_RUNS:
         simulate(ROOT / "model" / f"{name}.spice", folder, environment)
+        if name == "input":
+            admittance = fit.input_admittance(folder / "input.txt")
+            (folder / "follow.spice").write_text(
+                "* Tail gate follow, written by model/bench.py from input.txt\n"
+                f".csparam tail_follow = {admittance['tail_follow']:.10g}\n")
 
     # Fit the transfer of every code
     sweeps = fit.read_sweep(folder / "dc_sweep.txt")
     wells = fit.check_well(sweeps)
     print(f"model: well {wells[0]:.4g} V at code 0 to {wells[-1]:.4g} V at code 15", flush=True)
     transfers = {code: fit.fit_transfer(sweeps[code]) for code in fit.CODES}
+    alternating = min(fit.check_ratio(transfers[code][1], admittance) for code in fit.CODES)
+    print(f"model: the input pair sees {transfers[DEFAULT_CODE][1]:.4g} of the EMF at DC and "
+          f"{alternating:.4g} at 2.44 GHz, tail gates following {admittance['tail_follow']:.4g}", flush=True)
 
-    # Fit the input, tank, noise and wake
-    admittance = fit.input_admittance(folder / "input.txt")
+    # Fit the tank, noise and wake
     tank = fit.fit_tank(*fit.read_table(folder / "tank.txt", fit.TANK_COLUMNS))
     noise = read_noise(folder / "noise.txt")
     time, supply, en = fit.read_table(folder / "wake.txt", fit.WAKE_COLUMNS)
@@ -213,7 +233,7 @@ def main():
     reference = read_named_values(folder / "reference.txt", ("gain_db",))
     wake_time, wake_supply, wake_en = fit.read_table(folder / "behaviour_wake.txt",
                                                      ["time", "supply", "v(en_wake)"])
-    model_tau, model_rise, model_settled, _ = fit.wake_lag(wake_time, wake_supply, wake_en, vdd)
+    _, model_rise, model_settled, _ = fit.wake_lag(wake_time, wake_supply, wake_en, vdd)
 
     # Find IIP3 at every code, and check it against the coefficients
     results = model_iip3(folder, fit.CODES)
@@ -229,6 +249,18 @@ def main():
                              f"against {expected:.3f} dBm from its polynomial")
     best = max(fit.CODES, key=lambda code: iip3[code])
 
+    # Check the fitted noise and wake against the transistors
+    nf_model = noise_figure_db(behaviour["input_noise_v2_per_hz"], fit.SOURCE_OHM)
+    nf_transistor = noise_figure_db(noise["input_noise_v2_per_hz"], fit.SOURCE_OHM)
+    if abs(nf_model - nf_transistor) > NOISE_TOLERANCE_DB:
+        raise InputError(f"the model's noise figure is {nf_model:.3f} dB against the transistors' "
+                         f"{nf_transistor:.3f} dB")
+    settle_model = model_settled - model_rise
+    settle_transistor = settled - en_rise
+    if abs(settle_model / settle_transistor - 1) > SETTLE_SHARE:
+        raise InputError(f"the model settles {settle_model * 1e9:.4g} ns after en against the "
+                         f"transistors' {settle_transistor * 1e9:.4g} ns")
+
     figures = {
         "gain_err_db": abs(behaviour["gain_db"] - reference["gain_db"]),
         "iip3_dbm": iip3[DEFAULT_CODE],
@@ -236,10 +268,10 @@ def main():
         "best_code": best,
         "gain_model_db": behaviour["gain_db"],
         "gain_transistor_db": reference["gain_db"],
-        "nf_model_db": noise_figure_db(behaviour["input_noise_v2_per_hz"], fit.SOURCE_OHM),
-        "nf_transistor_db": noise_figure_db(noise["input_noise_v2_per_hz"], fit.SOURCE_OHM),
-        "settle_model_ns": (model_settled - model_rise) * 1e9,
-        "settle_transistor_ns": (settled - en_rise) * 1e9,
+        "nf_model_db": nf_model,
+        "nf_transistor_db": nf_transistor,
+        "settle_model_ns": settle_model * 1e9,
+        "settle_transistor_ns": settle_transistor * 1e9,
         "iip3_dc_dbm": fit.iip3_dbm(transfers[DEFAULT_CODE][0][1], transfers[DEFAULT_CODE][0][3]),
     }
     figures.update({f"iip3_code{code}_dbm": iip3[code] for code in fit.CODES})

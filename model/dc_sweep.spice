@@ -39,6 +39,9 @@ vcentrep centrep 0 0
 vcentren centren 0 0
 
 * Tail gates follow the opposite input, as through their coupling capacitors
+* The bench writes the share of the opposite input that reaches each tail gate at 2.44 GHz,
+* which the coupling capacitor splits with the tail's gate and the bottom plate.
+.include $SIGNOFF_DIR/follow.spice
 egatep gtp gtail inn centren 1
 egaten gtn gtail inp centrep 1
 
@@ -63,8 +66,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let centre_n = v(inn)
   alter vcentrep dc = $&centre_p
   alter vcentren dc = $&centre_n
-  alter egatep gain = 1
-  alter egaten gain = 1
+  alter egatep gain = $&tail_follow
+  alter egaten gain = $&tail_follow
   echo "dc sweep: code $code, input bias $&centre_p V and $&centre_n V"
 
   * Sweep the differential EMF

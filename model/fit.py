@@ -19,15 +19,19 @@ SWEEP_POINTS_MIN = 4 * ORDER
 SOURCE_OHM = 200.0
 SIDE_OHM = SOURCE_OHM / 2
 
-# A smooth transfer leaves a fifth-order fit within a few parts per million of the swing of
-# the output current. A larger residual is a garbled sweep or a kink, such as a device
-# leaving saturation, that no polynomial of this order describes.
-RESIDUAL_SHARE = 1e-4
+# A smooth transfer leaves a fifth-order fit within 5e-8 of the swing of the output current.
+# A larger residual is a garbled sweep or a kink, such as a device leaving saturation, that
+# no polynomial of this order describes. A step of 1e-5 of the swing moves IIP3 near 0.1 dB.
+RESIDUAL_SHARE = 1e-5
+
+# The DC sweep's share of the EMF at the input pair must agree with the ac run's within this,
+# or the tail gates did not follow as their coupling capacitors make them
+RATIO_SHARE = 0.1
 
 # Each band edge of the tank run sits within this share of the fitted susceptance
 TANK_SHARE = 0.05
 
-INPUT_NAMES = ("frequency_hz", "conductance_s", "susceptance_s", "node_gain")
+INPUT_NAMES = ("frequency_hz", "conductance_s", "susceptance_s", "node_gain", "tail_follow")
 TANK_COLUMNS = ["frequency", "resistance", "reactance"]
 WAKE_COLUMNS = ["time", "supply", "v(en)"]
 
@@ -169,12 +173,16 @@ def input_admittance(path):
                          f"capacitive, and the model holds only a capacitance")
     if values["node_gain"] <= 0:
         raise InputError(f"{path}: node gain {values['node_gain']:.4g} is not positive")
+    if not 0 < values["tail_follow"] <= 1:
+        raise InputError(f"{path}: the tail gates follow {values['tail_follow']:.4g} of the opposite "
+                         f"input, outside 0 to 1")
     return {
         "frequency": frequency,
         "gin": values["conductance_s"],
         "cin": values["susceptance_s"] / (2 * math.pi * frequency),
         "susceptance": values["susceptance_s"],
         "node_gain": values["node_gain"],
+        "tail_follow": values["tail_follow"],
     }
 
 
@@ -224,6 +232,16 @@ def emf_transconductance(gm1, admittance, side_ohm=SIDE_OHM):
     """Differential output current per volt of differential EMF at band centre, in magnitude."""
     side = complex(admittance["gin"], admittance["susceptance"])
     return gm1 * admittance["node_gain"] / abs(1 + side_ohm * side)
+
+
+def check_ratio(ratio, admittance, side_ohm=SIDE_OHM):
+    """The DC sweep's share of the EMF at the input pair against the ac run's at band centre."""
+    side = complex(admittance["gin"], admittance["susceptance"])
+    alternating = admittance["node_gain"] / abs(1 + side_ohm * side)
+    if abs(ratio / alternating - 1) > RATIO_SHARE:
+        raise InputError(f"the input pair sees {ratio:.4g} of the EMF in the DC sweep against "
+                         f"{alternating:.4g} at band centre, more than {RATIO_SHARE:.0%} apart")
+    return alternating
 
 
 def output_noise(input_density, transconductance):

@@ -136,13 +136,36 @@ def test_garbled_sweep_fails(tmp_path):
                                    all_codes({2: {"emf": half}})))
 
 
-def test_noisy_sweep_fails(tmp_path):
-    print("fit: a sweep with a kink that no fifth-order polynomial follows")
+@pytest.mark.parametrize("share, fails", [(1e-6, False), (3e-5, True), (1e-3, True)])
+def test_kinked_sweep_fails(tmp_path, share, fails):
+    print(f"fit: a sweep with a step of {share:g} of its swing at 50 mV")
     sweeps = fit.read_sweep(write_sweep(tmp_path / "dc_sweep.txt", all_codes()))
     sweep = dict(sweeps[8])
-    sweep["output_p"] = sweep["output_p"] + 2e-6 * (sweep["emf"] > 0.05)
-    with pytest.raises(InputError, match="fifth-order fit"):
+    swing = np.ptp(sweep["output_n"] - sweep["output_p"])
+    sweep["output_p"] = sweep["output_p"] + share * swing * (sweep["emf"] > 0.05)
+    if fails:
+        with pytest.raises(InputError, match="fifth-order fit"):
+            fit.fit_transfer(sweep)
+    else:
         fit.fit_transfer(sweep)
+
+
+def test_swapped_outputs_fail(tmp_path):
+    print("fit: the two output currents swapped")
+    sweeps = fit.read_sweep(write_sweep(tmp_path / "dc_sweep.txt", all_codes()))
+    sweep = dict(sweeps[8])
+    sweep["output_p"], sweep["output_n"] = sweep["output_n"], sweep["output_p"]
+    with pytest.raises(InputError, match="not positive"):
+        fit.fit_transfer(sweep)
+
+
+def test_tail_follow_checked_against_the_ac_ratio():
+    print("fit: DC and ac shares of the EMF at the input pair")
+    admittance = {"gin": 0.0108, "susceptance": 0.00628, "node_gain": 0.95}
+    alternating = 0.95 / abs(1 + 100 * complex(0.0108, 0.00628))
+    assert fit.check_ratio(alternating * 1.05, admittance) == pytest.approx(alternating)
+    with pytest.raises(InputError, match="apart"):
+        fit.check_ratio(alternating * 0.85, admittance)
 
 
 def test_well_rises_with_code(tmp_path):
@@ -184,7 +207,8 @@ def test_tank_recovered():
 
 def test_input_admittance(tmp_path):
     path = tmp_path / "input.txt"
-    path.write_text("frequency_hz = 2.44E+09\nconductance_s = 0.0108\nsusceptance_s = 0.00628\nnode_gain = 0.95\n")
+    path.write_text("frequency_hz = 2.44E+09\nconductance_s = 0.0108\nsusceptance_s = 0.00628\n"
+                    "node_gain = 0.95\ntail_follow = 0.94\n")
     admittance = fit.input_admittance(path)
     assert admittance["cin"] == pytest.approx(0.00628 / (2 * math.pi * 2.44e9))
 
@@ -192,7 +216,8 @@ def test_input_admittance(tmp_path):
     matched = {"gin": 0.01, "susceptance": 0.0, "node_gain": 1.0}
     assert fit.emf_transconductance(0.02, matched) == pytest.approx(0.01)
 
-    path.write_text("frequency_hz = 2.44E+09\nconductance_s = 0.0108\nsusceptance_s = -0.002\nnode_gain = 0.95\n")
+    path.write_text("frequency_hz = 2.44E+09\nconductance_s = 0.0108\nsusceptance_s = -0.002\n"
+                    "node_gain = 0.95\ntail_follow = 0.94\n")
     with pytest.raises(InputError, match="capacitive"):
         fit.input_admittance(path)
     path.write_text("frequency_hz = 2.44E+09\nconductance_s = 0.0108\n")
