@@ -277,16 +277,32 @@ Intercept check and the tank's tilt
 
 Kink in the DC sweep at ff_cold
    At ff_cold and codes 1 and 2 the output current carries a 7 nA kink
-   near 60 mV of EMF, which tighter tolerances and a smaller gmin leave in
+   near 56 mV of EMF, which tighter tolerances and a smaller gmin leave in
    place, so it comes from the device models. A fifth-order fit follows it
    with the wrong fifth-order term, and the cubic alone would read IIP3
    0.3 dB off the model's two-tone. The intercept check therefore drives
-   the whole fitted polynomial, and the model's IIP3 moves by up to
-   0.25 dB between neighbouring codes at ff_cold.
+   the whole fitted polynomial. The fit first allowed a residual of 1e-4
+   of the current's swing, under which a step of 9e-5 moved IIP3 by
+   0.76 dB. It now allows 1e-5, against 5e-8 on every smooth sweep and
+   5.7e-6 at the kink, and the model's IIP3 moves by up to 0.25 dB between
+   neighbouring codes at ff_cold.
+
+Tail gates followed at unity
+   The DC sweep first drove each tail gate with the whole of the opposite
+   input's swing, while at 2.44 GHz the coupling capacitor shares it with
+   the tail's gate, its bottom plate and the wiring, and passes 0.9435 of
+   it at tt. The fuller feedback read the model's IIP3 0.17 dB high. The
+   input run now prints that share, and the DC sweep applies it. A sweep
+   whose tails do not follow at all reads the input pair's share of the
+   EMF 15% off the ac run's, so the bench fails when the two differ by
+   more than 10%. ngspice only warns about a model card that names a
+   parameter the model lacks, so the bench fails on that warning, and on
+   a model whose noise figure or wake settling misses the transistors'.
 
 Planted fault for the model
    IIP3 holds more than 8 dB over its limit at every corner, and slips in
-   the bias move it little. At ss_cold the DC sweep gave -1.6 dBm with the
+   the bias move it little. At ss_cold the DC sweep, with the tail gates
+   following at unity, gave -1.6 dBm with the
    gcas offset resistor a tenth of its length, -6.5 dBm and -8.2 dBm with
    the core current halved and cut to a third, and -1.2 dBm with standard
    threshold cascodes, against -1.6 dBm as drawn, so none of these reaches
