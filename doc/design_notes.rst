@@ -275,17 +275,20 @@ Intercept check and the tank's tilt
    curvature of their own and the input's slope across the band the rest.
    The check now allows 1 dB, which still catches a 3 or 6 dB slip.
 
-Kink in the DC sweep at ff_cold
-   At ff_cold and codes 1 and 2 the output current carries a 7 nA kink
-   near 56 mV of EMF, which tighter tolerances and a smaller gmin leave in
-   place, so it comes from the device models. A fifth-order fit follows it
-   with the wrong fifth-order term, and the cubic alone would read IIP3
-   0.3 dB off the model's two-tone. The intercept check therefore drives
-   the whole fitted polynomial. The fit first allowed a residual of 1e-4
-   of the current's swing, under which a step of 9e-5 moved IIP3 by
-   0.76 dB. It now allows 1e-5, against 5e-8 on every smooth sweep and
-   5.7e-6 at the kink, and the model's IIP3 moves by up to 0.25 dB between
-   neighbouring codes at ff_cold.
+Kinks in the DC sweep at the fast corners
+   At ff_cold and codes 1 and 2, and at ff_hot and code 1, the output
+   current carries a kink of 3e-6 to 7e-6 of its swing near 56 to 64 mV
+   of EMF, inside the two-tone's swing. Tighter tolerances and a smaller
+   gmin leave it in place, so it comes from the device models, and the
+   sweeps at tt, ss_cold and ss_hot stay within 1e-7. A fifth-order fit
+   follows a kink with the wrong fifth-order term, so the cubic alone
+   would read IIP3 0.3 dB off the model's two-tone, and the intercept
+   check drives the whole fitted polynomial. The fit first allowed a
+   residual of 1e-4 of the swing, under which a step of 9e-5 moved IIP3
+   by 0.76 dB at tt. It now allows 1e-5, which the kinks pass, so the
+   model's IIP3 at these codes stands off its neighbours, by up to 1 dB
+   at ff_hot and code 1 (doc/iip3_model.txt). The default code and tt are
+   clear of them.
 
 Tail gates followed at unity
    The DC sweep first drove each tail gate with the whole of the opposite

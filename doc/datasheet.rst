@@ -1,0 +1,255 @@
+ANSLO datasheet
+===============
+
+ANSLO is a low-noise amplifier hard macro for the 2.40 to 2.48 GHz band of a
+wireless sensor radio, on SKY130. It takes RF from a 200 ohm differential
+balun and drives the gates of a passive mixer directly. Between packets it
+sleeps on a few nanoamps and wakes in under a microsecond.
+
+The amplifier is a differential common-gate stage. Each input node is the
+source of an input device (M1, M3) and the drain of a tail (Mf1, Mf2) whose
+gate follows the opposite input, so the tails cancel part of the
+differential input conductance and the input pair can carry more than the
+10 mS a side that the match allows. Cascodes feed a 6 nH coil and a MIM
+capacitor on each side. The input pair sits in an isolated p-well, whose
+voltage a four-bit code sets from 0 to about 0.4 V. A constant-gm bias
+holds the core current, and a small sequencer clocked at 32 MHz brings the
+bias up, then releases the clamps, then raises READY.
+
+.. image:: lna_core.png
+   :alt: Drawn core with the input pair, tails, cascodes and clamps
+   :width: 60%
+
+The drawn core above holds the input pair and its bias replica in the
+isolated p-well, the tails, the cascodes and the clamps. The coils, the
+capacitors, the bias and the well string stay outside it.
+
+Ports
+-----
+
+The LNA is the subcircuit ``anslo`` in spice/anslo.spice, and the sequencer
+is ``anslo_seq``, routed into build/flow/anslo_seq.spice by ``make flow``.
+Wire en and clamp from the sequencer to the LNA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - One supply for the LNA and the sequencer
+   * - rf_inp, rf_inn
+     - input
+     - RF from the balun, through on-chip 5 pF coupling capacitors
+   * - outp, outn
+     - output
+     - To the mixer gates, DC at vdd through the coils
+   * - b3 to b0
+     - input, static
+     - Well code, b3 the most significant bit, default 8
+   * - clk
+     - sequencer input
+     - 32 MHz clock, which keeps running in sleep
+   * - rst_n
+     - sequencer input
+     - Reset, low clears the sequencer
+   * - pd
+     - sequencer input
+     - Power-down request, high sleeps
+   * - en, clamp
+     - sequencer output, LNA input
+     - Bias enable (high runs) and clamp of the tail gates and the well
+       (high holds them at vss)
+   * - ready
+     - sequencer output
+     - High once the supply current has settled
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Source
+     - 200 ohm differential, 100 ohm a side
+   * - Load
+     - One passive mixer switch gate a side, about 200 fF (bench/mixer_load.spice)
+   * - Clock
+     - 32 MHz, 31.25 ns period
+
+Sign-off covers five corners. tt is typical process at 1.8 V and 27 C.
+ss_cold and ss_hot are slow transistors with high resistors and capacitors
+at 1.62 V, at -40 and 85 C. ff_cold and ff_hot are fast transistors with
+low resistors and capacitors at 1.98 V, at -40 and 85 C.
+
+Power-up and wake
+-----------------
+
+The sequencer's flops have no power-on reset. Hold rst_n low, or pd high,
+while the supply comes up, so that the sequencer starts in its sleep state
+with en low, clamp high and ready low.
+
+While pd is high the sequencer gates its own clock at its input, so only its
+clock gate sees clk. The bias holds gin and gcas at vss, and clamp holds the
+tail gates and the well. When pd falls, the sequencer runs the steps below,
+counted in clock periods. Raising pd or dropping rst_n at any time returns
+every output to sleep at once, and the next wake starts from the first step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Step
+     - When
+   * - en rises, the bias starts
+     - Second rising clock edge after pd falls
+   * - clamp falls, the tails and the well are released
+     - 8 periods after en
+   * - ready rises
+     - 24 periods after en
+
+The figures table below gives the time from pd falling to the settled
+supply current and to READY, at every corner.
+
+.. image:: wake.png
+   :alt: Supply current, pd, en, clamp and READY during a wake at tt
+
+Well code
+---------
+
+The code picks one of 16 taps of a string fed from a replica of the input
+nodes, so the well sits at code / 15 of the input node voltage. Every RF row
+holds at codes 0, 8 and 15. The code was meant to trim IIP3 through the body
+effect of the input pair, but it moves IIP3 by under 0.6 dB at every corner,
+falling as the well rises, so leave it at 8. The table gives the well and the
+model's IIP3 at tt, from doc/iip3_model.txt (``make iip3-model``), which
+holds every corner.
+
+.. include:: trim.rst
+
+Performance
+-----------
+
+The table comes from ``signoff run signoff/anslo.toml`` and ``signoff run
+signoff/anslo_core.toml``, as ``make test`` runs them. Every row of the
+specification is judged on the whole LNA with lna_core
+extracted from its layout (capacitance only) and the other blocks as
+transistors, at the five corners, at well codes 0, 8 and 15 where the row
+names them, and over 10 fixed-seed mismatch samples at every corner on the
+mismatch rows. Typical is tt at code 8. The IIP3 rows come from the model,
+which each run fits to block simulations of the extracted core at the same
+corner. The sequencer's rows come from Icarus and from the routed design.
+
+.. include:: figures.rst
+
+.. image:: gain_s11.png
+   :alt: Gain and differential S11 against frequency at the five corners
+
+.. image:: noise_figure.png
+   :alt: Noise figure against frequency at the five corners
+
+.. image:: iip3.png
+   :alt: IIP3 against well code, model at every corner and transistors at tt
+
+IIP3 from the model and from the transistors
+--------------------------------------------
+
+The model takes its cubic from a DC sweep of the extracted core, driven from
+a floating differential source EMF through 100 ohm a side, so the input
+nodes' common mode is free, with each tail gate following the share of the
+opposite input that its coupling capacitor passes at 2.44 GHz. A transistor
+two-tone of the whole LNA at tt (``make two-tone-extracted``, recorded in
+doc/iip3_extracted.txt) reads lower than the model, as the table shows. A
+DC sweep sees neither the curvature of the device and junction capacitances
+on the input and drain nodes nor the impedance of the input nodes' common
+mode at the 40 MHz tone spacing and at twice the carrier, where the input
+pair's second-order current flows and mixes again in the pair. The
+difference has not been split between these causes. Both figures stay more
+than 11 dB over the -10 dBm limit at tt.
+
+.. include:: iip3_compare.rst
+
+Behavioural model
+-----------------
+
+model/anslo_lna.va models the LNA for OpenVAF and ngspice, with the ports of
+``anslo`` less the clamp and the code pins (rf_inp rf_inn outp outn en vdd
+vss). It holds no discrete-time function. Compile it with
+``openvaf model/anslo_lna.va`` and load it with ``pre_osdi``. Each side's
+input is a conductance and a capacitance to vss. The differential output
+current is a fifth-order polynomial of the input pair's differential swing,
+which is a fixed share of the swing at the pins, and each output feeds a
+parallel R, L and C to vdd with a white noise current. en drives a
+first-order lag that scales the bias and the signal current.
+
+The last column gives the card of code 8 that the tt run of ``make
+iip3-model`` fitted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 12 20
+
+   * - Parameter
+     - Meaning
+     - Unit
+     - tt, code 8
+   * - gin, cin
+     - Input conductance and capacitance of each side at 2.44 GHz
+     - S, F
+     - 10.80 mS, 409.7 fF
+   * - node_gain
+     - Input pair's differential swing over the swing at the pins
+     -
+     - 0.954
+   * - gm1, gm3, gm5
+     - Odd coefficients of the differential output current in the pair's
+       swing (gm2 and gm4 come out near zero)
+     - A/V, A/V^3, A/V^5
+     - 16.23 mS, -35.6 mA/V^3, -0.478 A/V^5
+   * - ibias
+     - Bias current of each output
+     - A
+     - 1.173 mA
+   * - rtank, ltank, ctank
+     - Tank of each side, from the output impedance across 2.30 to 2.60 GHz
+     - ohm, H, F
+     - 737.9 ohm, 6.191 nH, 483.3 fF
+   * - noise_density
+     - Noise current density of each output
+     - A^2/Hz
+     - 1.60e-22
+   * - isupply, isleep
+     - Supply current awake and asleep
+     - A
+     - 2.712 mA, 0.36 nA
+   * - tau
+     - Wake lag, set so that the model settles to 5% when the transistors do
+     - s
+     - 150.7 ns
+
+``signoff sim signoff/anslo.toml model --corner C`` fits every parameter at
+corner C and writes one card for each code into cards.spice in its run
+folder. The model's gain at 2.44 GHz comes from the DC sweep's linear term
+with the separately simulated input and tank, and the whole LNA's gain
+serves only to check it, in row model_gain.
+
+Limitations
+-----------
+
+The body-bias trim does not cancel the cubic, as the well code section
+says. The noise figure at tt misses the 4.5 dB stretch row. The sequencer's
+junction leakage is missing from the power-down current, because the kit's
+cell netlists give no junction areas. The core runs 3 to 6% off its share of
+the replica current at the extreme corners, because the well string's
+current is fed into the replica node by mirror units that follow the bias.
+signoff/pending lists each of these with its figure.
