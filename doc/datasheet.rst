@@ -4,7 +4,7 @@ ANSLO datasheet
 ANSLO is a low-noise amplifier hard macro for the 2.40 to 2.48 GHz band of a
 wireless sensor radio, on SKY130. It takes RF from a 200 ohm differential
 balun and drives the gates of a passive mixer directly. Between packets it
-sleeps on a few nanoamps and wakes in under a microsecond.
+sleeps on well under a microamp and wakes in under a microsecond.
 
 The amplifier is a differential common-gate stage. Each input node is the
 source of an input device (M1, M3) and the drain of a tail (Mf1, Mf2) whose
@@ -66,6 +66,14 @@ Wire en and clamp from the sequencer to the LNA.
    * - ready
      - sequencer output
      - High once the supply current has settled
+
+You place the macro in an xschem schematic with xschem/anslo.sym and
+xschem/anslo_seq.sym, whose pins follow the subcircuits' port order. Start
+xschem with ``xschem --rcfile xschem/xschemrc``, or add the xschem folder to
+your own symbol path. The symbols netlist only the calls, so include
+spice/lna_*.spice, spice/anslo.spice, build/flow/anslo_seq.spice and the
+kit's models and cell netlists in a code block. tests/cases/anslo_wake.sch
+shows the two wired together.
 
 Operating conditions
 --------------------
@@ -130,10 +138,13 @@ Well code
 The code picks one of 16 taps of a string fed from a replica of the input
 nodes, so the well sits at code / 15 of the input node voltage. Every RF row
 holds at codes 0, 8 and 15. The code was meant to trim IIP3 through the body
-effect of the input pair, but it moves IIP3 by under 0.6 dB at every corner,
-falling as the well rises, so leave it at 8. The table gives the well and the
-model's IIP3 at tt, from doc/iip3_model.txt (``make iip3-model``), which
-holds every corner.
+effect of the input pair, but the transistor two-tone of ``make iip3-codes``
+moves by under 0.6 dB over the codes, falling as the well rises, and the
+model falls as slowly at every corner, so leave the code at 8. At the fast
+corners single codes of the model stand off their neighbours, because the
+kit's device models kink inside the two-tone's swing there. The table gives
+the well and the model's IIP3 at tt, from doc/iip3_model.txt (``make
+iip3-model``), which holds every corner.
 
 .. include:: trim.rst
 
@@ -229,7 +240,7 @@ iip3-model`` fitted.
      - A^2/Hz
      - 1.60e-22
    * - isupply, isleep
-     - Supply current awake and asleep
+     - Supply current of the LNA awake and asleep, without the sequencer
      - A
      - 2.712 mA, 0.36 nA
    * - tau

@@ -295,10 +295,13 @@ Tail gates followed at unity
    input's swing, while at 2.44 GHz the coupling capacitor shares it with
    the tail's gate, its bottom plate and the wiring, and passes 0.9435 of
    it at tt. The fuller feedback read the model's IIP3 0.17 dB high. The
-   input run now prints that share, and the DC sweep applies it. A sweep
-   whose tails do not follow at all reads the input pair's share of the
-   EMF 15% off the ac run's, so the bench fails when the two differ by
-   more than 10%. ngspice only warns about a model card that names a
+   input run now prints that share, and the DC sweep applies it and
+   writes the p tail gate's movement, and the bench fails unless the gate
+   follows the opposite input by that share within 1%. A first check
+   compared the DC sweep's share of the EMF at the input pair with the ac
+   run's, within 10%, but the planted gate-resistor fault, which moves the
+   ac run alone, then stopped the bench instead of missing row
+   model_gain. ngspice only warns about a model card that names a
    parameter the model lacks, so the bench fails on that warning, and on
    a model whose noise figure or wake settling misses the transistors'.
 

@@ -89,6 +89,9 @@ def rows():
     for config, path in RUNS.items():
         values = read_values(path)
         specs = tomllib.loads(LIMITS[config].read_text()).get("spec", [])
+        own = ROOT / config
+        if own.is_file():
+            specs += tomllib.loads(own.read_text()).get("spec", [])
         for spec in specs:
             found = values.get(spec["name"])
             if not found:

@@ -187,9 +187,10 @@ def main():
     wells = fit.check_well(sweeps)
     print(f"model: well {wells[0]:.4g} V at code 0 to {wells[-1]:.4g} V at code 15", flush=True)
     transfers = {code: fit.fit_transfer(sweeps[code]) for code in fit.CODES}
-    alternating = min(fit.check_ratio(transfers[code][1], admittance) for code in fit.CODES)
+    follow = min(fit.check_follow(sweeps[code], admittance["tail_follow"]) for code in fit.CODES)
     print(f"model: the input pair sees {transfers[DEFAULT_CODE][1]:.4g} of the EMF at DC and "
-          f"{alternating:.4g} at 2.44 GHz, tail gates following {admittance['tail_follow']:.4g}", flush=True)
+          f"{fit.alternating_ratio(admittance):.4g} at 2.44 GHz, tail gates following {follow:.4g}",
+          flush=True)
 
     # Fit the tank, noise and wake
     tank = fit.fit_tank(*fit.read_table(folder / "tank.txt", fit.TANK_COLUMNS))
@@ -228,14 +229,14 @@ def main():
     simulate(ROOT / "model" / "behaviour.spice", folder, environment)
     simulate(twotone_deck(folder, fit.CODES, vdd), folder, environment)
 
-    # Compare gain and noise
+    # Read the model's gain, noise and wake
     behaviour = read_named_values(folder / "behaviour.txt", ("gain_db", "input_noise_v2_per_hz"))
     reference = read_named_values(folder / "reference.txt", ("gain_db",))
     wake_time, wake_supply, wake_en = fit.read_table(folder / "behaviour_wake.txt",
                                                      ["time", "supply", "v(en_wake)"])
     _, model_rise, model_settled, _ = fit.wake_lag(wake_time, wake_supply, wake_en, vdd)
 
-    # Find IIP3 at every code, and check it against the coefficients
+    # Find IIP3 at every code, and check it against the polynomial alone
     results = model_iip3(folder, fit.CODES)
     iip3 = {code: worst for code, (worst, _) in results.items()}
     for code in fit.CODES:

@@ -77,12 +77,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let node_p = v(inp)
   let node_n = v(inn)
   let well_v = v(well)
+  let gate_p = v(gtp) - v(gtail)
   let code = 0 * output_p + $code
   set wr_singlescale
   set wr_vecnames
   set appendwrite
   option numdgt=12
-  wrdata dc_sweep.txt code output_p output_n node_p node_n well_v
+  wrdata dc_sweep.txt code output_p output_n node_p node_n well_v gate_p
 end
 .endc
 .end

@@ -12,7 +12,7 @@ if __package__ in (None, ""):
 from measure.reader import InputError, finite_number, read_named_values, read_text
 from measure.wake import SETTLE_BAND, crossings, final_current, settle_time
 
-SWEEP_COLUMNS = ["v-sweep", "code", "output_p", "output_n", "node_p", "node_n", "well_v"]
+SWEEP_COLUMNS = ["v-sweep", "code", "output_p", "output_n", "node_p", "node_n", "well_v", "gate_p"]
 CODES = tuple(range(16))
 ORDER = 5
 SWEEP_POINTS_MIN = 4 * ORDER
@@ -24,9 +24,8 @@ SIDE_OHM = SOURCE_OHM / 2
 # no polynomial of this order describes. A step of 1e-5 of the swing moves IIP3 near 0.1 dB.
 RESIDUAL_SHARE = 1e-5
 
-# The DC sweep's share of the EMF at the input pair must agree with the ac run's within this,
-# or the tail gates did not follow as their coupling capacitors make them
-RATIO_SHARE = 0.1
+# The tail gate must follow the opposite input by the share that the input run gave, within this
+FOLLOW_SHARE = 0.01
 
 # Each band edge of the tank run sits within this share of the fitted susceptance
 TANK_SHARE = 0.05
@@ -76,6 +75,7 @@ def read_sweep(path):
             "node_p": table[:, 4],
             "node_n": table[:, 5],
             "well": float(np.median(table[:, 6])),
+            "gate_p": table[:, 7],
         }
     return sweeps
 
@@ -234,14 +234,19 @@ def emf_transconductance(gm1, admittance, side_ohm=SIDE_OHM):
     return gm1 * admittance["node_gain"] / abs(1 + side_ohm * side)
 
 
-def check_ratio(ratio, admittance, side_ohm=SIDE_OHM):
-    """The DC sweep's share of the EMF at the input pair against the ac run's at band centre."""
+def check_follow(sweep, share):
+    """The p tail gate must move by the given share of the n input's swing through the sweep."""
+    slope = np.polynomial.polynomial.polyfit(sweep["node_n"], sweep["gate_p"], 1)[1]
+    if abs(slope / share - 1) > FOLLOW_SHARE:
+        raise InputError(f"the tail gate follows {slope:.4g} of the opposite input in the DC sweep, "
+                         f"not the {share:.4g} that its coupling capacitor passes")
+    return float(slope)
+
+
+def alternating_ratio(admittance, side_ohm=SIDE_OHM):
+    """The input pair's share of the EMF at band centre, from the input run."""
     side = complex(admittance["gin"], admittance["susceptance"])
-    alternating = admittance["node_gain"] / abs(1 + side_ohm * side)
-    if abs(ratio / alternating - 1) > RATIO_SHARE:
-        raise InputError(f"the input pair sees {ratio:.4g} of the EMF in the DC sweep against "
-                         f"{alternating:.4g} at band centre, more than {RATIO_SHARE:.0%} apart")
-    return alternating
+    return admittance["node_gain"] / abs(1 + side_ohm * side)
 
 
 def output_noise(input_density, transconductance):

@@ -24,6 +24,7 @@ BIAS = 1.36e-3
 RATIO = 0.42
 EMF = np.linspace(-0.08, 0.08, 41)
 WELL_STEP = 0.0266
+FOLLOW = 0.9435
 
 
 def transfer(emf):
@@ -38,7 +39,7 @@ def sweep_rows(code, emf=EMF, well=None, axis=None):
     axis = emf if axis is None else axis
     rows = []
     for x, i, v in zip(axis, current, node):
-        rows.append([x, code, BIAS - i / 2, BIAS + i / 2, 0.4 + v / 2, 0.4 - v / 2, well])
+        rows.append([x, code, BIAS - i / 2, BIAS + i / 2, 0.4 + v / 2, 0.4 - v / 2, well, -FOLLOW * v / 2])
     return rows
 
 
@@ -159,13 +160,16 @@ def test_swapped_outputs_fail(tmp_path):
         fit.fit_transfer(sweep)
 
 
-def test_tail_follow_checked_against_the_ac_ratio():
-    print("fit: DC and ac shares of the EMF at the input pair")
-    admittance = {"gin": 0.0108, "susceptance": 0.00628, "node_gain": 0.95}
-    alternating = 0.95 / abs(1 + 100 * complex(0.0108, 0.00628))
-    assert fit.check_ratio(alternating * 1.05, admittance) == pytest.approx(alternating)
-    with pytest.raises(InputError, match="apart"):
-        fit.check_ratio(alternating * 0.85, admittance)
+def test_tail_follow_checked(tmp_path):
+    print("fit: tail gates following 0.9435 of the opposite input, and not at all")
+    sweeps = fit.read_sweep(write_sweep(tmp_path / "dc_sweep.txt", all_codes()))
+    assert fit.check_follow(sweeps[8], FOLLOW) == pytest.approx(FOLLOW)
+    with pytest.raises(InputError, match="follows"):
+        fit.check_follow(sweeps[8], 1.0)
+    sweep = dict(sweeps[8])
+    sweep["gate_p"] = 0 * sweep["gate_p"]
+    with pytest.raises(InputError, match="follows"):
+        fit.check_follow(sweep, FOLLOW)
 
 
 def test_well_rises_with_code(tmp_path):

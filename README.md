@@ -82,6 +82,38 @@ measure/datasheet_figures.py` writes it here and into doc/figures.rst, which
 doc/datasheet.rst includes, from that run's values.csv files.
 
 <!-- figures: written by measure/datasheet_figures.py -->
+| Row | Min | Typ | Max | Unit | Limit | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| gain_typical | 13.23 | 13.23 | 13.23 | dB | at least 9 | extracted core |
+| gain | 11.27 | 13.23 | 13.23 | dB | at least 9 | extracted core |
+| gain_mismatch | 10.94 |  | 13.32 | dB | at least 9 | extracted core |
+| nf | 3.89 | 4.72 | 5.58 | dB | at most 6 | extracted core |
+| s11 | -11.14 | -10.44 | -9.52 | dB | at most -8 | extracted core |
+| stability_k | 3.32 | 6.70 | 10.02 |  | at least 1 | extracted core |
+| stability_k_mismatch | 3.20 |  | 11.01 |  | at least 1 | extracted core |
+| stability_cm | 0.65 | 0.937 | 1.42 | mS | at least 0 | extracted core |
+| iip3 | -1.79 | 2.89 | 6.09 | dBm | at least -10 | model fitted to the extracted core |
+| pd_current | 0.0039 | 0.0055 | 0.0557 | uA | at most 1 | extracted core, routed sequencer |
+| wake_settle | 0.46 | 0.513 | 0.575 | us | at most 1 | extracted core, sequencer RTL |
+| wake_ready | 0.812 | 0.812 | 0.812 | us | at most 1 | extracted core, sequencer RTL |
+| startup | 1.54 | 2.71 | 4.69 | mA | at least 1 | extracted core, sequencer RTL |
+| power | 4.88 | 4.88 | 4.88 | mW | at most 8 | extracted core, sequencer RTL |
+| model_gain | 0.245 | 0.395 | 0.632 | dB | at most 1 | model fitted to the extracted core |
+| seq_bench | 0 | 0 | 0 |  | at most 0 | RTL and routed netlist |
+| seq_reset | 0 | 0 | 0 |  | at most 0 | RTL |
+| seq_slack_slow | 0.691 | 0.691 | 0.691 | ns | at least 0 | routed sequencer |
+| seq_slack_fast | 0.206 | 0.206 | 0.206 | ns | at least 0 | routed sequencer |
+| seq_violations | 0 | 0 | 0 |  | at most 0 | routed sequencer |
+| nf_stretch | 4.72 | 4.72 | 4.72 | dB | at most 4.5 (stretch) | extracted core |
+| iip3_stretch | 2.96 | 2.96 | 2.96 | dBm | at least -5 (stretch) | model fitted to the extracted core |
+| wake_order | 0.237 | 0.299 | 0.352 | us | at least 0 | extracted core, sequencer RTL |
+| well_zero | 5.6e-05 | 8.1e-05 | 0.00036 | mV | at most 15 | extracted core |
+| well_top | 0.382 | 0.399 | 0.433 | V | at least 0.36 and at most 0.45 | extracted core |
+| well_monotonic | 25.39 | 26.53 | 28.78 | mV | at least 10 | extracted core |
+| well_track | 0.00013 | 0.00017 | 0.00067 | mV | at most 3 | extracted core |
+| well_step | 25.58 | 26.69 | 28.92 | mV | at most 45 | extracted core |
+| stability_ports | 0.156 | 0.17 | 0.218 | mS | at least 0 | extracted core |
+| core_gain | 11.33 | 13.23 | 13.23 | dB | at least 9 | extracted core |
 <!-- end of figures -->
 
 The IIP3 rows come from the Verilog-A model, which bench model fits at each
