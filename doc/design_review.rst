@@ -271,3 +271,55 @@ in these changes worked cases through them by simulation.
      - Minor
      - The estimates count the contacts.
      - Row nf at every corner and code.
+
+Review of the model bench
+-------------------------
+
+A reviewer who had no part in the model worked its bench through by hand
+at tt, ss_hot and ff_cold, from the runs of ``make iip3-model`` and short
+reruns of its decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The check of the model's two-tone against its polynomial, within
+       0.3 dB, failed a correct model at ss_hot by 0.31 dB, through the
+       tank's curvature and the mixer gates' own capacitance curve.
+     - Serious
+     - The check allows 1 dB, which still catches a slip of 3 or 6 dB.
+     - Bench model at every corner, rows iip3 and model_gain.
+   * - M2
+     - A fit residual of up to 1e-4 of the current's swing passed a step
+       that moved IIP3 by 0.76 dB.
+     - Moderate
+     - The residual limit is 1e-5. The kinks that the kit's models put in
+       the sweep at the fast corners pass it and are listed in the design
+       notes.
+     - tests/test_model_fit.py, steps of 1e-6 and 3e-5 of the swing.
+   * - M3
+     - The DC sweep drove the tail gates with the whole opposite swing,
+       where the coupling capacitor passes 0.9435 of it, and read IIP3
+       0.17 dB high.
+     - Minor
+     - The input run prints the share, and the DC sweep applies it.
+     - Bench model, which fails unless the tail gate follows by that share
+       within 1%.
+   * - M4
+     - A sweep whose tail gates did not follow at all still passed.
+     - Low
+     - As M3.
+     - tests/test_model_fit.py, a gate that stays still.
+   * - M5
+     - A model card with a misspelt parameter only drew a warning, and the
+       model's noise and wake were printed but never compared.
+     - Low
+     - The bench fails on the warning, and when the model's noise figure
+       is 0.1 dB or its wake settling 1% off the transistors'.
+     - Bench model at every corner.

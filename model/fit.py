@@ -9,7 +9,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.reader import InputError, finite_number, read_named_values, read_text
+from measure.reader import InputError, finite_number, read_columns, read_named_values, read_text
 from measure.wake import SETTLE_BAND, crossings, final_current, settle_time
 
 SWEEP_COLUMNS = ["v-sweep", "code", "output_p", "output_n", "node_p", "node_n", "well_v", "gate_p"]
@@ -187,21 +187,10 @@ def input_admittance(path):
 
 
 def read_table(path, names):
-    """Rows of numbers under a header of the given names."""
-    lines = [(number, line) for number, line in enumerate(read_text(path).splitlines(), start=1)
-             if line.strip()]
-    number, line = lines[0]
-    if line.split() != names:
-        raise InputError(f"{path}, line {number}: header '{line.strip()}', expected '{' '.join(names)}'")
-    rows = []
-    for number, line in lines[1:]:
-        fields = line.split()
-        where = f"{path}, line {number}"
-        if len(fields) != len(names):
-            raise InputError(f"{where}: {len(fields)} fields, expected {len(names)}")
-        rows.append([finite_number(field, where) for field in fields])
-    if not rows:
-        raise InputError(f"{path}: a header and no data")
+    """Columns of numbers under a header of the given names."""
+    header, rows = read_columns(path, len(names))
+    if header != names:
+        raise InputError(f"{path}: header '{' '.join(header)}', expected '{' '.join(names)}'")
     return np.array(rows).T
 
 
