@@ -258,25 +258,15 @@ Bench seq_flow runs `python3 flow/seq_flow.py report`, which repeats the checks
 and timing on the built design and prints the three figures. Bench seq_bench
 runs rtl/anslo_seq_tb.sv on the RTL and, with ROUTED defined, on the routed
 6_final.v over the kit's cell models as zero-delay logic, and prints the sum
-of both runs' failures. The figures below come from `signoff sim
-signoff/anslo.toml seq_flow` and `signoff sim signoff/anslo.toml seq_bench`
-after `make flow` from an empty build/flow.
+of both runs' failures. The slacks, the violations, the bench's failures
+and the power-down current on the routed netlist are rows of the Results
+table. Each run of the testbench makes 138 checks, and the log of seq_flow gives the
+setup slack beside the hold slack that sets each corner's figure.
 
-| Figure | Limit | Value |
-| --- | --- | --- |
-| Worst slack, slow corner | at least 0 ns | 0.6906 ns, hold (setup 7.89 ns) |
-| Worst slack, fast corner | at least 0 ns | 0.2061 ns, hold (setup 9.33 ns) |
-| Routing and antenna violations | none | 0 |
-| seq_bench failures, RTL and routed | none | 0 of 138 checks in each run |
-| Die | | 34.57 x 34.57 um, 58% of the core used |
-| Cells | | 42 with devices, 89 fill and tap cells |
-
-`signoff sim signoff/anslo.toml sleep --corner C --samples 0` on the routed
-netlist gives these power-down currents.
-
-| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-| --- | --- | --- | --- | --- | --- |
-| i_pd_ua | 0.0055 | 0.0039 | 0.0059 | 0.0054 | 0.056 |
+| Routed design | Value |
+| --- | --- |
+| Die | 34.57 x 34.57 um, 58% of the core used |
+| Cells | 42 with devices, 89 fill and tap cells |
 
 ## Set-up
 
