@@ -28,13 +28,15 @@ $(FLOW)/anslo_seq.spice: rtl/anslo_seq.sv flow/seq_flow.py flow/spice_netlist.py
 		flow/anslo_seq.sdc flow/keep_gate.tcl flow/connect_gate.tcl
 	python3 flow/seq_flow.py build
 
-# Draw the core with the kit's device generators
-# Magic leaves a script at its first Tcl error and still exits 0, so the script empties
-# build/layout first and the GDS must be there after it.
-layout: $(LAYOUT)/lna_core.gds
+# Draw each cell with the kit's device generators
+# Magic leaves a script at its first Tcl error and still exits 0, so each script empties its own
+# folder under build/layout first and the GDS must be there after it.
+LAYOUT_CELLS := $(basename $(notdir $(filter-out layout/procs.tcl,$(wildcard layout/*.tcl))))
 
-$(LAYOUT)/lna_core.gds: layout/lna_core.tcl
-	$(MAGIC) layout/lna_core.tcl
+layout: $(LAYOUT_CELLS:%=$(LAYOUT)/%.gds)
+
+$(LAYOUT)/%.gds: layout/%.tcl layout/procs.tcl
+	$(MAGIC) layout/$*.tcl
 	test -f $@
 
 # Compile the behavioural model for ngspice

@@ -130,9 +130,9 @@ proc draw_unit {cell model nf w l full_even full_odd} {
 
 # Start from an empty folder, since Magic would load and draw over cells left by an earlier run
 puts "layout: drawing lna_core"
-file delete -force build/layout
-file mkdir build/layout
-cd build/layout
+file delete -force build/layout/lna_core build/layout/lna_core.gds
+file mkdir build/layout/lna_core
+cd build/layout/lna_core
 
 # Draw the unit cells
 set cells [dict create]
@@ -668,6 +668,6 @@ lassign [sky130::getbox] x1 y1 x2 y2
 puts [format "layout: lna_core %.2f x %.2f um, area %.1f um2" \
     [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
 save lna_core
-gds write lna_core.gds
+gds write ../lna_core.gds
 puts "layout: wrote build/layout/lna_core.gds"
 quit -noprompt
