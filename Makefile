@@ -46,11 +46,11 @@ $(MODEL)/anslo_lna.osdi: model/anslo_lna.va
 	mkdir -p $(MODEL)
 	openvaf model/anslo_lna.va -o $@
 
-# Plot the drawn core for the documents
-plot: doc/lna_core.png
+# Plot the drawn cells for the documents
+plot: $(LAYOUT_CELLS:%=doc/%.png)
 
-doc/lna_core.png: $(LAYOUT)/lna_core.gds doc/plot_layout.py
-	$(PYTHON_EXE) doc/plot_layout.py $(PDK_ROOT)
+doc/%.png: $(LAYOUT)/%.gds doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py $*
 
 # Simulate the datasheet's curves and draw them into doc/, run by hand
 plots: all

@@ -1,4 +1,4 @@
-"""Plot of the drawn core"""
+"""Plot of a drawn cell"""
 
 import sys
 from pathlib import Path
@@ -6,8 +6,6 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = Path("build/layout/lna_core.gds")
-PNG = Path("doc/lna_core.png")
 
 # GDS layer, colour and fill pattern, from the bottom up
 LAYERS = [
@@ -25,6 +23,11 @@ LAYERS = [
 
 
 def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: plot_layout.py CELL")
+    cell = sys.argv[1]
+    GDS = Path(f"build/layout/{cell}.gds")
+    PNG = Path(f"doc/{cell}.png")
     if not GDS.exists():
         sys.exit(f"plot: {GDS} is missing, run make layout first")
     print(f"plot: reading {GDS}")
