@@ -9,7 +9,7 @@ LAYOUT := build/layout
 MODEL := build/model
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq flow layout model plot plots sim test pytest signoff clean iip3-codes iip3-model two-tone-extracted crossings
+.PHONY: all seq flow layout model model-cards plot plots sim test pytest signoff clean iip3-codes iip3-model two-tone-extracted crossings swing mixer
 
 all: seq flow layout model
 
@@ -45,6 +45,10 @@ model: $(MODEL)/anslo_lna.osdi
 $(MODEL)/anslo_lna.osdi: model/anslo_lna.va
 	mkdir -p $(MODEL)
 	openvaf model/anslo_lna.va -o $@
+
+# Fit the model at every corner and write its cards at code 8 into model/cards.spice, run by hand
+model-cards: all
+	python3 model/cards.py
 
 # Plot the drawn cells for the documents
 plot: $(LAYOUT_CELLS:%=doc/%.png)
@@ -92,6 +96,16 @@ iip3-model: all
 # doc/iip3_extracted.txt beside the model, run by hand
 two-tone-extracted: all
 	python3 measure/iip3_record.py extracted
+
+# Transistor two-tone at code 8 into a switching mixer at tt and ss_cold, recorded in
+# doc/iip3_mixer.txt beside the static gate load, run by hand
+mixer: all
+	python3 measure/iip3_record.py mixer
+
+# Device voltages, compression and the largest safe input at every corner, recorded in
+# doc/swing.txt, run by hand
+swing: all
+	python3 measure/swing_record.py
 
 # Every bench at the supply, temperature and passives crossings that the corners leave out, run by hand
 crossings: all

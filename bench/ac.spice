@@ -6,6 +6,8 @@ ANSLO gain and match
 op
 let idd = -i(vdd)
 echo "supply current at the operating point: $&idd A"
+let supply_ma = idd * 1000
+echo "supply_ma = $&supply_ma"
 
 * Print the well, so that the code is seen to move it
 let well_v = v(xdut.well)

@@ -10,6 +10,11 @@ vpd pd 0 pwl(0 {vdd} 501n {vdd} 501.1n 0)
 tran 0.5n 3.501u
 let supply = -i(vdd)
 
+* Peak of the well once clamp has released it
+* Both measures stop the run when they fail, so no old value is printed.
+meas tran clamp_fall_s when v(clamp)={vdd/2} fall=last
+meas tran well_peak_v max v(xdut.well) from=clamp_fall_s to=3.501u
+
 * Write the waveforms for measure/wake.py
 set wr_singlescale
 set wr_vecnames

@@ -20,6 +20,8 @@ MODEL_RECORD = Path("doc/iip3_model.txt")
 EXTRACTED_RECORD = Path("doc/iip3_extracted.txt")
 TRIM_TABLE = Path("doc/trim.rst")
 COMPARE_TABLE = Path("doc/iip3_compare.rst")
+MIXER_RECORD = Path("doc/iip3_mixer.txt")
+MIXER_CORNERS = ("tt", "ss_cold")
 CORES = 4
 
 
@@ -164,10 +166,30 @@ def extracted_record():
     return {EXTRACTED_RECORD: "\n".join(lines) + "\n", COMPARE_TABLE: "\n".join(compare) + "\n"}
 
 
+def mixer_record():
+    """Transistor two-tone at code 8 into the static gate load and into a switching mixer."""
+    at = ["--at", f"code={DEFAULT_CODE}"]
+    lines = ["# Written by measure/iip3_record.py (make mixer) from signoff sim of benches twotone and",
+             "# twotone_mixer, the whole LNA with its drawn cells extracted, two tones at 2.42 and 2.46 GHz",
+             "# of -30 dBm available each at code 8, worst IM3 side, IIP3 in dBm. The static load is one",
+             "# switch gate a side with its channel at vss, the mixer four switches with the LO running.",
+             f"{'corner':<8} {'static':>7} {'mixer':>7} {'change':>7}"]
+    for corner in MIXER_CORNERS:
+        figures = []
+        for bench in ("twotone", "twotone_mixer"):
+            runs = figures_of(simulate(bench, corner, at), bench, corner)
+            if DEFAULT_CODE not in runs:
+                raise RecordError(f"{bench} {corner} code={DEFAULT_CODE}: signoff sim printed no line for this run")
+            figures += need(runs[DEFAULT_CODE], ["iip3_dbm"], f"{bench} {corner}")
+        static, mixer = figures
+        lines.append(f"{corner:<8} {static:>7.2f} {mixer:>7.2f} {mixer - static:>7.2f}")
+    return {MIXER_RECORD: "\n".join(lines) + "\n"}
+
+
 def main():
-    kinds = {"model": model_record, "extracted": extracted_record}
+    kinds = {"model": model_record, "extracted": extracted_record, "mixer": mixer_record}
     if len(sys.argv) != 2 or sys.argv[1] not in kinds:
-        sys.exit("usage: iip3_record.py model|extracted")
+        sys.exit("usage: iip3_record.py model|extracted|mixer")
     try:
         files = kinds[sys.argv[1]]()
     except RecordError as error:

@@ -3,11 +3,11 @@
 .subckt anslo rf_inp rf_inn outp outn en clamp b3 b2 b1 b0 vdd vss
 
 * Blocks
-xinput rf_inp rf_inn inp inn gtp gtn gtail gin gcas well vss lna_input
+xinput rf_inp rf_inn inp inn gtp gtn gtail gin gcas well_tap well vss lna_input
 xcore outp outn inp inn gtp_gate gtn_gate ginp ginn gcasp gcasn gin replica_drain replica well clamp vdd vss lna_core
 xload outp outn vdd vss lna_load
 xbias gin gcas gtail replica replica_drain en vdd vss lna_bias
-xwell well replica b3 b2 b1 b0 en vdd vss lna_well
+xwell well_tap replica b3 b2 b1 b0 en vdd vss lna_well
 
 * Gate resistance, estimates
 * The kit's models have no gate resistance, so each gate port of the core gets its poly here.
@@ -34,15 +34,25 @@ dwell well vdd well_junction area=378.89 pj=92.22
 + js=1.4693e-017 jsw=7.41e-018 n=1.0791 ik={2.08e-009/1e-12}
 + bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 eg=1.17 xti=3.0 tref=30
 
-* Wire loads, estimates
-cwinp inp vss 20f
-cwinn inn vss 20f
-cwoutp outp vss 15f
-cwoutn outn vss 15f
-cwgtp gtp vss 5f
-cwgtn gtn vss 5f
-cwgin gin vss 10f
-cwgcas gcas vss 10f
-cwwell well vss 10f
+* Routes between blocks, estimates
+* A drawn cell's extraction carries its own wiring, so only the routes between blocks stand here,
+* each as 1 um of met3 at 0.09 fF/um over its length.
+
+* Inputs, 60 um from Cin and Cc to the core
+cwinp inp vss 5.4f
+cwinn inn vss 5.4f
+
+* Outputs, 80 um from the core past the tank capacitor to the coil and mixer pins
+cwoutp outp vss 7.2f
+cwoutn outn vss 7.2f
+
+* Tail gates, 30 um from Cc and Rb to the core
+cwgtp gtp vss 2.7f
+cwgtn gtn vss 2.7f
+
+* Bias and well, 100 um from their blocks past the bypass capacitors to the core
+cwgin gin vss 9f
+cwgcas gcas vss 9f
+cwwell well vss 9f
 
 .ends anslo

@@ -1,6 +1,6 @@
 * ANSLO input network
 
-.subckt lna_input rf_inp rf_inn inp inn gtp gtn gtail gin gcas well vss
+.subckt lna_input rf_inp rf_inn inp inn gtp gtn gtail gin gcas well_tap well vss
 
 * Input coupling capacitors
 * 5 pF is 13 ohm at 2.44 GHz against the 100 ohm match
@@ -26,6 +26,12 @@ cbotcn gtn vss 25f
 * 30 kohm with 1 pF puts the Rb Cc corner near 5 MHz, far under the band
 xrbp gtail gtp vss sky130_fd_pr__res_high_po w=0.35 l=30.2
 xrbn gtail gtn vss sky130_fd_pr__res_high_po w=0.35 l=30.2
+
+* Well filter
+* The well string follows the bias replica, which overshoots by 0.2 V for about 40 ns while the
+* servo settles. 20 kohm into the well's 4 pF bypass keeps the well under 0.45 V at code 15 when
+* clamp releases it. The well draws only junction leakage, so the filter drops microvolts.
+xrwell well_tap well vss sky130_fd_pr__res_high_po w=0.35 l=20.1
 
 * Bias bypass capacitors
 * Sized to the slew budget of the bias branches during wake

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-FIGURES = ("gain_min_db", "s11_max_db", "gain_db", "k_min", "gcm_min_ms")
+FIGURES = ("gain_min_db", "s11_max_db", "gain_db", "supply_ma", "k_min", "gcm_min_ms")
 DECKS = {"ac": [], "stab": ["stab.txt"], "noise": ["noise.txt"], "twotone": ["twotone.txt"]}
 
 

@@ -1,0 +1,4 @@
+* ngspice settings for the kit's models
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
