@@ -1,5 +1,7 @@
 # lna_core layout
 
+source layout/procs.tcl
+
 # Sizes: kit device, fingers, finger width and length in um
 set sizes {
     pair     nfet_01v8      16  5.0  0.15
@@ -29,6 +31,10 @@ set cascode_dummy {cascode vss vss vss}
 # A join on the clamp side is the riser from that gate's clamp, carried through the row.
 # A row may set its own bus_gap between bus levels and track_most, its tallest track. The tails
 # take wider bus gaps and thinner tracks, since noise is most sensitive to their gate capacitance.
+# The tails' columns carry two fingers of tail current each, so each lands on its track through a
+# pad, given as its height and its reach past the track's outer edge, that holds two via1 cuts.
+# Outside the ring their input tracks grow to wide um. The cascodes' output tracks carry a whole
+# side's current.
 set rows [list \
     clamps [dict create tap vss \
         units [list {clamp clamp vss gtp} {clamp clamp vss well} {clamp clamp vss gtn}] \
@@ -36,24 +42,27 @@ set rows [list \
     tails [dict create tap vss \
         units [list $tail_dummy $Mf1 $Mf2 $Mf2 $Mf1 $tail_dummy] \
         tracks {inp vss inn} buses {gtp {0 1 clamp} gtn {1 0 right}} bus_gap 0.70 track_most 0.36 \
-        out {inp left inn right}] \
+        pad {0.64 0.06} wide 0.80 out {}] \
     pair [dict create tap well \
         units [list $well_dummy $M1 $M3 $M3 $M1 $M3 $M1 $M1 $M3 $replica] \
         tracks {{d1p replica_drain} inp inn {d1n replica}} \
         buses {ginp {0 1 left} ginn {1 0 right} gin {0 1 right}} \
-        out {inp left inn right replica_drain right replica right}] \
+        out {replica_drain right replica right}] \
     cascodes [dict create tap vss \
         units [list $cascode_dummy $M2 $M4 $M4 $M2 $cascode_dummy] \
-        tracks {outp d1p d1n outn} buses {gcasp {0 1 left} gcasn {1 0 right}} \
+        tracks {outp d1p d1n outn} buses {gcasp {0 1 left} gcasn {1 0 right}} track_most 0.85 \
         out {outp left outn right}] \
 ]
 set isolated pair
-set side_links {inp inn}
+
+# Link the inputs of the pair and of the tails on both sides, each on its own slot
+# Fed from one side, the tails' input track would carry a whole side's current over the fingers.
+set side_links {inp {left 0 right 1} inn {left 1 right 0}}
 
 # Columns on these nets keep metal 1 over their whole height, since li alone would put tens
-# of ohms in each input column. The others meet metal 1 only at their tracks, which keeps a
-# drain from facing the source beside it in metal 1.
-set full_metal {inp inn}
+# of ohms in each input and tail source column. The others meet metal 1 only at their tracks,
+# which keeps a drain from facing the source beside it in metal 1.
+set full_metal {inp inn vss}
 
 set ports {outp outn inp inn gtp gtn ginp ginn gcasp gcasn gin replica_drain replica well clamp vdd vss}
 
@@ -73,20 +82,6 @@ set rules $sky130::ruleset
 set contact [dict get $rules contact_size]
 set pad_half [expr {$contact / 2 + [dict get $rules poly_surround]}]
 set column_end [expr {$contact + 2 * [dict get $rules diff_surround]}]
-
-proc fail {message} {
-    puts "layout: error: $message"
-    exit 1
-}
-
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
 
 proc size_of {device} {
     foreach {name model fingers width length} $::sizes {
@@ -287,11 +282,23 @@ proc track_y {spec net} {
     return [expr {[dict get $spec y0] + [lindex [dict get $spec track_y] $level]}]
 }
 
-proc via_stack {x y layers} {
-    foreach layer $layers {
-        set half [expr {$layer eq "mcon" ? 0.15 : 0.2}]
-        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+# Give the pad where a column meets its track, y1 y2
+# An outer track's pad reaches past the track's outer edge and grows toward the row's middle. A
+# middle track's pad grows both ways.
+proc column_pad {spec net} {
+    set y [track_y $spec $net]
+    set half [expr {[dict get $spec track_height] / 2}]
+    if {![dict exists $spec pad]} {return [list [expr {$y - $half}] [expr {$y + $half}]]}
+    lassign [dict get $spec pad] height reach
+    set offset [expr {$y - [dict get $spec y0]}]
+    if {$offset > 0.001} {
+        set top [expr {$y + $half + $reach}]
+        return [list [expr {$top - $height}] $top]
+    } elseif {$offset < -0.001} {
+        set bottom [expr {$y - $half - $reach}]
+        return [list $bottom [expr {$bottom + $height}]]
     }
+    return [list [expr {$y - $height / 2}] [expr {$y + $height / 2}]]
 }
 
 # Note how far each track and bus must reach
@@ -308,6 +315,7 @@ proc span {key x} {
 
 load lna_core
 set stubs {}
+set pads {}
 set half_tap [expr {$tap_width / 2}]
 foreach {row spec} $rows {
     set y0 [dict get $spec y0]
@@ -344,6 +352,9 @@ foreach {row spec} $rows {
     }
 
     # Tie the dummies and the edge columns on the tap net to the taps
+    # A row with a track on its tap net drops those columns onto the track instead, so that no
+    # device current runs through li into the ring.
+    set tap_track [expr {[track_of $spec $tap] >= 0}]
     set index 0
     foreach unit [dict get $spec units] centre [dict get $spec centres] {
         set tap_left [lindex $taps $index]
@@ -355,12 +366,12 @@ foreach {row spec} $rows {
         } else {
             foreach column [columns $unit $centre] {
                 lassign $column x net number
-                if {$net ne $tap} continue
+                if {$net ne $tap || $tap_track} continue
                 if {$number == 0} {
                     rect li $tap_left [expr {$y0 - $half_width + 0.1}] $x [expr {$y0 + $half_width - 0.1}]
                 } elseif {$number == [dict get $unit nf]} {
                     rect li $x [expr {$y0 - $half_width + 0.1}] $tap_right [expr {$y0 + $half_width - 0.1}]
-                } elseif {[track_of $spec $tap] < 0} {
+                } else {
                     fail "an inner column of unit $index in row $row is on $tap, which has no track"
                 }
             }
@@ -373,14 +384,13 @@ foreach {row spec} $rows {
         if {[dict get $unit dummy]} continue
         foreach column [columns $unit $centre] {
             lassign $column x net number
-            if {$net eq $tap && [track_of $spec $tap] < 0} continue
-            set y_track [track_y $spec $net]
+            if {$net eq $tap && !$tap_track} continue
+            lassign [column_pad $spec $net] y1 y2
             if {$net ni $full_metal} {
-                rect mcon [expr {$x - 0.085}] [expr {$y_track - $height / 2 + 0.06}] \
-                    [expr {$x + 0.085}] [expr {$y_track + $height / 2 - 0.06}]
+                rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.06}] [expr {$x + 0.085}] [expr {$y2 - 0.06}]
             }
-            rect via1 [expr {$x - 0.13}] [expr {$y_track - $height / 2}] \
-                [expr {$x + 0.13}] [expr {$y_track + $height / 2}]
+            rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+            dict lappend pads $row [list $x $net $y1 $y2]
             span [list $row track [track_of $spec $net] $net] $x
         }
     }
@@ -400,15 +410,6 @@ foreach {row spec} $rows {
             rect via1 [expr {$centre - 0.15}] [expr {$y_bus - $bus_width / 2}] \
                 [expr {$centre + 0.15}] [expr {$y_bus + $bus_width / 2}]
             span [list $row bus $side $level $gate] $centre
-        }
-    }
-
-    # Tie a track on the tap net down to both sides of the ring
-    if {[track_of $spec $tap] >= 0} {
-        set y_track [track_y $spec $tap]
-        foreach x [list $left $right] {
-            via_stack $x $y_track {mcon via1}
-            span [list $row track [track_of $spec $tap] $tap] $x
         }
     }
 
@@ -481,15 +482,22 @@ proc unit_x {row net} {
 set risers {}
 proc riser {x y1 y2} {
     global bus_width risers
-    rect m3 [expr {$x - $bus_width / 2}] [expr {min($y1, $y2) - $bus_width / 2}] \
-        [expr {$x + $bus_width / 2}] [expr {max($y1, $y2) + $bus_width / 2}]
-    lappend risers $x
+    set bottom [expr {min($y1, $y2) - $bus_width / 2}]
+    set top [expr {max($y1, $y2) + $bus_width / 2}]
+    rect m3 [expr {$x - $bus_width / 2}] $bottom [expr {$x + $bus_width / 2}] $top
+    lappend risers [list $x $bottom $top]
 }
 
 proc via2_at {x y height} {
     global bus_width
     rect via2 [expr {$x - $bus_width / 2}] [expr {$y - $height / 2}] \
         [expr {$x + $bus_width / 2}] [expr {$y + $height / 2}]
+}
+
+# Report the cuts of a contact stack that carries core current
+proc report_stack {what x width height layers} {
+    set counts [lmap layer $layers {format "%d %s" [cuts $layer $width $height] $layer}]
+    puts [format "layout: %s at x %.2f, %.2f x %.2f um, %s" $what $x $width $height [join $counts ", "]]
 }
 
 set clamps [dict get $rows clamps]
@@ -524,25 +532,38 @@ set y_ring [expr {[dict get $pair y0] - [dict get $pair ring]}]
 riser $x_well $y_track $y_ring
 via2_at $x_well $y_track [dict get $clamps track_height]
 span [list clamps track 0 well] $x_well
-via_stack $x_well $y_ring {mcon via1 via2}
+via_array $x_well $y_ring 0.8 $tap_width {mcon via1 via2}
 set label_at(well) [list m3 $x_well [expr {($y_track + $y_ring) / 2}]]
 
+# Give m3 room around via2 and via3 cuts, past the cut border that Magic leaves
+set m3_margin 0.03
+proc contact_side {layer count} {
+    return [expr {[cut_length $layer $count] + 2 * $::m3_margin}]
+}
+
 # Rise from the pair's drains to the cascode sources under each cascode unit
+# Each end lands on three via2 cuts in a line, or six where the track holds two lines.
+set riser_width [contact_side via2 3]
 foreach net {d1p d1n} {
     foreach unit [dict get $cascodes units] centre [dict get $cascodes centres] {
         if {[dict get $unit even] ne $net || [dict get $unit dummy]} continue
         set y_from [track_y $pair $net]
         set y_to [track_y $cascodes $net]
         riser $centre $y_from $y_to
-        via2_at $centre $y_from [dict get $pair track_height]
-        via2_at $centre $y_to [dict get $cascodes track_height]
+        foreach y [list $y_from $y_to] spec [list $pair $cascodes] {
+            via_array $centre $y $riser_width [dict get $spec track_height] {via2}
+        }
+        report_stack "$net riser, pair end" $centre $riser_width [dict get $pair track_height] {via2}
+        report_stack "$net riser, cascode end" $centre $riser_width \
+            [dict get $cascodes track_height] {via2}
         span [list pair track [track_of $pair $net] $net] $centre
         span [list cascodes track [track_of $cascodes $net] $net] $centre
     }
 }
 
 # Check the risers against the joins, and the well's via stack against the gate stubs
-foreach x $risers {
+foreach item $risers {
+    set x [lindex $item 0]
     foreach {row spec} $rows {
         dict for {gate x_join} [dict get $spec join] {
             if {abs($x - $x_join) < $bus_width + $gap} {fail "riser at $x meets the join of $gate"}
@@ -554,14 +575,24 @@ foreach stub $stubs {
     if {$row eq $isolated && abs($x - $x_well) < 0.6} {fail "well riser at $x_well meets a gate stub"}
 }
 
-# Lead nets out sideways past the n-well ring
-set side_x [expr {$outer_x + $gap + $bus_width / 2}]
+# Place the input links in two slots on each side, past the n-well ring
+# Each link is wide enough for two by two via2 cuts at each end, and its landings are taller
+# than wide, for the enclosure that via2 needs on two adjacent sides.
+set link_width [contact_side via2 2]
+set link_height 0.80
+set side_x [expr {$outer_x + $gap + $link_width / 2}]
+proc slot_x {side slot} {
+    global side_x link_width gap
+    set x [expr {$side_x + $slot * ($link_width + $gap)}]
+    return [expr {$side eq "left" ? -$x : $x}]
+}
+set outmost [expr {[slot_x right 1] + $link_width / 2}]
+
+# Lead nets out sideways
 foreach {row spec} $rows {
     foreach {net side} [dict get $spec out] {
-        if {$net in $side_links} {
-            set x [expr {$side_x + $bus_width / 2}]
-        } elseif {$row eq $isolated} {
-            set x [expr {$side_x + $bus_width / 2 + $gap + 0.5}]
+        if {$row eq $isolated} {
+            set x $outmost
         } else {
             set x [expr {[dict get $spec edge] + $gap}]
         }
@@ -576,15 +607,90 @@ foreach {row spec} $rows {
 }
 
 # Link the inputs of the pair and of the tails outside the well
-foreach net $side_links sign {-1 1} {
-    set x [expr {$sign * $side_x}]
-    set y_tail [track_y $tails $net]
+# Past the tails' ring, their input tracks grow toward the row's middle to the link's width.
+set ring_x [expr {[lindex [dict get $tails taps] end]}]
+set wide [dict get $tails wide]
+dict for {net slots} $side_links {
+    set level [track_of $tails $net]
+    set outward [expr {$level == 0 ? 1 : -1}]
+    set y_edge [expr {[track_y $tails $net] + $outward * [dict get $tails track_height] / 2}]
+    set y_tail [expr {$y_edge - $outward * $wide / 2}]
     set y_pair [track_y $pair $net]
-    rect m3 [expr {$x - $bus_width / 2}] [expr {$y_tail - [dict get $tails track_height] / 2}] \
-        [expr {$x + $bus_width / 2}] [expr {$y_pair + [dict get $pair track_height] / 2}]
-    via2_at $x $y_tail [dict get $tails track_height]
-    via2_at $x $y_pair [dict get $pair track_height]
+    foreach {side slot} $slots {
+        set x [slot_x $side $slot]
+        set sign [expr {$side eq "left" ? -1 : 1}]
+        set end [expr {$x + $sign * $link_width / 2}]
+        rect m3 [expr {$x - $link_width / 2}] [expr {min($y_tail, $y_pair) - $link_height / 2}] \
+            [expr {$x + $link_width / 2}] [expr {max($y_tail, $y_pair) + $link_height / 2}]
+        rect m2 [expr {min($sign * $ring_x, $end)}] [expr {$y_tail - $wide / 2}] \
+            [expr {max($sign * $ring_x, $end)}] [expr {$y_tail + $wide / 2}]
+        foreach y [list $y_tail $y_pair] {
+            via_array $x $y $link_width $link_height {via2}
+        }
+        report_stack "$net link" $x $link_width $link_height {via2}
+        span [list tails track $level $net] [expr {$end - $sign * 0.3}]
+        span [list pair track [track_of $pair $net] $net] [expr {$end - $sign * 0.3}]
+        if {$net eq "inp" && $side eq "left" || $net eq "inn" && $side eq "right"} {
+            set label_at($net) [list m2 [expr {$end - $sign * 1.3}] $y_pair]
+        }
+    }
 }
+
+# Take the tails' source track up to an m4 strap at the taps between units
+# Each stack sits as near its tap as the other nets' pads and the m3 risers allow, and takes up
+# to four cuts in a line where there is room.
+set stack_width [contact_side via3 2]
+set y_vss [track_y $tails vss]
+set level [track_of $tails vss]
+set pitch [expr {abs([lindex [dict get $tails track_y] 1] - [lindex [dict get $tails track_y] 0])}]
+set stack_height [expr {2 * ($pitch - [dict get $tails track_height] / 2 - 0.15)}]
+set stack_y1 [expr {$y_vss - $stack_height / 2}]
+set stack_y2 [expr {$y_vss + $stack_height / 2}]
+set stacks 0
+foreach t [lrange [dict get $tails taps] 1 end-1] {
+    set low -1e9
+    set high 1e9
+    foreach item [dict get $pads tails] {
+        lassign $item x net y1 y2
+        if {$net eq "vss" || $y2 + 0.15 <= $stack_y1 || $y1 - 0.15 >= $stack_y2} continue
+        if {$x < $t} {
+            set low [expr {max($low, $x + 0.13 + 0.15)}]
+        } else {
+            set high [expr {min($high, $x - 0.13 - 0.15)}]
+        }
+    }
+    foreach item $risers {
+        lassign $item x y1 y2
+        if {$y2 + $gap <= $stack_y1 || $y1 - $gap >= $stack_y2} continue
+        set half [expr {$bus_width / 2 + $gap}]
+        if {$x < $t} {
+            set low [expr {max($low, $x + $half)}]
+        } else {
+            set high [expr {min($high, $x - $half)}]
+        }
+    }
+    if {$high - $low < $stack_width} {
+        puts [format "layout: no vss stack at the tap at x %.2f, a riser leaves no room" $t]
+        continue
+    }
+    set width $stack_width
+    foreach count {3 4} {
+        if {$high - $low >= [contact_side via3 $count]} {set width [contact_side via3 $count]}
+    }
+    set x [expr {min(max($t, $low + $width / 2), $high - $width / 2)}]
+    via_array $x $y_vss $width $stack_height {via2 via3}
+    report_stack "tails vss stack" $x $width $stack_height {via2 via3}
+
+    # Fill between the stack and a near source pad, which would leave a notch in m2
+    foreach item [dict get $pads tails] {
+        lassign $item x_pad net y1 y2
+        if {$net ne "vss" || abs($x_pad - $x) > $width / 2 + 0.13 + 0.3} continue
+        rect m2 [expr {min($x, $x_pad)}] $y1 [expr {max($x, $x_pad)}] $y2
+    }
+    span [list tails track $level vss] $x
+    incr stacks
+}
+if {$stacks < 4} {fail "only $stacks vss stacks fit in the tail row"}
 
 # Paint the tracks and buses, and check that no two nets share a level
 set painted {}
@@ -619,28 +725,37 @@ dict for {key reach} $spans {
     rect m2 $from [expr {$y - $height / 2}] $to [expr {$y + $height / 2}]
 }
 
-# Join the vss rings by m4 spines at both sides
-set spine [expr {$side_x + $bus_width * 1.5 + 2 * $gap + 0.5}]
-set low 1e9
-set high -1e9
+# Join the vss rings by m4 spines at both sides, and the spines by the tails' strap
+# Each ring meets its spine through a stack that runs up the ring's side from its bottom corner.
+set spine [expr {$outmost + $gap + $bus_width / 2}]
+set low $y_vss
+set high $y_vss
+set ring_stack 0.8
 foreach {row spec} $rows {
     if {[dict get $spec tap] ne "vss"} continue
     foreach sign {-1 1} {
         set x [expr {$sign * [lindex [dict get $spec taps] end]}]
-        set y [expr {[dict get $spec y0] - [dict get $spec ring]}]
-        via_stack $x $y {mcon via1 via2 via3}
-        # Lengthen the m3 landing to its minimum area along the ring, clear of the joins
-        rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.5}]
+        set y [expr {[dict get $spec y0] - [dict get $spec ring] - $half_tap + $ring_stack / 2}]
+        via_array $x $y $bus_width $ring_stack {mcon via1 via2 via3}
         rect m4 [expr {min($x, $sign * $spine) - $bus_width / 2}] [expr {$y - $bus_width / 2}] \
             [expr {max($x, $sign * $spine) + $bus_width / 2}] [expr {$y + $bus_width / 2}]
         set low [expr {min($low, $y)}]
         set high [expr {max($high, $y)}]
     }
+    report_stack "$row ring stack" $x $bus_width $ring_stack {mcon via1 via2 via3}
 }
 foreach sign {-1 1} {
     rect m4 [expr {$sign * $spine - $bus_width / 2}] [expr {$low - $bus_width / 2}] \
         [expr {$sign * $spine + $bus_width / 2}] [expr {$high + $bus_width / 2}]
 }
+
+# Spread the strap from 0.4 um over the tails' ring stacks, the spacing of wide m4, to over
+# the tails' top buses
+set strap_low [expr {[dict get $tails y0] - [dict get $tails ring] - $half_tap + $ring_stack + 0.4}]
+set strap_high [expr {[dict get $tails y0] + [lindex [dict get $tails bus_y] end]}]
+rect m4 [expr {-$spine - $bus_width / 2}] $strap_low [expr {$spine + $bus_width / 2}] $strap_high
+puts [format "layout: m4 strap %.2f um wide joins the spines at x %.2f" \
+    [expr {$strap_high - $strap_low}] $spine]
 
 # Label the ports in the schematic's order
 foreach {row gates} {tails {gtp gtn} pair {ginp ginn gin} cascodes {gcasp gcasn} clamps {clamp}} {
@@ -650,15 +765,12 @@ foreach {row gates} {tails {gtp gtn} pair {ginp ginn gin} cascodes {gcasp gcasn}
     }
 }
 set label_at(vdd) [list m1 0 [expr {[dict get $pair y0] + $middle_y}]]
-set label_at(vss) [list m4 -$spine [expr {($low + $high) / 2}]]
+set label_at(vss) [list m4 -$spine $y_vss]
 set index 1
 foreach port $ports {
     if {![info exists label_at($port)]} {fail "port $port has no label"}
     lassign $label_at($port) layer x y
-    box values [grid [expr {$x - 0.05}]]um [grid [expr {$y - 0.05}]]um \
-        [grid [expr {$x + 0.05}]]um [grid [expr {$y + 0.05}]]um
-    label $port c $layer
-    port make $index
+    port_label $port $layer $x $y $index
     incr index
 }
 

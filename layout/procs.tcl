@@ -45,14 +45,21 @@ proc via_array {x y width height layers} {
     }
 }
 
+# Size, spacing and border of each cut, from the kit's cifoutput rules
+set cut_rules {mcon {0.17 0.19 0.0} via1 {0.15 0.17 0.055} via2 {0.2 0.2 0.04} via3 {0.2 0.2 0.06}}
+
 # Count the cuts that Magic writes into a contact of this size
-# Size, spacing and border of each cut follow the kit's cifoutput rules.
 proc cuts {layer width height} {
-    set rules {mcon {0.17 0.19 0.0} via1 {0.15 0.17 0.055} via2 {0.2 0.2 0.04} via3 {0.2 0.2 0.06}}
-    lassign [dict get $rules $layer] size space border
+    lassign [dict get $::cut_rules $layer] size space border
     set across [expr {int(($width - 2 * $border + $space) / ($size + $space) + 1e-6)}]
     set along [expr {int(($height - 2 * $border + $space) / ($size + $space) + 1e-6)}]
     return [expr {max($across, 0) * max($along, 0)}]
+}
+
+# Give the side of a contact that holds this many cuts in a line
+proc cut_length {layer count} {
+    lassign [dict get $::cut_rules $layer] size space border
+    return [expr {2 * $border + $count * $size + ($count - 1) * $space}]
 }
 
 # Label a port on a small square of its layer
