@@ -33,8 +33,8 @@ set cascode_dummy {cascode vss vss vss}
 # take wider bus gaps and thinner tracks, since noise is most sensitive to their gate capacitance.
 # The tails' columns carry two fingers of tail current each, so each lands on its track through a
 # pad, given as its height and its reach past the track's outer edge, that holds two via1 cuts.
-# Outside the ring their input tracks grow to wide um. The cascodes' output tracks carry a whole
-# side's current.
+# Past their outer units their input tracks carry a whole link's current, so they widen outward
+# by widen um there. The cascodes' output tracks carry a whole side's current.
 set rows [list \
     clamps [dict create tap vss \
         units [list {clamp clamp vss gtp} {clamp clamp vss well} {clamp clamp vss gtn}] \
@@ -42,7 +42,7 @@ set rows [list \
     tails [dict create tap vss \
         units [list $tail_dummy $Mf1 $Mf2 $Mf2 $Mf1 $tail_dummy] \
         tracks {inp vss inn} buses {gtp {0 1 clamp} gtn {1 0 right}} bus_gap 0.70 track_most 0.36 \
-        pad {0.64 0.06} wide 0.80 out {}] \
+        pad {0.64 0.06} widen 0.26 out {}] \
     pair [dict create tap well \
         units [list $well_dummy $M1 $M3 $M3 $M1 $M3 $M1 $M1 $M3 $replica] \
         tracks {{d1p replica_drain} inp inn {d1n replica}} \
@@ -55,9 +55,10 @@ set rows [list \
 ]
 set isolated pair
 
-# Link the inputs of the pair and of the tails on both sides, each on its own slot
+# Link the inputs of the pair and of the tails on both sides, once past the n-well ring and once
+# through the pair row just past the tails' ring
 # Fed from one side, the tails' input track would carry a whole side's current over the fingers.
-set side_links {inp {left 0 right 1} inn {left 1 right 0}}
+set side_links {inp {left outer right inner} inn {left inner right outer}}
 
 # Columns on these nets keep metal 1 over their whole height, since li alone would put tens
 # of ohms in each input and tail source column. The others meet metal 1 only at their tracks,
@@ -561,12 +562,73 @@ foreach net {d1p d1n} {
     }
 }
 
-# Check the risers against the joins, and the well's via stack against the gate stubs
+# Place the input links
+# Each link is wide enough for two by two via2 cuts at each end, and its landings are taller
+# than wide, for the enclosure that via2 needs on two adjacent sides. An inner link stands on
+# the first tap of the pair row that clears the tails' ring.
+set link_width [contact_side via2 2]
+set link_height 0.80
+set ring_x [expr {[lindex [dict get $tails taps] end]}]
+set link_x(outer) [expr {$outer_x + $gap + $link_width / 2}]
+foreach t [dict get $pair taps] {
+    if {$t >= $ring_x + $half_tap + $gap + $link_width / 2} {
+        set link_x(inner) $t
+        break
+    }
+}
+set outmost [expr {$link_x(outer) + $link_width / 2}]
+
+# Link the inputs of the pair and of the tails
+# Past the tails' outer units, from a pad of their own at the edge, the input tracks widen
+# outward, over the dummies and the ring, and the links land on the widened part.
+set widen [dict get $tails widen]
+set unit_x [expr {[lindex [dict get $tails centres] end-1] + [dict get [lindex [dict get $tails units] end-1] half]}]
+dict for {net slots} $side_links {
+    set level [track_of $tails $net]
+    set outward [expr {$level == 0 ? 1 : -1}]
+    set height [dict get $tails track_height]
+    set y_inner [expr {[track_y $tails $net] - $outward * $height / 2}]
+    set y_outer [expr {[track_y $tails $net] + $outward * ($height / 2 + $widen)}]
+    set y_land [expr {($y_inner + $y_outer) / 2}]
+    set y_pair [track_y $pair $net]
+    foreach {side slot} $slots {
+        set sign [expr {$side eq "left" ? -1 : 1}]
+        set x [expr {$sign * $link_x($slot)}]
+        set end [expr {$x + $sign * $link_width / 2}]
+        set bottom [expr {min($y_land, $y_pair) - $link_height / 2}]
+        set top [expr {max($y_land, $y_pair) + $link_height / 2}]
+        rect m3 [expr {$x - $link_width / 2}] $bottom [expr {$x + $link_width / 2}] $top
+        lappend risers [list $x $bottom $top]
+        set start [expr {$sign * $unit_x}]
+        foreach item [dict get $pads tails] {
+            lassign $item x_pad net_pad
+            if {$net_pad eq $net && $sign * $x_pad > $sign * $start - 0.3} {set start $x_pad}
+        }
+        rect m2 [expr {min($start, $end)}] [expr {min($y_inner, $y_outer)}] \
+            [expr {max($start, $end)}] [expr {max($y_inner, $y_outer)}]
+        foreach y [list $y_land $y_pair] {
+            via_array $x $y $link_width $link_height {via2}
+        }
+        report_stack "$net $slot link" $x $link_width $link_height {via2}
+        span [list tails track $level $net] [expr {$end - $sign * 0.3}]
+        span [list pair track [track_of $pair $net] $net] [expr {$end - $sign * 0.3}]
+        if {$slot eq "outer"} {
+            set label_at($net) [list m2 [expr {$end - $sign * 1.3}] $y_pair]
+        }
+    }
+}
+
+# Check the risers and links against the joins, and the well's via stack against the gate stubs
 foreach item $risers {
-    set x [lindex $item 0]
+    lassign $item x bottom top
     foreach {row spec} $rows {
+        set y0 [dict get $spec y0]
+        set outer [dict get $spec outer]
+        if {$top < $y0 - $outer || $bottom > $y0 + $outer} continue
         dict for {gate x_join} [dict get $spec join] {
-            if {abs($x - $x_join) < $bus_width + $gap} {fail "riser at $x meets the join of $gate"}
+            if {abs($x - $x_join) < $link_width / 2 + $bus_width / 2 + $gap} {
+                fail "riser or link at $x meets the join of $gate"
+            }
         }
     }
 }
@@ -574,19 +636,6 @@ foreach stub $stubs {
     lassign $stub row x
     if {$row eq $isolated && abs($x - $x_well) < 0.6} {fail "well riser at $x_well meets a gate stub"}
 }
-
-# Place the input links in two slots on each side, past the n-well ring
-# Each link is wide enough for two by two via2 cuts at each end, and its landings are taller
-# than wide, for the enclosure that via2 needs on two adjacent sides.
-set link_width [contact_side via2 2]
-set link_height 0.80
-set side_x [expr {$outer_x + $gap + $link_width / 2}]
-proc slot_x {side slot} {
-    global side_x link_width gap
-    set x [expr {$side_x + $slot * ($link_width + $gap)}]
-    return [expr {$side eq "left" ? -$x : $x}]
-}
-set outmost [expr {[slot_x right 1] + $link_width / 2}]
 
 # Lead nets out sideways
 foreach {row spec} $rows {
@@ -603,36 +652,6 @@ foreach {row spec} $rows {
         }
         span [list $row track [track_of $spec $net] $net] $x
         set label_at($net) [list m2 [expr {$x - $inward}] [track_y $spec $net]]
-    }
-}
-
-# Link the inputs of the pair and of the tails outside the well
-# Past the tails' ring, their input tracks grow toward the row's middle to the link's width.
-set ring_x [expr {[lindex [dict get $tails taps] end]}]
-set wide [dict get $tails wide]
-dict for {net slots} $side_links {
-    set level [track_of $tails $net]
-    set outward [expr {$level == 0 ? 1 : -1}]
-    set y_edge [expr {[track_y $tails $net] + $outward * [dict get $tails track_height] / 2}]
-    set y_tail [expr {$y_edge - $outward * $wide / 2}]
-    set y_pair [track_y $pair $net]
-    foreach {side slot} $slots {
-        set x [slot_x $side $slot]
-        set sign [expr {$side eq "left" ? -1 : 1}]
-        set end [expr {$x + $sign * $link_width / 2}]
-        rect m3 [expr {$x - $link_width / 2}] [expr {min($y_tail, $y_pair) - $link_height / 2}] \
-            [expr {$x + $link_width / 2}] [expr {max($y_tail, $y_pair) + $link_height / 2}]
-        rect m2 [expr {min($sign * $ring_x, $end)}] [expr {$y_tail - $wide / 2}] \
-            [expr {max($sign * $ring_x, $end)}] [expr {$y_tail + $wide / 2}]
-        foreach y [list $y_tail $y_pair] {
-            via_array $x $y $link_width $link_height {via2}
-        }
-        report_stack "$net link" $x $link_width $link_height {via2}
-        span [list tails track $level $net] [expr {$end - $sign * 0.3}]
-        span [list pair track [track_of $pair $net] $net] [expr {$end - $sign * 0.3}]
-        if {$net eq "inp" && $side eq "left" || $net eq "inn" && $side eq "right"} {
-            set label_at($net) [list m2 [expr {$end - $sign * 1.3}] $y_pair]
-        }
     }
 }
 
@@ -749,13 +768,19 @@ foreach sign {-1 1} {
         [expr {$sign * $spine + $bus_width / 2}] [expr {$high + $bus_width / 2}]
 }
 
-# Spread the strap from 0.4 um over the tails' ring stacks, the spacing of wide m4, to over
-# the tails' top buses
+# Spread the strap over the tails' row, from 0.4 um over their ring stacks, the spacing of wide
+# m4, to over their top buses
+# Past the ring it narrows to the gap between the input tracks, since it carries no current
+# there and would load the inputs.
 set strap_low [expr {[dict get $tails y0] - [dict get $tails ring] - $half_tap + $ring_stack + 0.4}]
 set strap_high [expr {[dict get $tails y0] + [lindex [dict get $tails bus_y] end]}]
-rect m4 [expr {-$spine - $bus_width / 2}] $strap_low [expr {$spine + $bus_width / 2}] $strap_high
-puts [format "layout: m4 strap %.2f um wide joins the spines at x %.2f" \
-    [expr {$strap_high - $strap_low}] $spine]
+set strap_x [expr {$ring_x + $half_tap}]
+rect m4 -$strap_x $strap_low $strap_x $strap_high
+set strap_narrow 0.8
+rect m4 [expr {-$spine - $bus_width / 2}] [expr {$y_vss - $strap_narrow / 2}] \
+    [expr {$spine + $bus_width / 2}] [expr {$y_vss + $strap_narrow / 2}]
+puts [format "layout: m4 strap %.2f um wide over the tails, %.2f um wide out to the spines at x %.2f" \
+    [expr {$strap_high - $strap_low}] $strap_narrow $spine]
 
 # Label the ports in the schematic's order
 foreach {row gates} {tails {gtp gtn} pair {ginp ginn gin} cascodes {gcasp gcasn} clamps {clamp}} {
@@ -765,7 +790,7 @@ foreach {row gates} {tails {gtp gtn} pair {ginp ginn gin} cascodes {gcasp gcasn}
     }
 }
 set label_at(vdd) [list m1 0 [expr {[dict get $pair y0] + $middle_y}]]
-set label_at(vss) [list m4 -$spine $y_vss]
+set label_at(vss) [list m4 0 $y_vss]
 set index 1
 foreach port $ports {
     if {![info exists label_at($port)]} {fail "port $port has no label"}
