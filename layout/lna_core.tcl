@@ -388,13 +388,18 @@ foreach {row spec} $rows {
             if {$net eq $tap && !$tap_track} continue
             lassign [column_pad $spec $net] y1 y2
             if {$net ni $full_metal} {
-                rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.06}] [expr {$x + 0.085}] [expr {$y2 - 0.06}]
+                rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.06}] \
+                    [expr {$x + 0.085}] [expr {$y2 - 0.06}]
             }
             rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
             dict lappend pads $row [list $x $net $y1 $y2]
             span [list $row track [track_of $spec $net] $net] $x
         }
     }
+    lassign [lindex [dict get $pads $row] 0] x net y1 y2
+    set counts [list "[cuts via1 0.26 [expr {$y2 - $y1}]] via1"]
+    if {$net ni $full_metal} {lappend counts "[cuts mcon 0.17 [expr {$y2 - $y1 - 0.12}]] mcon"}
+    puts [format "layout: %s column pads 0.26 x %.2f um, %s" $row [expr {$y2 - $y1}] [join $counts ", "]]
 
     # Lead the gates to their buses at both ends
     foreach unit [dict get $spec units] centre [dict get $spec centres] {
@@ -498,7 +503,8 @@ proc via2_at {x y height} {
 # Report the cuts of a contact stack that carries core current
 proc report_stack {what x width height layers} {
     set counts [lmap layer $layers {format "%d %s" [cuts $layer $width $height] $layer}]
-    puts [format "layout: %s at x %.2f, %.2f x %.2f um, %s" $what $x $width $height [join $counts ", "]]
+    puts [format "layout: %s at x %.2f, %.2f x %.2f um, %s" \
+        $what $x $width $height [join $counts ", "]]
 }
 
 set clamps [dict get $rows clamps]
@@ -554,7 +560,8 @@ foreach net {d1p d1n} {
         foreach y [list $y_from $y_to] spec [list $pair $cascodes] {
             via_array $centre $y $riser_width [dict get $spec track_height] {via2}
         }
-        report_stack "$net riser, pair end" $centre $riser_width [dict get $pair track_height] {via2}
+        report_stack "$net riser, pair end" $centre $riser_width \
+            [dict get $pair track_height] {via2}
         report_stack "$net riser, cascode end" $centre $riser_width \
             [dict get $cascodes track_height] {via2}
         span [list pair track [track_of $pair $net] $net] $centre
@@ -582,7 +589,8 @@ set outmost [expr {$link_x(outer) + $link_width / 2}]
 # Past the tails' outer units, from a pad of their own at the edge, the input tracks widen
 # outward, over the dummies and the ring, and the links land on the widened part.
 set widen [dict get $tails widen]
-set unit_x [expr {[lindex [dict get $tails centres] end-1] + [dict get [lindex [dict get $tails units] end-1] half]}]
+set outer_unit [lindex [dict get $tails units] end-1]
+set edge_x [expr {[lindex [dict get $tails centres] end-1] + [dict get $outer_unit half]}]
 dict for {net slots} $side_links {
     set level [track_of $tails $net]
     set outward [expr {$level == 0 ? 1 : -1}]
@@ -599,7 +607,7 @@ dict for {net slots} $side_links {
         set top [expr {max($y_land, $y_pair) + $link_height / 2}]
         rect m3 [expr {$x - $link_width / 2}] $bottom [expr {$x + $link_width / 2}] $top
         lappend risers [list $x $bottom $top]
-        set start [expr {$sign * $unit_x}]
+        set start [expr {$sign * $edge_x}]
         foreach item [dict get $pads tails] {
             lassign $item x_pad net_pad
             if {$net_pad eq $net && $sign * $x_pad > $sign * $start - 0.3} {set start $x_pad}
@@ -779,7 +787,7 @@ rect m4 -$strap_x $strap_low $strap_x $strap_high
 set strap_narrow 0.8
 rect m4 [expr {-$spine - $bus_width / 2}] [expr {$y_vss - $strap_narrow / 2}] \
     [expr {$spine + $bus_width / 2}] [expr {$y_vss + $strap_narrow / 2}]
-puts [format "layout: m4 strap %.2f um wide over the tails, %.2f um wide out to the spines at x %.2f" \
+puts [format "layout: m4 strap %.2f um wide over the tails, %.2f um out to the spines at x %.2f" \
     [expr {$strap_high - $strap_low}] $strap_narrow $spine]
 
 # Label the ports in the schematic's order
