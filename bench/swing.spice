@@ -47,22 +47,21 @@ if idd < 1e-3
   quit
 end
 
-* Record 50 periods after 200 ns, 40 samples a period
-* The tail gates and the bias bypass nodes shift with a strong tone and settle through their
-* feeds within 200 ns. The loop's vectors go in the constant plot, which destroy leaves.
+* Record 50 periods after 120 ns, 40 samples a period
+* The tail gates shift with a strong tone and settle through their 30 kohm feeds within 120 ns. The loop's vectors go in the constant plot, which destroy leaves.
 setplot const
 echo "f0_hz = $&f0" > swing.txt
 let tstep = 1 / (40 * f0)
-let tfrom = 200e-9
+let tfrom = 120e-9
 let tstop = tfrom + 50 / f0 + 2 * tstep
 set wr_singlescale
 set wr_vecnames
 set appendwrite
 option numdgt=8
-save outp outn xdut.inp xdut.inn xdut.ginp xdut.ginn xdut.gcasp xdut.gcasn xdut.gtp_gate xdut.gtn_gate xdut.xcore.d1p xdut.xcore.d1n
+save outp outn xdut.inp xdut.inn xdut.gin xdut.gcas xdut.gtp xdut.gtn xdut.xcore.d1p xdut.xcore.d1n
 
 * Step the available power, -30 dBm first as the small-signal reference
-foreach pin_dbm -30 -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0
+foreach pin_dbm -30 -20 -16 -13 -10 -8 -6 -4
   let emf = sqrt(8 * 200 * 1e-3 * 10^($pin_dbm / 10))
   let half = emf / 2
   let minus = -half
@@ -71,7 +70,7 @@ foreach pin_dbm -30 -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0
   tran $&tstep $&tstop $&tfrom $&tstep
   echo "swing: $pin_dbm dBm done"
   let pin = 0 * time + $pin_dbm
-  wrdata swing.txt pin v(outp) v(outn) v(xdut.inp) v(xdut.inn) v(xdut.ginp) v(xdut.ginn) v(xdut.gcasp) v(xdut.gcasn) v(xdut.gtp_gate) v(xdut.gtn_gate) v(xdut.xcore.d1p) v(xdut.xcore.d1n)
+  wrdata swing.txt pin v(outp) v(outn) v(xdut.inp) v(xdut.inn) v(xdut.gin) v(xdut.gcas) v(xdut.gtp) v(xdut.gtn) v(xdut.xcore.d1p) v(xdut.xcore.d1n)
   destroy all
 end
 echo "swing: wrote swing.txt"

@@ -12,18 +12,18 @@ if __package__ in (None, ""):
 
 from measure.reader import InputError, finite_number, named_values, read_text, report, run, run_folder
 
-NODES = ["outp", "outn", "xdut.inp", "xdut.inn", "xdut.ginp", "xdut.ginn", "xdut.gcasp", "xdut.gcasn",
-         "xdut.gtp_gate", "xdut.gtn_gate", "xdut.xcore.d1p", "xdut.xcore.d1n"]
+NODES = ["outp", "outn", "xdut.inp", "xdut.inn", "xdut.gin", "xdut.gcas", "xdut.gtp", "xdut.gtn",
+         "xdut.xcore.d1p", "xdut.xcore.d1n"]
 COLUMNS = ["time", "pin"] + [f"v({node})" for node in NODES]
 
 # Drain, gate and source of each core device on the signal path
 DEVICES = {
-    "m1": ("xdut.xcore.d1p", "xdut.ginp", "xdut.inp"),
-    "m3": ("xdut.xcore.d1n", "xdut.ginn", "xdut.inn"),
-    "m2": ("outp", "xdut.gcasp", "xdut.xcore.d1p"),
-    "m4": ("outn", "xdut.gcasn", "xdut.xcore.d1n"),
-    "mf1": ("xdut.inp", "xdut.gtp_gate", None),
-    "mf2": ("xdut.inn", "xdut.gtn_gate", None),
+    "m1": ("xdut.xcore.d1p", "xdut.gin", "xdut.inp"),
+    "m3": ("xdut.xcore.d1n", "xdut.gin", "xdut.inn"),
+    "m2": ("outp", "xdut.gcas", "xdut.xcore.d1p"),
+    "m4": ("outn", "xdut.gcas", "xdut.xcore.d1n"),
+    "mf1": ("xdut.inp", "xdut.gtp", None),
+    "mf2": ("xdut.inn", "xdut.gtn", None),
 }
 
 RATING_V = 1.98

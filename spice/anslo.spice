@@ -3,22 +3,13 @@
 .subckt anslo rf_inp rf_inn outp outn en clamp b3 b2 b1 b0 vdd vss
 
 * Blocks
+* The core's gate ports join their feeds directly, because its extraction with resistance carries
+* the poly of every finger. The schematic alone has no gate resistance, since the kit's models have none.
 xinput rf_inp rf_inn inp inn gtp gtn gtail gin gcas well_tap well vss lna_input
-xcore outp outn inp inn gtp_gate gtn_gate ginp ginn gcasp gcasn gin replica_drain replica well clamp vdd vss lna_core
+xcore outp outn inp inn gtp gtn gin gin gcas gcas gin replica_drain replica well clamp vdd vss lna_core
 xload outp outn vdd vss lna_load
 xbias gin gcas gtail replica replica_drain en vdd vss lna_bias
 xwell well_tap replica b3 b2 b1 b0 en vdd vss lna_well
-
-* Gate resistance, estimates
-* The kit's models have no gate resistance, so each gate port of the core gets its poly here.
-* Every finger is contacted at both ends, which gives 48 ohm/sq x W / (12 L) a finger, and each end
-* has one poly contact of 152 ohm.
-rginp gin ginp 13.1
-rginn gin ginn 13.1
-rgtp gtp gtp_gate 21.6
-rgtn gtn gtn_gate 21.6
-rgcasp gcas gcasp 26.2
-rgcasn gcas gcasn 26.2
 
 * Isolated p-well to deep n-well junction
 * Magic extracts no device for this junction, so it stands here with the drawn isolated p-well's

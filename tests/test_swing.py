@@ -15,7 +15,7 @@ from tests.scripts import printed, run_measure  # noqa: E402
 
 F0 = 2.44e9
 VDD = 1.8
-START = 200e-9
+START = 120e-9
 
 # Gain against available power, with 0.5 dB of compression at -10 dBm and 2 dB at 0 dBm
 # Between -10 and 0 dBm the gain falls linearly in dB, so it is 1 dB under the small-signal
@@ -24,8 +24,8 @@ GAINS = {-30.0: 12.0, -20.0: 12.0, -10.0: 11.5, 0.0: 10.0}
 P1DB = -10 + 10 / 3
 
 # Quiet node voltages, as at the operating point
-QUIET = {"xdut.inp": 0.43, "xdut.inn": 0.43, "xdut.ginp": 1.27, "xdut.ginn": 1.27,
-         "xdut.gcasp": 1.46, "xdut.gcasn": 1.46, "xdut.gtp_gate": 1.10, "xdut.gtn_gate": 1.10}
+QUIET = {"xdut.inp": 0.43, "xdut.inn": 0.43, "xdut.gin": 1.27, "xdut.gcas": 1.46,
+         "xdut.gtp": 1.10, "xdut.gtn": 1.10}
 
 
 def emf(pin):
