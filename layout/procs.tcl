@@ -62,3 +62,50 @@ proc port_label {name layer x y index} {
     label $name c $layer
     port make $index
 }
+
+# Paint a tap strip of diffusion and li with a row of contacts along its length
+proc tap_strip {diffusion contact x1 y1 x2 y2} {
+    foreach layer [list $diffusion li] {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+    set inset [expr {(min($x2 - $x1, $y2 - $y1) - 0.17) / 2}]
+    rect $contact [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+}
+
+# Paint a tap ring inside the outer corners x1 y1 x2 y2
+proc tap_ring {diffusion contact x1 y1 x2 y2 width} {
+    tap_strip $diffusion $contact $x1 $y1 $x2 [expr {$y1 + $width}]
+    tap_strip $diffusion $contact $x1 [expr {$y2 - $width}] $x2 $y2
+    tap_strip $diffusion $contact $x1 $y1 [expr {$x1 + $width}] $y2
+    tap_strip $diffusion $contact [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# Join the gate contacts of a multi-finger device into one bar at height y
+# Takes the x of every diffusion column, so the bar spans the gates between them.
+proc join_gates {columns y} {
+    set first [expr {[lindex $columns 0] + ([lindex $columns 1] - [lindex $columns 0]) / 2}]
+    set last [expr {[lindex $columns end] - ([lindex $columns end] - [lindex $columns end-1]) / 2}]
+    rect poly [expr {$first - 0.165}] [expr {$y - 0.165}] [expr {$last + 0.165}] [expr {$y + 0.165}]
+    rect li [expr {$first - 0.165}] [expr {$y - 0.085}] [expr {$last + 0.165}] [expr {$y + 0.085}]
+    rect m1 [expr {$first - 0.145}] [expr {$y - 0.115}] [expr {$last + 0.145}] [expr {$y + 0.115}]
+}
+
+# Paint a stack of contacts centred at x y, each given as layer width height
+# The kit wants more metal round a cut than Magic's contact area carries, so both metals of each
+# contact grow past it first, and the contacts go in after them.
+proc via_enclosed {x y contacts} {
+    set metals {mcon {m1} via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}}
+    set grow {mcon 0.06 via1 0.04 via2 0.05 via3 0.05}
+    foreach contact $contacts {
+        lassign $contact layer width height
+        set margin [dict get $grow $layer]
+        foreach metal [dict get $metals $layer] {
+            rect $metal [expr {$x - $width / 2.0 - $margin}] [expr {$y - $height / 2.0 - $margin}] \
+                [expr {$x + $width / 2.0 + $margin}] [expr {$y + $height / 2.0 + $margin}]
+        }
+    }
+    foreach contact $contacts {
+        lassign $contact layer width height
+        via_array $x $y $width $height $layer
+    }
+}

@@ -36,6 +36,10 @@ xr3 tap3 tap2 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
 xr2 tap2 tap1 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
 xr1 tap1 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.7
 
+* Dummy segments at the ends of the row, every terminal on vss
+xdummy_left vss vss vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+xdummy_right vss vss vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+
 * Tap tree, first level on b0
 * NMOS switches alone are enough, because every tap is under 0.45 V
 * Each 2 um switch is near 0.5 kohm, so five in series keep the tap under 14 kohm
