@@ -1,5 +1,12 @@
 ANSLO well trim
 
+* Every block is included, so that a configuration which lists only some of them
+* still simulates the others as transistors
+.include ../spice/lna_core.spice
+.include ../spice/lna_input.spice
+.include ../spice/lna_load.spice
+.include ../spice/lna_bias.spice
+.include ../spice/lna_well.spice
 .include ../spice/anslo.spice
 .include mixer_load.spice
 
