@@ -286,7 +286,7 @@ foreach strip $strips {
 
 # Carry vss in metal 1 along the bottom of the ring
 set vss_y [expr {$ring_bottom - $tap_width / 2}]
-rect m1 $ring_left [expr {$vss_y - 0.15}] [lindex $ring_outer 2] [expr {$vss_y + 0.15}]
+rect m1 $ring_left [expr {$vss_y - 0.2}] [lindex $ring_outer 2] [expr {$vss_y + 0.2}]
 rect mcon [expr {$ring_left + 0.12}] [expr {$vss_y - 0.085}] \
     [expr {[lindex $ring_outer 2] - 0.12}] [expr {$vss_y + 0.085}]
 
@@ -312,6 +312,12 @@ foreach end $ends {
     }
     if {$bottom in {dummy vss}} {
         rect li [expr {$x - $half}] $ring_bottom [expr {$x + $half}] [expr {-$string_top}]
+    }
+    # Return the string's current straight into the vss metal, where vss is labelled, so that
+    # code 0 sees no drop along the ring
+    if {$bottom eq "vss"} {
+        rect m1 [expr {$x - 0.65}] [expr {$vss_y - 0.15}] [expr {$x + 0.65}] [expr {-$pad_low}]
+        set foot_x $x
     }
     incr index
 }
@@ -475,7 +481,7 @@ foreach bit $inverters {
     }
 }
 set label_at(vdd) [list m1 $vdd_x [expr {($well_bottom + $well_top) / 2}]]
-set label_at(vss) [list m1 [expr {($ring_left + $ring_right) / 2}] $vss_y]
+set label_at(vss) [list m1 $foot_x $vss_y]
 set index 1
 foreach port $ports {
     if {![info exists label_at($port)]} {fail "port $port has no label"}
