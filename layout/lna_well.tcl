@@ -103,8 +103,29 @@ proc switch_cell {cell device} {
     set contacts [rects $cell polycont]
     if {[llength $contacts] != 1} {fail "$cell has [llength $contacts] gate contacts"}
     lassign [lindex $contacts 0] x1 y1 x2 y2
+    set gate_x [expr {($x1 + $x2) / 2}]
+    set gate_y [expr {($y1 + $y2) / 2}]
+
+    # Widen the gate contact to two cuts of licon and mcon
+    set parent [cellname list self]
+    load $cell
+    rect poly [expr {$gate_x - 0.35}] [expr {$gate_y - 0.165}] [expr {$gate_x + 0.35}] [expr {$gate_y + 0.165}]
+    rect li [expr {$gate_x - 0.35}] [expr {$gate_y - 0.085}] [expr {$gate_x + 0.35}] [expr {$gate_y + 0.085}]
+    rect m1 [expr {$gate_x - 0.325}] [expr {$gate_y - 0.115}] [expr {$gate_x + 0.325}] [expr {$gate_y + 0.115}]
+    via_array $gate_x $gate_y 0.53 0.17 {pc mcon}
+
+    # Give short columns two mcon cuts by running their li and metal 1 on past the channel
+    foreach column $columns {
+        lassign $column x y1 y2
+        if {[cuts mcon 0.17 [expr {$y2 - $y1}]] >= 2} continue
+        rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] [expr {$y1 + 0.55}]
+        rect m1 [expr {$x - 0.115}] [expr {$y1 - 0.06}] [expr {$x + 0.115}] [expr {$y1 + 0.61}]
+        via_array $x [expr {$y1 + 0.275}] 0.17 0.53 mcon
+    }
+    save
+    load $parent
     return [dict create cell $cell source [lindex $columns 0] drain [lindex $columns 1] \
-        gate [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]]
+        gate [list $gate_x $gate_y]]
 }
 
 # Paint contacts of two cuts laid across or along a wire
