@@ -46,7 +46,7 @@ set return_nets {pair4 pair5 pair6 pair7 quad2 quad3 half1 well}
 set ports {well replica b3 b2 b1 b0 en vdd vss}
 
 # Spacings in um
-set segment_pitch 1.90
+set segment_space 0.49
 set string_ring_gap 0.60
 set tap_width 0.41
 set gap 0.30
@@ -172,6 +172,7 @@ foreach {layer size} [list via1 $via1_across via1 $via1_along via2 $via2_across 
 # Draw the device cells
 lassign [size_of segment] model fingers width length
 set segment [device lna_well_segment $model [dict create w $width l $length guard 0]]
+set segment_pitch [grid [expr {[lindex $segment 3] - [lindex $segment 1] + $segment_space}]]
 set contacts [lsort -real -index 1 [rects lna_well_segment xpolycontact]]
 set segment_end [lindex [lindex $contacts end] 3]
 set pad_low [lindex [lindex $contacts end] 1]
