@@ -1,13 +1,12 @@
 # lna_well layout
 
 # Sizes: kit device, fingers, finger width and length in um
-set sizes {
-    segment     res_high_po_1p41  1  1.41  2.70
-    switch      nfet_01v8         1  2.00  0.15
-    feed        nfet_01v8         4  5.00  0.15
-    inverter_n  nfet_01v8         1  0.42  0.15
-    inverter_p  pfet_01v8         1  0.84  0.15
-}
+set sizes {}
+lappend sizes segment    res_high_po_1p41 1 1.41 2.70  ;# 15 of 0.89 kohm draw 30 uA from the 0.4 V feed
+lappend sizes switch     nfet_01v8        1 2.00 0.15  ;# near 0.5 kohm, five in series keep a tap under 14 kohm
+lappend sizes feed       nfet_01v8        4 5.00 0.15  ;# drops under 2 mV at the string's current
+lappend sizes inverter_n nfet_01v8        1 0.42 0.15  ;# static code, least width
+lappend sizes inverter_p pfet_01v8        1 0.84 0.15  ;# twice the NMOS for an even switching point
 
 # String positions from the left, with a dummy at each end
 # The string runs out along the odd positions and back along the even ones, so its halves
@@ -95,7 +94,7 @@ proc rects {cell layer} {
 # Returns its source and drain columns as x y1 y2 and its gate contact as x y.
 proc switch_cell {cell device} {
     lassign [size_of $device] model fingers width length
-    set drawn [device $cell $model [dict create w $width l $length nf $fingers guard 0 topc 0 botc 1]]
+    device $cell $model [dict create w $width l $length nf $fingers guard 0 topc 0 botc 1]
     set diffc [expr {[string match pfet* $model] ? "pdiffc" : "ndiffc"}]
     set columns [lsort -real -index 0 [lmap r [rects $cell $diffc] {
         list [expr {([lindex $r 0] + [lindex $r 2]) / 2}] [lindex $r 1] [lindex $r 3]}]]
@@ -325,7 +324,6 @@ rect mcon [expr {$vdd_x - 0.085}] [expr {$well_bottom + $well_inset + 0.12}] \
     [expr {$vdd_x + 0.085}] [expr {$well_top - $well_inset - 0.12}]
 
 # Tie both ends of the dummies, and the string's foot, to the ring in li
-set index 0
 foreach end $ends {
     lassign $end x top bottom
     set half [lindex $segment 3]
@@ -341,7 +339,6 @@ foreach end $ends {
         rect m1 [expr {$x - 0.65}] [expr {$vss_y - 0.15}] [expr {$x + 0.65}] [expr {-$pad_low}]
         set foot_x $x
     }
-    incr index
 }
 
 # Give each net its track at the string's ends
