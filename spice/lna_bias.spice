@@ -69,7 +69,7 @@ xrc gcas gin vss sky130_fd_pr__res_high_po w=0.35 l=7
 * The tail copy keeps the tails' 2 um finger, because copies of another finger width miss the tail's
 * gate voltage by 26 to 75 mV over the corners. Its single finger spreads the core current by about
 * 5% at one sigma, which the match and gain keep margin for.
-xpt gtail pg vdd vdd sky130_fd_pr__pfet_01v8 w=312 l=2 nf=26 ad=45.2 as=48.7 pd=326.0 ps=350.6
+xpt gtail pg vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=2 nf=24 ad=41.8 as=45.2 pd=301.0 ps=325.6
 xntr replica gtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cascode of the M1 replica
