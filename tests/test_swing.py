@@ -10,7 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import swing  # noqa: E402
+from measure import swing, swing_record  # noqa: E402
+from measure.reader import InputError  # noqa: E402
 from tests.scripts import printed, run_measure  # noqa: E402
 
 F0 = 2.44e9
@@ -147,3 +148,31 @@ def test_garbled_file_fails(tmp_path, garble):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert not printed(result.stdout)
+
+
+def sim_line(corner, boost):
+    """One corner's line as signoff sim prints it, with M2's drain the largest voltage unless boost moves it."""
+    figures = {"gain_small_db": 12.0, "p1db_dbm": -9.5, "safe_dbm": -12.0, "stress_max_v": 2.1,
+               "mixer_gate_v": 2.6}
+    for device in swing.DEVICES:
+        for pair in ("vds", "vgs", "vgd"):
+            figures[f"{device}_{pair}_v"] = 1.0
+    figures["m2_vds_v"] = 2.1
+    figures["m4_vds_v"] = 2.1 + boost
+    return f"swing {corner}: " + ", ".join(f"{name}={value}" for name, value in figures.items())
+
+
+@pytest.mark.parametrize("boost, worst", [(0.05, "m4_vds"), (-0.05, "m2_vds")])
+def test_record_names_the_worst_device(boost, worst):
+    output = "\n".join(sim_line(corner, boost) for corner in swing_record.CORNERS)
+    text, table = swing_record.record(output)
+    rows = [line.split() for line in text.splitlines() if not line.startswith("#")][1:]
+    assert [row[0] for row in rows] == list(swing_record.CORNERS)
+    assert all(row[-1] == worst for row in rows)
+    assert "-9.5" in table
+
+
+def test_record_without_a_corner_fails():
+    output = "\n".join(sim_line(corner, 0.0) for corner in swing_record.CORNERS[:-1])
+    with pytest.raises(InputError):
+        swing_record.record(output)
