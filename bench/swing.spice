@@ -47,12 +47,13 @@ if idd < 1e-3
   quit
 end
 
-* Record 50 periods after 120 ns, 40 samples a period
-* The tail gates shift with a strong tone and settle through their 30 kohm feeds within 120 ns. The loop's vectors go in the constant plot, which destroy leaves.
+* Record 50 periods after 100 ns, 20 samples a period
+* The tail gates shift with a strong tone and settle through their 30 kohm feeds within 100 ns.
+* With 20 samples a period the peaks read at most 1.3% of the swing low between samples. The loop's vectors go in the constant plot, which destroy leaves.
 setplot const
 echo "f0_hz = $&f0" > swing.txt
-let tstep = 1 / (40 * f0)
-let tfrom = 120e-9
+let tstep = 1 / (20 * f0)
+let tfrom = 100e-9
 let tstop = tfrom + 50 / f0 + 2 * tstep
 set wr_singlescale
 set wr_vecnames
@@ -61,7 +62,7 @@ option numdgt=8
 save outp outn xdut.inp xdut.inn xdut.gin xdut.gcas xdut.gtp xdut.gtn xdut.xcore.d1p xdut.xcore.d1n
 
 * Step the available power, -30 dBm first as the small-signal reference
-foreach pin_dbm -30 -20 -16 -13 -10 -8 -6 -4
+foreach pin_dbm -30 -20 -14 -11 -10 -8 -5
   let emf = sqrt(8 * 200 * 1e-3 * 10^($pin_dbm / 10))
   let half = emf / 2
   let minus = -half

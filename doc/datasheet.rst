@@ -190,13 +190,39 @@ than 11 dB over the -10 dBm limit at tt.
 
 .. include:: iip3_compare.rst
 
+Simulating the macro
+--------------------
+
+You simulate the macro in ngspice from the kit's combined library, with the
+settings below in a .spiceinit beside your deck. Without
+``set ngbehavior=hsa`` the kit's models read differently, and the LNA draws
+about a fifth more current than sign-off shows. doc/example holds the deck
+and the .spiceinit, and tests/test_example.py runs them and checks that the
+supply current lies within 2% of the ac bench's at tt.
+
+.. literalinclude:: example/.spiceinit
+
+.. literalinclude:: example/anslo_example.spice
+   :language: none
+
+The transistor instance takes the schematics of the blocks, which carry no
+gate resistance, since the kit's device models have none. Sign-off extracts
+the drawn cells with their resistance, which adds the finger poly and the
+wiring, so the example's noise figure reads under the sign-off figure.
+
+The model instance takes a card from model/cards.spice, which holds one
+card a corner at well code 8 (anslo_tt, anslo_ss_cold, anslo_ss_hot,
+anslo_ff_cold, anslo_ff_hot). ``make model-cards`` regenerates the file from
+the sign-off model bench at every corner. Compile the model with ``make
+model``, which writes build/model/anslo_lna.osdi, and load it with
+``pre_osdi``.
+
 Behavioural model
 -----------------
 
 model/anslo_lna.va models the LNA for OpenVAF and ngspice, with the ports of
 ``anslo`` less the clamp and the code pins (rf_inp rf_inn outp outn en vdd
-vss). It holds no discrete-time function. Compile it with
-``openvaf model/anslo_lna.va`` and load it with ``pre_osdi``. Each side's
+vss). It holds no discrete-time function. Each side's
 input is a conductance and a capacitance to vss. The differential output
 current is a fifth-order polynomial of the input pair's differential swing,
 which is a fixed share of the swing at the pins, and each output feeds a

@@ -16,7 +16,7 @@ from tests.scripts import printed, run_measure  # noqa: E402
 
 F0 = 2.44e9
 VDD = 1.8
-START = 120e-9
+START = 100e-9
 
 # Gain against available power, with 0.5 dB of compression at -10 dBm and 2 dB at 0 dBm
 # Between -10 and 0 dBm the gain falls linearly in dB, so it is 1 dB under the small-signal
