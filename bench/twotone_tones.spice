@@ -3,8 +3,9 @@
 * Tolerances that leave the internal step at tstep all through the record
 * A tighter reltol (1e-5) cuts the step at the peaks of the two-tone envelope, and the resampling
 * then puts spurs near -113 dBV on the odd bins, which hold the IM3 products. With these, the floor
-* next to the tones is near -138 dBV, against IM3 products near -75 dBV at code 8 and tt.
-.options reltol=1e-4 abstol=1e-12 vntol=1e-7 method=trap
+* next to the tones is near -138 dBV, against IM3 products near -75 dBV at code 8 and tt. KLU
+* solves the extracted cells' netlists about four times faster than Sparse.
+.options reltol=1e-4 abstol=1e-12 vntol=1e-7 method=trap klu
 
 * Supply and static controls
 vdd vdd 0 {vdd}

@@ -2,6 +2,9 @@ ANSLO wake-up from power-down
 
 .include wake_circuit.spice
 
+* Select KLU, four times faster than Sparse on the extracted cells' netlists
+.options klu
+
 * Power-down request
 * pd falls 1 ns after the rising clock edge at 500 ns, so the first flop's catch does not rest on edge rates.
 vpd pd 0 pwl(0 {vdd} 501n {vdd} 501.1n 0)

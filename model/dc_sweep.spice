@@ -4,7 +4,8 @@ ANSLO model DC sweep
 .include $SIGNOFF_NETLIST
 
 * Tolerances for a cubic term near 0.4% of the linear one at the sweep's ends
-.options reltol=1e-7 abstol=1e-15 vntol=1e-10
+* KLU solves the extracted cells' netlists about four times faster than Sparse.
+.options reltol=1e-7 abstol=1e-15 vntol=1e-10 klu
 
 * Supply and static controls
 vdd vdd 0 {vdd}

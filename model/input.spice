@@ -30,7 +30,7 @@ let pair = (v(xdut.inp) - v(xdut.inn)) / pins
 let conductance = real(side)
 let susceptance = imag(side)
 let ratio = mag(pair)
-let follow = mag(v(xdut.gtp_gate) / v(xdut.inn))
+let follow = mag(v(xdut.gtp) / v(xdut.inn))
 echo "frequency_hz = $&frequency" > input.txt
 echo "conductance_s = $&conductance" >> input.txt
 echo "susceptance_s = $&susceptance" >> input.txt

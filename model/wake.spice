@@ -6,6 +6,9 @@ ANSLO model wake lag
 .include $ROOT/bench/mixer_load.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* Select KLU, four times faster than Sparse on the extracted cells' netlists
+.options klu
+
 * Supply
 vdd vdd 0 {vdd}
 
