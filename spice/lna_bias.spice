@@ -9,16 +9,20 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.12
 * Beta multiplier
 * The pair is 2 um long, because at a given current the error from its offset falls as 1/L
 * At 0.25 um its offset, near 15 mV at one sigma against a 0.1 V drop on the resistor, spread the LNA current by 30%
-* 40 um of 1.41 um res_high_po sets 16 uA a branch at typical, and its width keeps its own mismatch near 0.5%
-xna nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb pg nb nr vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xrb nr vss vss sky130_fd_pr__res_high_po w=1.41 l=40
+* 35.4 um of 1.41 um res_high_po sets 16 uA a branch at typical, and its width keeps its own mismatch near 0.5%
+* The pair is 1.25 times as wide as at first, which lowers nb and keeps xnb out of triode at 1.62 V and 85 C
+* with slow transistors and low resistors. The shorter resistor restores the current, which stays within
+* 2% of the narrower pair's at every corner, where a wider pair would drift 4 to 9% with temperature.
+xna nb nb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnb pg nb nr vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+xrb nr vss vss sky130_fd_pr__res_high_po w=1.41 l=35.4
 
 * Mirror
-* One unit is 12 um of 2 um long PMOS carrying 8 uA at typical, long for the ratio and wide enough
-* to leave xnb in saturation at ss_hot
-xpa nb pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpb pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* One unit is three 12 um fingers of 2 um long PMOS carrying 16 uA at typical, long for the ratio
+* Three times the first width lowers the units' overdrive, which lifts pg for xnb and gives the tail copy
+* and the gin feed their drain headroom at 1.62 V
+xpa nb pg vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32
+xpb pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32
 
 * Start-up
 * The weak pull-up arms the injector until the reference device conducts, then draws about 1 uA
@@ -27,10 +31,10 @@ xsdet arm nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 xsinj pg arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Low-overdrive gate for the gcas feed
-* A copy of the reference branch runs a diode at a quarter of a unit's current density, and its 1 um
-* length keeps the gate charge small enough to settle within the wake
-xnlow low nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xplow low low vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=8.7 pd=50.32 ps=62.9
+* A copy of the reference branch runs a wide diode in weak inversion, so the gcas feed needs little
+* drain voltage, and its 1 um length keeps the gate charge small enough to settle within the wake
+xnlow low nb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xplow low low vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
 * Power-down clamps
 xofflow low en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -48,18 +52,18 @@ xoffc gcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * A diode like the reference device is nearly flat over temperature, where any I R drop of this bias rises by two thirds
 * One unit feeds the diode and the 267 kohm divider, which sets ref at 0.263 of the diode voltage
 * so that code 15 stays over 0.36 V at ss_cold, with mismatch too
-xpz top pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpz top pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=3 ad=6.96 as=6.96 pd=49.16 ps=49.16
 xnz top top vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrtop top ref vss sky130_fd_pr__res_high_po w=0.35 l=210
 xrref ref vss vss sky130_fd_pr__res_high_po w=0.35 l=75
 
 * Input gate and cascode gate feeds
 * Six units charge the 4 pF gin bypass with about 30 uA at ss_cold, so gin has settled when clamp falls
-* The gcas feed takes three units' current from its own low-overdrive gate, so it stays in saturation
-* with gcas near 1.45 V at ss_hot, where a mirror unit on pg would need 0.2 V more
+* The gcas feed takes one and a half units' current from its own low-overdrive gate, so it stays in
+* saturation with gcas near 1.45 V at ss_hot, where a mirror unit on pg would need 0.2 V more
 * 7 um of res_high_po puts gcas about 0.2 V over gin, which gives M1 70 mV over vdsat at ss_cold
-xpg gin pg vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32
-xpc gcas low vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=6 ad=10.44 as=12.18 pd=75.48 ps=88.06
+xpg gin pg vdd vdd sky130_fd_pr__pfet_01v8 w=216 l=2 nf=18 ad=31.32 as=34.8 pd=221.22 ps=245.8
+xpc gcas low vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=1 nf=12 ad=20.88 as=24.36 pd=147.48 ps=172.06
 xrc gcas gin vss sky130_fd_pr__res_high_po w=0.35 l=7
 
 * Core replica
@@ -69,7 +73,7 @@ xrc gcas gin vss sky130_fd_pr__res_high_po w=0.35 l=7
 * The tail copy keeps the tails' 2 um finger, because copies of another finger width miss the tail's
 * gate voltage by 26 to 75 mV over the corners. Its single finger spreads the core current by about
 * 5% at one sigma, which the match and gain keep margin for.
-xpt gtail pg vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=2 nf=24 ad=41.8 as=45.2 pd=301.0 ps=325.6
+xpt gtail pg vdd vdd sky130_fd_pr__pfet_01v8 w=864 l=2 nf=72 ad=125.28 as=128.76 pd=884.88 ps=909.46
 xntr replica gtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cascode of the M1 replica
@@ -78,8 +82,9 @@ xntr replica gtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.
 xmrc gtail gcas replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=2 ad=0.96 as=1.91 pd=7.18 ps=14.36
 
 * String current into the replica node
-* 3.5 units match the well string's 30 uA at typical, so the tail copy keeps the core's current
-xps replica pg vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=2 nf=4 ad=6.09 as=9.14 pd=44.9 ps=67.3
+* 3.5 units, ten fingers of 12.6 um, match the well string's 30 uA at typical, so the tail copy keeps
+* the core's current
+xps replica pg vdd vdd sky130_fd_pr__pfet_01v8 w=126 l=2 nf=10 ad=18.27 as=21.924 pd=128.9 ps=154.68
 
 * Halve the replica node
 xrdivide replica half vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -90,7 +95,7 @@ xrhalf half vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 * Its wells sit on their common source, and the mirror into the pull-down keeps the gin bypass as the one slow node
 * The 1 to 18 pull-down sinks both feeds with the pair near balance, and its 2 um length holds the ratio
 * with 0.6 V between the drains
-xptail common pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xptail common pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=3 ad=6.96 as=6.96 pd=49.16 ps=49.16
 xpsense sense half common common sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xpref mirror ref common common sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xnsense sense sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
