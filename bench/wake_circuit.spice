@@ -1,5 +1,12 @@
 * Wake-up test circuit
 
+* Every block is included, so that a configuration which lists only some of them
+* still simulates the others as transistors
+.include ../spice/lna_core.spice
+.include ../spice/lna_input.spice
+.include ../spice/lna_load.spice
+.include ../spice/lna_bias.spice
+.include ../spice/lna_well.spice
 .include ../spice/anslo.spice
 .include mixer_load.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
