@@ -2,8 +2,8 @@
 
 # Sizes: kit device, fingers a unit cell, finger width and length in um
 set sizes {
-    mirror   pfet_01v8       2  18.0  2.0
-    string   pfet_01v8       1  18.0  2.0
+    mirror   pfet_01v8       2  12.0  1.5
+    string   pfet_01v8       1  12.0  1.5
     feed     pfet_01v8       2  12.0  1.0
     servo    pfet_01v8       1  10.0  0.5
     pair     nfet_01v8       1   2.5  2.0
@@ -21,12 +21,12 @@ set sizes {
 # Magic extracts a snake shorter than its segments' sum by a fraction of a micron at each bend, so
 # each segment is set for the schematic's length: 35.4, 210, 75, 7 and 100 um.
 set resistors {
-    xrb      1p41  3  12.02  nr vss
-    xrtop    0p35 15  14.16  top ref
-    xrref    0p35  5  15.73  ref vss
-    xrc      0p35  1   7.0   gcas gin
-    xrdivide 0p35  7  14.77  replica half
-    xrhalf   0p35  7  14.77  half vss
+    xrb      1p41  5  7.58  nr vss
+    xrtop    0p35 29  7.26  top ref
+    xrref    0p35 11  7.08  ref vss
+    xrc      0p35  1  7.0   gcas gin
+    xrdivide 0p35 13  7.89  replica half
+    xrhalf   0p35 13  7.89  half vss
 }
 
 # Units as device, gate, net of the even columns, net of the odd columns

@@ -18,11 +18,12 @@ xnb pg nb nr vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=4 ad=1.45 as=2.175 pd=11.16
 xrb nr vss vss sky130_fd_pr__res_high_po w=1.41 l=35.4
 
 * Mirror
-* One unit is two 18 um fingers of 2 um long PMOS carrying 16 uA at typical, long for the ratio
-* Three times the first width lowers the units' overdrive, which lifts pg for xnb and gives the tail copy
-* and the gin feed their drain headroom at 1.62 V
-xpa nb pg vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
-xpb pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
+* One unit is two 12 um fingers of 1.5 um long PMOS carrying 16 uA at typical, long for the ratio
+* Twice the first width at three quarters of its length lowers the units' overdrive, which lifts pg for
+* xnb and gives the tail copy and the gin feed their drain headroom at 1.62 V. The units' gate area,
+* which sets how fast pg settles in the wake, stays 1.5 times the first design's.
+xpa nb pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xpb pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
 * Start-up
 * The weak pull-up arms the injector until the reference device conducts, then draws about 1 uA
@@ -52,7 +53,7 @@ xoffc gcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * A diode like the reference device is nearly flat over temperature, where any I R drop of this bias rises by two thirds
 * One unit feeds the diode and the 267 kohm divider, which sets ref at 0.263 of the diode voltage
 * so that code 15 stays over 0.36 V at ss_cold, with mismatch too
-xpz top pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xpz top pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xnz top top vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrtop top ref vss sky130_fd_pr__res_high_po w=0.35 l=210
 xrref ref vss vss sky130_fd_pr__res_high_po w=0.35 l=75
@@ -62,7 +63,7 @@ xrref ref vss vss sky130_fd_pr__res_high_po w=0.35 l=75
 * The gcas feed takes one and a half units' current from its own low-overdrive gate, so it stays in
 * saturation with gcas near 1.45 V at ss_hot, where a mirror unit on pg would need 0.2 V more
 * 7 um of res_high_po puts gcas about 0.2 V over gin, which gives M1 70 mV over vdsat at ss_cold
-xpg gin pg vdd vdd sky130_fd_pr__pfet_01v8 w=216 l=2 nf=12 ad=31.32 as=36.54 pd=219.48 ps=256.06
+xpg gin pg vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=1.5 nf=12 ad=20.88 as=24.36 pd=147.48 ps=172.06
 xpc gcas low vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=1 nf=12 ad=20.88 as=24.36 pd=147.48 ps=172.06
 xrc gcas gin vss sky130_fd_pr__res_high_po w=0.35 l=7
 
@@ -73,7 +74,7 @@ xrc gcas gin vss sky130_fd_pr__res_high_po w=0.35 l=7
 * The tail copy keeps the tails' 2 um finger, because copies of another finger width miss the tail's
 * gate voltage by 26 to 75 mV over the corners. Its single finger spreads the core current by about
 * 5% at one sigma, which the match and gain keep margin for.
-xpt gtail pg vdd vdd sky130_fd_pr__pfet_01v8 w=864 l=2 nf=48 ad=125.28 as=130.5 pd=877.92 ps=914.5
+xpt gtail pg vdd vdd sky130_fd_pr__pfet_01v8 w=576 l=1.5 nf=48 ad=83.52 as=87 pd=589.92 ps=614.5
 xntr replica gtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cascode of the M1 replica
@@ -84,7 +85,7 @@ xmrc gtail gcas replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=2 
 * String current into the replica node
 * 3.5 units, seven fingers, match the well string's 30 uA at typical, so the tail copy keeps
 * the core's current
-xps replica pg vdd vdd sky130_fd_pr__pfet_01v8 w=126 l=2 nf=7 ad=20.88 as=20.88 pd=146.32 ps=146.32
+xps replica pg vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=1.5 nf=7 ad=13.92 as=13.92 pd=98.32 ps=98.32
 
 * Halve the replica node
 xrdivide replica half vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -95,7 +96,7 @@ xrhalf half vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 * Its wells sit on their common source, and the mirror into the pull-down keeps the gin bypass as the one slow node
 * The 1 to 18 pull-down sinks both feeds with the pair near balance, and its 2 um length holds the ratio
 * with 0.6 V between the drains
-xptail common pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xptail common pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xpsense sense half common common sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xpref mirror ref common common sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xnsense sense sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
