@@ -8,7 +8,7 @@ set sizes {
     servo    pfet_01v8       1  10.0  0.5
     pair     nfet_01v8       1   2.5  2.0
     diode    nfet_01v8       1   2.0  2.0
-    pull     nfet_01v8       2   2.0  2.0
+    pull     nfet_01v8       6   2.0  2.0
     copy     nfet_01v8       1   2.0  0.15
     cascode  nfet_01v8_lvt   2   3.3  0.15
     switch   nfet_01v8       1   1.0  0.15
@@ -71,15 +71,13 @@ lappend left [dict create tap vss units [list \
     {pair vss vss vss} {pair nb nr pg} {pair nb nr pg} {pair nb vss nb} {pair nb nr pg} {pair nb nr pg} \
     {pair vss vss vss}]]
 lappend left [dict create tap vss units [list \
-    {pull vss vss vss} {pull mirror vss gin} {pull mirror vss gin} {pull mirror vss gin} \
-    {pull mirror vss gin} {diode mirror vss mirror} {pull mirror vss gin} {pull mirror vss gin} \
-    {pull mirror vss gin} {pull mirror vss gin} {pull mirror vss gin} {diode sense vss sense} \
-    {pull vss vss vss}]]
+    {diode vss vss vss} {pull mirror vss gin} {diode mirror vss mirror} {pull mirror vss gin} \
+    {pull mirror vss gin} {diode vss vss vss}]]
 lappend left [dict create tap vss units [list {pair nb vss low} {diode top vss top}]]
 
 set right {}
 foreach device {
-    {copy gtail vss replica} {cascode gcas gtail replica_drain} {switch nb vss arm}
+    {copy gtail vss replica} {cascode gcas gtail replica_drain} {diode sense vss sense} {switch nb vss arm}
     {switch enb vss gin} {switch enb vss gcas} {small arm vss pg} {small en vss enb}
     {small enb vss nb} {small enb vss arm} {small enb vss mirror}
 } {
@@ -106,7 +104,8 @@ set ring_gap 0.30
 set resistor_gap 0.60
 set track_gap 0.32
 set track_most 1.0
-set row_gap 1.80
+set row_gap 1.20
+set well_gap 1.80
 set trunk_gap 0.40
 set channel_gap 2.6
 set nwell_over 0.18
@@ -272,14 +271,18 @@ set channel_left [expr {-$channel / 2 - $channel_gap}]
 set channel_right [expr {$channel / 2 + $channel_gap}]
 
 # Stack each side's rows, and shift each row so that its ring meets the channel
+# Rows that both sit in an n-well keep the wider gap between wells.
 proc stack {rows side} {
-    global row_gap channel_left channel_right
+    global row_gap well_gap channel_left channel_right
     set y 0.0
     set placed {}
     set first 1
+    set below_well 0
     foreach spec $rows {
         set outer [dict get $spec outer]
-        if {!$first} {set y [expr {$y + $row_gap}]}
+        set well [expr {[dict get $spec pfet] || [dict get $spec tap] ne "vss"}]
+        if {!$first} {set y [expr {$y + ($well && $below_well ? $well_gap : $row_gap)}]}
+        set below_well $well
         set y [expr {$y + $outer}]
         set edge [expr {[lindex [dict get $spec taps] end] + 0.205}]
         if {$side eq "left"} {
@@ -298,7 +301,8 @@ set rows [concat [stack $left_rows left] [stack $right_rows right]]
 # Note where each net meets its trunk, and check that no two leads in the channel meet
 # Rows on the left lead their nets into the channel in metal 2, rows on the right in metal 4,
 # so that the two sides never cross. A right row's metal 2 steps up beside its ring, tracks
-# nearer the ring than buses, since a bus may sit closer to a track than metal 3 may.
+# nearer the ring than buses, since a bus may sit closer to a track than metal 3 may. A ring's
+# lead runs alone in the gap under its row, so its step is wide enough for three cuts.
 set reach [dict create]
 set leads {}
 proc lead {row net y height {kind track}} {
@@ -318,16 +322,18 @@ proc lead {row net y height {kind track}} {
         via_array $x $y [expr {2 * $half - 0.1}] $pad {via2}
     } else {
         set layer m4
-        set step [expr {$channel_right - ($kind eq "bus" ? 1.7 : 0.7)}]
+        set step [dict get {bus 1.7 track 0.7 ring 1.2} $kind]
+        set step [expr {$channel_right - $step}]
+        set wide [expr {$kind eq "ring" ? 0.8 : 0.3}]
         set pad [expr {max($height, 0.4)}]
-        rect m2 [expr {$step - 0.3}] $bottom [expr {[dict get $row x0] + [lindex [dict get $row taps] 0]}] $top
-        rect m3 [expr {$step - 0.3}] [expr {$y - $pad / 2 - 0.03}] [expr {$step + 0.3}] [expr {$y + $pad / 2 + 0.03}]
+        rect m2 [expr {$step - $wide}] $bottom [expr {[dict get $row x0] + [lindex [dict get $row taps] 0]}] $top
+        rect m3 [expr {$step - $wide}] [expr {$y - $pad / 2 - 0.03}] [expr {$step + $wide}] [expr {$y + $pad / 2 + 0.03}]
         foreach layer {m2 m4} {
-            rect $layer [expr {$step - 0.3}] [expr {$y - $pad / 2 - 0.01}] [expr {$step + 0.3}] [expr {$y + $pad / 2 + 0.01}]
+            rect $layer [expr {$step - $wide}] [expr {$y - $pad / 2 - 0.01}] [expr {$step + $wide}] [expr {$y + $pad / 2 + 0.01}]
         }
-        via_array $step $y 0.4 $pad {via2 via3}
+        via_array $step $y [expr {2 * $wide - 0.2}] $pad {via2 via3}
         set from [expr {$x - $half}]
-        set to [expr {$step + 0.3}]
+        set to [expr {$step + $wide}]
         rect m4 $from $bottom $to $top
         rect m4 [expr {$x - $half}] [expr {$y - $pad / 2 - 0.01}] [expr {$x + $half}] [expr {$y + $pad / 2 + 0.01}]
         via_array $x $y [expr {2 * $half - 0.1}] $pad {via3}
@@ -391,7 +397,7 @@ proc ring {row} {
     set y_lead [expr {$y0 - [dict get $row outer] - 0.6}]
     via_array $x $y 1.5 0.26 {via1}
     rect m2 [expr {$x - 0.75}] [expr {$y_lead - 0.205}] [expr {$x + 0.75}] $y
-    lead $row [dict get $row tap] $y_lead 0.41
+    lead $row [dict get $row tap] $y_lead 0.41 ring
 }
 
 foreach row $rows {
