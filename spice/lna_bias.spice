@@ -18,7 +18,7 @@ xnb pg nb nr vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=4 ad=1.45 as=2.175 pd=11.16
 xrb nr vss vss sky130_fd_pr__res_high_po w=1.41 l=35.4
 
 * Mirror
-* One unit is two 12 um fingers of 1.5 um long PMOS carrying 16 uA at typical, long for the ratio
+* One unit is two 12 um fingers of 1.5 um long PMOS carrying 8 uA at typical, long for the ratio
 * Twice the first width at three quarters of its length lowers the units' overdrive, which lifts pg for
 * xnb and gives the tail copy and the gin feed their drain headroom at 1.62 V. The units' gate area,
 * which sets how fast pg settles in the wake, stays 1.5 times the first design's.
