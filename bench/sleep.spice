@@ -2,8 +2,7 @@ ANSLO power-down current
 
 .include ../spice/anslo.spice
 .include mixer_load.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../build/flow/anslo_seq.spice
+.include ../build/flow/anslo_seq_extracted.spice
 
 * Supply and static controls
 vdd vdd 0 {vdd}
