@@ -134,8 +134,8 @@ def run_magic(gds, work, raw, kit_first):
     script.write_text(MAGIC_TCL.format(kit_first=int(kit_first), kit_gds=KIT_GDS, gds=gds.resolve(), top=TOP,
                                        work=work.resolve(), raw=raw.name, done=DONE, failed=FAILED))
     log = work / ("extract_kit.log" if kit_first else "extract.log")
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script.resolve())], cwd=work,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script.resolve())]
+    result = subprocess.run(command, cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     lines = result.stdout.splitlines()
     failure = [line for line in lines if line.startswith(FAILED)]
@@ -179,6 +179,10 @@ def check_netlist(text, ports, expected):
         if words[0].startswith("+"):
             raise ExtractError("the extraction continues a line, which this script does not read")
         if words[0][0].upper() == "C":
+            if len(words) < 4:
+                raise ExtractError(f"capacitor line {line!r} has no value")
+
+            # Drop the capacitors that Magic rounded to zero
             if number(words[3].rstrip("f")) == 0:
                 continue
         elif words[0][0].upper() == "X":
@@ -199,6 +203,8 @@ def check_netlist(text, ports, expected):
         body.append(" ".join(names.get(word, word) for word in words))
 
     # Compare the devices with the placed cells
+    # Magic gives a diffusion shared by several transistors to one of them, so the others carry zero
+    # area, and only the total has to be positive.
     if not found:
         raise ExtractError("the extraction holds no device")
     if junction_area <= 0:

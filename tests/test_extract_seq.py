@@ -22,8 +22,8 @@ NFET = "X0 en clk VSS VSS sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1
 PFET = "X1 en clk VDD VDD sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15"
 HEADER = ".subckt anslo_seq VDD VSS clamp clk pd ready rst_n en"
 LOADS = ["C0 pd VSS 0.1f", "C1 rst_n VSS 0.1f", "C2 clamp VSS 0.1f", "C3 ready VSS 0.1f", "C4 en clk 0"]
-TIES = ["X2 VDD pd sky130_fd_pr__res_generic_po w=0.48 l=0.045", "X3 rst_n VSS sky130_fd_pr__res_generic_po w=0.48 l=0.045",
-        "X4 VDD clamp sky130_fd_pr__res_generic_po w=0.48 l=0.045", "X5 ready VSS sky130_fd_pr__res_generic_po w=0.48 l=0.045"]
+TIES = [f"X{index} {ends} sky130_fd_pr__res_generic_po w=0.48 l=0.045"
+        for index, ends in enumerate(["VDD pd", "rst_n VSS", "VDD clamp", "ready VSS"], 2)]
 TIE = ("sky130_fd_pr__res_generic_po", 0.48, 0.045)
 
 
@@ -76,6 +76,8 @@ def test_netlist_missing_a_cell_fails():
 def test_garbled_netlist_fails():
     with pytest.raises(extract_seq.ExtractError):
         extract_seq.check_netlist(netlist(HEADER, NFET, "garbage line", PFET), PORTS, INVERTER)
+    with pytest.raises(extract_seq.ExtractError, match="no value"):
+        extract_seq.check_netlist(netlist(HEADER, NFET, PFET, "C9 en"), PORTS, INVERTER)
 
 
 def test_missing_gds_fails(tmp_path):
