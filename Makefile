@@ -22,11 +22,15 @@ $(SEQ)/anslo_seq.vvp: rtl/anslo_seq.sv
 
 # Place and route the sequencer with the stock flow, check and time it, and write its routed netlist
 # The script empties build/flow first and writes the netlist last, after every check has passed.
-flow: $(FLOW)/anslo_seq.spice
+flow: $(FLOW)/anslo_seq.spice $(FLOW)/anslo_seq_extracted.spice
 
 $(FLOW)/anslo_seq.spice: rtl/anslo_seq.sv flow/seq_flow.py flow/spice_netlist.py flow/config.mk \
 		flow/anslo_seq.sdc flow/keep_gate.tcl flow/connect_gate.tcl
 	python3 flow/seq_flow.py build
+
+# Extract the routed sequencer from its GDS with Magic, with its junction areas, for the sleep bench
+$(FLOW)/anslo_seq_extracted.spice: $(FLOW)/anslo_seq.spice flow/extract_seq.py
+	python3 flow/extract_seq.py
 
 # Draw each cell with the kit's device generators
 # Magic leaves a script at its first Tcl error and still exits 0, so each script empties its own
