@@ -6,8 +6,6 @@ ANSLO gain and match
 op
 let idd = -i(vdd)
 echo "supply current at the operating point: $&idd A"
-let supply_ma = idd * 1000
-echo "supply_ma = $&supply_ma"
 
 * Print the well, so that the code is seen to move it
 let well_v = v(xdut.well)
@@ -18,6 +16,8 @@ if idd < 1e-3
   echo "no figure: supply current under 1 mA, the LNA is not biased"
   quit
 end
+let supply_ma = idd * 1000
+echo "supply_ma = $&supply_ma"
 
 ac lin 81 2.40e9 2.48e9
 let gain = db(v(outp) - v(outn))

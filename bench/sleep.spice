@@ -4,6 +4,9 @@ ANSLO power-down current
 .include mixer_load.spice
 .include ../build/flow/anslo_seq_extracted.spice
 
+* Select KLU, four times faster than Sparse on the extracted cells' netlists
+.options klu
+
 * Supply and static controls
 vdd vdd 0 {vdd}
 vrst rst_n 0 {vdd}

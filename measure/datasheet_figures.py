@@ -7,29 +7,26 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RUNS = {
-    "signoff/anslo.toml": ROOT / "build/signoff/anslo/spec/values.csv",
-    "signoff/anslo_core.toml": ROOT / "build/signoff/anslo_core/spec/values.csv",
-}
-LIMITS = {
-    "signoff/anslo.toml": ROOT / "signoff/anslo.limits.toml",
-    "signoff/anslo_core.toml": ROOT / "signoff/anslo_core.limits.toml",
-}
+CONFIGS = ("signoff/anslo.toml", "signoff/anslo_core.toml", "signoff/anslo_bias.toml", "signoff/anslo_well.toml")
+RUNS = {config: ROOT / "build/signoff" / Path(config).stem / "spec/values.csv" for config in CONFIGS}
+LIMITS = {config: ROOT / config.replace(".toml", ".limits.toml") for config in CONFIGS}
 TABLE = ROOT / "doc/figures.rst"
 README = ROOT / "README.md"
 BEGIN = "<!-- figures: written by measure/datasheet_figures.py -->"
 END = "<!-- end of figures -->"
 TYPICAL = ("tt", "tt code=8")
 
-# Source of each bench's figures
+# Netlists of each configuration, and the source of each bench's figures
+EXTRACTED = {
+    "signoff/anslo.toml": "extracted cells",
+    "signoff/anslo_core.toml": "extracted core",
+    "signoff/anslo_bias.toml": "extracted bias",
+    "signoff/anslo_well.toml": "extracted well",
+}
 SOURCES = {
-    "ac": "extracted core",
-    "noise": "extracted core",
-    "stab": "extracted core",
-    "sleep": "extracted core, routed sequencer",
-    "wake": "extracted core, sequencer RTL",
-    "well": "extracted core",
-    "model": "model fitted to the extracted core",
+    "sleep": "{cells}, routed sequencer",
+    "wake": "{cells}, sequencer RTL",
+    "model": "model fitted to the {cells}",
     "seq_bench": "RTL and routed netlist",
     "seq_reset": "RTL",
     "seq_flow": "routed sequencer",
@@ -109,14 +106,14 @@ def rows():
                 "unit": spec.get("unit", ""),
                 "limit": limit(spec),
                 "conditions": conditions(spec),
-                "source": SOURCES.get(bench, "extracted core"),
+                "source": SOURCES.get(bench, "{cells}").format(cells=EXTRACTED.get(config, "extracted cells")),
             })
     return table
 
 
 def rst(table):
     lines = [".. Written by measure/datasheet_figures.py from the values.csv of the last",
-             "   signoff run of signoff/anslo.toml and signoff/anslo_core.toml",
+             "   signoff run of each configuration in signoff/",
              "",
              ".. list-table::",
              "   :header-rows: 1",

@@ -32,13 +32,20 @@ def corner_card(text, corner):
 
 
 def main():
-    print("cards: fitting the model at every corner with signoff sim, about ten minutes", flush=True)
-    result = subprocess.run(["signoff", "sim", "signoff/anslo.toml", "model", "-j", str(CORES), "--out", str(OUT)])
-    if result.returncode:
-        raise InputError(f"signoff sim exited with status {result.returncode}")
+    # Read the cards of an earlier sign-off run where one is named, else fit them afresh
+    if len(sys.argv) > 2:
+        raise InputError("usage: cards.py [SIGNOFF_OUTPUT_FOLDER]")
+    if len(sys.argv) == 2:
+        runs = Path(sys.argv[1]) / "spec" / "model"
+    else:
+        print("cards: fitting the model at every corner with signoff sim, about ten minutes", flush=True)
+        result = subprocess.run(["signoff", "sim", "signoff/anslo.toml", "model", "-j", str(CORES), "--out", str(OUT)])
+        if result.returncode:
+            raise InputError(f"signoff sim exited with status {result.returncode}")
+        runs = RUNS
     cards = []
     for corner in CORNERS:
-        path = RUNS / corner / "cards.spice"
+        path = runs / corner / "cards.spice"
         print(f"cards: reading {path}", flush=True)
         cards.append(corner_card(read_text(path), corner))
     OUTPUT.write_text(HEADER + "\n" + "\n".join(cards))
