@@ -323,3 +323,92 @@ reruns of its decks.
      - The bench fails on the warning, and when the model's noise figure
        is 0.1 dB or its wake settling 1% off the transistors'.
      - Bench model at every corner.
+
+Review of the drawn LNA
+-----------------------
+
+Three reviewers who had no part in the design worked on the landed LNA with
+lna_core extracted: one on the layout, one on the circuit by simulation and
+one trying the macro as a new user would, with a switching mixer of kit
+transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Each vss ring met its metal 4 spine through one stack of single cuts,
+       which carried 1.49 mA at tt, and the spine halves were not joined.
+       With the core extracted with its resistance the supply current fell
+       from 2.71 to 2.06 mA at tt, and row core_gain read 9.93 dB at
+       ss_cold.
+     - Serious
+     - The tails' source track rises through via2 and via3 arrays to a
+       metal 4 strap that joins both spines, and every stack is a cut
+       array sized for the ff_hot current. Every drawn cell is signed off
+       with its resistance.
+     - Every row of every configuration on the cells extracted with
+       resistance, and the current table in the design notes.
+   * - E2
+     - Each input's metal 3 link landed on one via2 at each end, the tails'
+       input tracks carried 3.2 mA/um against 2.8, and 41 mV sat between
+       the M1 sources and the tail drains.
+     - Serious
+     - Each input has two links with 2 x 2 via2 cuts at each end, the
+       tails' input tracks widen past their units, and the drain risers
+       land on 3 and 6 via2 cuts.
+     - Rows nf and s11 on the extracted cells, and the current table.
+   * - E3
+     - The top added wire loads on nets that the extracted core already
+       carries, and the tank was tuned on them.
+     - Serious
+     - The top keeps only named estimates of the routes between blocks,
+       and the tank capacitor is 14.3 um square.
+     - The gain rows on the extracted cells.
+   * - E4
+     - With slow transistors, 1.62 V, 85 C and low resistors, xnb sat
+       69 mV into triode and the gcas feed 44 mV.
+     - Moderate
+     - Mirror units of 24 um at 1.5 um and a beta multiplier pair 1.25
+       times wider give xnb 67 mV of margin. The gcas feed and M1 share
+       about 0.45 V less the input node voltage there, so both can't keep
+       50 mV without a change to the core.
+     - The headroom bench at that crossing, in the design notes. Listed
+       as bias_crossing_headroom in signoff/pending.
+   * - E5
+     - At -10 dBm available the outputs swing about 0.9 V over vdd.
+     - Serious
+     - The swing bench prints each core device's largest voltages and the
+       input compression. The datasheet states the largest safe input. A
+       high-input mode is the fix, and it is not built yet.
+     - ``make swing``, recorded in doc/swing.txt.
+   * - E6
+     - A switching mixer's LO changes the LNA's IIP3 against the static
+       gate load of the rows.
+     - Moderate
+     - A bench with four switches of 66 um and the LO running, and a
+       datasheet that names the load behind each IIP3 figure.
+     - ``make mixer``, recorded in doc/iip3_mixer.txt.
+   * - E7
+     - At ss_cold and code 15 the well peaked at 0.480 V after clamp fell,
+       because the string follows the replica node, which overshoots by
+       0.2 V while the servo settles.
+     - Minor
+     - A 20 kohm filter into the well's 4 pF bypass.
+     - Row well_peak at code 15 at every corner.
+   * - E8
+     - A hand run without ``set ngbehavior=hsa`` drew 3.32 mA instead of
+       2.71 mA, the model card existed only at tt, and the datasheet's
+       openvaf line wrote into the source tree.
+     - Minor
+     - The datasheet's simulation section gives the settings, the kit
+       library line and instance lines, model/cards.spice holds a card a
+       corner from ``make model-cards``, and the model builds with
+       ``make model``.
+     - tests/test_example.py, which runs the example deck and compares its
+       supply current with the ac bench's.

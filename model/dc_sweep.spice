@@ -4,8 +4,8 @@ ANSLO model DC sweep
 .include $SIGNOFF_NETLIST
 
 * Tolerances for a cubic term near 0.4% of the linear one at the sweep's ends
-* KLU solves the extracted cells' netlists about four times faster than Sparse.
-.options reltol=1e-7 abstol=1e-15 vntol=1e-10 klu
+* The sweep stays on Sparse, since KLU at these tolerances had not finished one corner in 30 minutes.
+.options reltol=1e-7 abstol=1e-15 vntol=1e-10
 
 * Supply and static controls
 vdd vdd 0 {vdd}

@@ -27,15 +27,15 @@ to the macro.
 
 ## Blocks
 
-| Cell | File | Contents |
-| --- | --- | --- |
-| lna_core | spice/lna_core.spice | Input pair M1, M3 and their replica in the isolated p-well, tails Mf1, Mf2, cascodes M2, M4, clamps |
-| lna_input | spice/lna_input.spice | Coupling capacitors, cross-coupling capacitors, tail gate resistors, bypass capacitors |
-| lna_load | spice/lna_load.spice | Lumped 6 nH coils of Q 8 and the tank capacitors |
-| lna_bias | spice/lna_bias.spice | Constant-gm beta multiplier, start-up, power-down clamps, tail copy and servo |
-| lna_well | spice/lna_well.spice | 16-tap res_high_po string fed from the bias replica, binary tap tree |
-| anslo_seq | rtl/anslo_seq.sv | Wake-up sequencer with its own clock gate |
-| anslo | spice/anslo.spice | Top level, which connects the blocks and carries the well junction, estimated gate resistors and wire loads |
+| Cell | File | Contents | Drawn |
+| --- | --- | --- | --- |
+| lna_core | spice/lna_core.spice | Input pair M1, M3 and their replica in the isolated p-well, tails Mf1, Mf2, cascodes M2, M4, clamps | layout/lna_core.tcl |
+| lna_input | spice/lna_input.spice | Coupling capacitors, cross-coupling capacitors, tail gate resistors, bypass capacitors, well filter | with the macro |
+| lna_load | spice/lna_load.spice | Lumped 6 nH coils of Q 8 and the tank capacitors | coils off the macro |
+| lna_bias | spice/lna_bias.spice | Constant-gm beta multiplier, start-up, power-down clamps, tail copy and servo | layout/lna_bias.tcl |
+| lna_well | spice/lna_well.spice | 16-tap res_high_po string fed from the bias replica, binary tap tree | layout/lna_well.tcl |
+| anslo_seq | rtl/anslo_seq.sv | Wake-up sequencer with its own clock gate | stock flow |
+| anslo | spice/anslo.spice | Top level, which connects the blocks and carries the well junction and the routes between blocks | |
 
 ## Ports
 
@@ -64,7 +64,8 @@ the first step.
 
 The well code selects one of 16 taps of a string that is fed from the replica
 of the input source node. Code 0 ties the well to vss and code 15 puts it at
-the source node voltage, near 0.4 V. The replica of M1 sits in M1's well, so
+the source node voltage, near 0.4 V. A 20 kohm filter into the well's 4 pF
+bypass keeps the well under 0.45 V while the replica settles in a wake. The replica of M1 sits in M1's well, so
 the input nodes stay within 4 mV of where they sit at code 0 over the whole
 code range. At tt the transistor two-tone of `make iip3-codes` falls from
 +1.42 dBm at code 0 to +1.04 dBm at code 15, and every RF row holds at codes
