@@ -4,7 +4,7 @@ source layout/procs.tcl
 
 # Sizes: kit device, fingers, finger width and length in um
 set sizes {
-    pair     nfet_01v8      16  5.0  0.15
+    pair     nfet_01v8      32  2.5  0.15
     replica  nfet_01v8       4  3.3  0.15
     tail     nfet_01v8       6  2.0  0.15
     cascode  nfet_01v8_lvt   8  5.0  0.15
@@ -570,7 +570,7 @@ foreach net {d1p d1n} {
 }
 
 # Place the input links
-# Each link is wide enough for two by two via2 cuts at each end, and its landings are taller
+# Each link is wide enough for two by two via2 cuts at the tails' end, where its landing is taller
 # than wide, for the enclosure that via2 needs on two adjacent sides. An inner link stands on
 # the first tap of the pair row that clears the tails' ring.
 set link_width [contact_side via2 2]
@@ -584,6 +584,12 @@ foreach t [dict get $pair taps] {
     }
 }
 set outmost [expr {$link_x(outer) + $link_width / 2}]
+
+# Land the links on the pair's input tracks within their height, in one line of three cuts
+# where the track holds only one, since a taller landing would meet the next track.
+set pair_height [dict get $pair track_height]
+set land_width $link_width
+if {[cuts via2 $link_width $pair_height] < 3} {set land_width [contact_side via2 3]}
 
 # Link the inputs of the pair and of the tails
 # Past the tails' outer units, from a pad of their own at the edge, the input tracks widen
@@ -603,8 +609,8 @@ dict for {net slots} $side_links {
         set sign [expr {$side eq "left" ? -1 : 1}]
         set x [expr {$sign * $link_x($slot)}]
         set end [expr {$x + $sign * $link_width / 2}]
-        set bottom [expr {min($y_land, $y_pair) - $link_height / 2}]
-        set top [expr {max($y_land, $y_pair) + $link_height / 2}]
+        set bottom [expr {$y_land - $link_height / 2}]
+        set top [expr {$y_pair + $pair_height / 2}]
         rect m3 [expr {$x - $link_width / 2}] $bottom [expr {$x + $link_width / 2}] $top
         lappend risers [list $x $bottom $top]
         set start [expr {$sign * $edge_x}]
@@ -614,10 +620,10 @@ dict for {net slots} $side_links {
         }
         rect m2 [expr {min($start, $end)}] [expr {min($y_inner, $y_outer)}] \
             [expr {max($start, $end)}] [expr {max($y_inner, $y_outer)}]
-        foreach y [list $y_land $y_pair] {
-            via_array $x $y $link_width $link_height {via2}
-        }
-        report_stack "$net $slot link" $x $link_width $link_height {via2}
+        via_array $x $y_land $link_width $link_height {via2}
+        via_array $x $y_pair $land_width $pair_height {via2}
+        report_stack "$net $slot link, tail end" $x $link_width $link_height {via2}
+        report_stack "$net $slot link, pair end" $x $land_width $pair_height {via2}
         span [list tails track $level $net] [expr {$end - $sign * 0.3}]
         span [list pair track [track_of $pair $net] $net] [expr {$end - $sign * 0.3}]
         if {$slot eq "outer"} {

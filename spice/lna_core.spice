@@ -3,10 +3,11 @@
 .subckt lna_core outp outn inp inn gtp gtn ginp ginn gcasp gcasn gin replica_drain replica well clamp vdd vss
 
 * Input pair in the isolated p-well
-* 16 fingers of 5 um give gm1 + gmb1 near 16.7 mS at 1.17 mA, so the input conductance is near 14 mS
+* 80 um gives gm1 + gmb1 near 16.7 mS at 1.17 mA, so the input conductance is near 14 mS
 * at typical and 10 mS at ss_cold, where the constant-gm bias runs 0.68 mA
-xm1 d1p ginp inp well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.60 pd=95.22 ps=84.64
-xm3 d1n ginn inn well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.60 pd=95.22 ps=84.64
+* 32 fingers of 2.5 um carry a quarter of the gate poly resistance of 16 fingers of 5 um
+xm1 d1p ginp inp well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=32 ad=12.33 as=11.60 pd=94.86 ps=89.28
+xm3 d1n ginn inn well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=32 ad=12.33 as=11.60 pd=94.86 ps=89.28
 
 * Replica of M1 for the bias servo
 * It sits in M1's well and carries the well on its body, so the servo tracks the input nodes at every code
