@@ -758,6 +758,26 @@ dict for {key reach} $spans {
     rect m2 $from [expr {$y - $height / 2}] $to [expr {$y + $height / 2}]
 }
 
+# Widen each input track on its port's side, past the pair's units, over the other input's level
+# Only the replica's and the well dummy's columns pass under the widened part.
+foreach net {inp inn} other {inn inp} {
+    set sign [expr {[dict get $side_links $net left] eq "outer" ? -1 : 1}]
+    lassign [dict get $spans [list pair track [track_of $pair $other] $other]] from to
+    set limit [expr {$sign < 0 ? $from : $to}]
+    foreach item [dict get $pads pair] {
+        lassign $item x pad_net
+        if {$pad_net in [list $net replica replica_drain]} continue
+        if {$sign * $x > $sign * $limit} {set limit $x}
+    }
+    set inner [expr {$limit + $sign * (0.3 + $gap)}]
+    set y_own [track_y $pair $net]
+    set y_other [track_y $pair $other]
+    set y1 [expr {min($y_own, $y_other) - $pair_height / 2}]
+    set y2 [expr {max($y_own, $y_other) + $pair_height / 2}]
+    rect m2 [expr {min($inner, $sign * $outmost)}] $y1 [expr {max($inner, $sign * $outmost)}] $y2
+    puts [format "layout: %s track %.2f um wide from x %.2f to the link" $net [expr {$y2 - $y1}] $inner]
+}
+
 # Join the vss rings by m4 spines at both sides, and the spines by the tails' strap
 # Each ring meets its spine through a stack that runs up the ring's side from its bottom corner.
 set spine [expr {$outmost + $gap + $bus_width / 2}]
