@@ -7,7 +7,7 @@ set sizes {
     pair     nfet_01v8      32  2.5  0.15
     replica  nfet_01v8       4  3.3  0.15
     tail     nfet_01v8       6  2.0  0.15
-    cascode  nfet_01v8_lvt   8  5.0  0.15
+    cascode  nfet_01v8_lvt  10  4.0  0.15
     clamp    nfet_01v8       1  1.0  0.15
 }
 set dummy_fingers 2

@@ -23,8 +23,10 @@ xmf2 inn gtn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd
 
 * Cascodes
 * Low-threshold devices keep gcas under the bias mirror's headroom at 1.62 V
-xm2 outp gcasp d1p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=6.53 pd=42.32 ps=47.61
-xm4 outn gcasn d1n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=6.53 pd=42.32 ps=47.61
+* 10 fingers of 4 um carry a third less gate poly resistance than 8 of 5 um, and still leave
+* 0.74 um output tracks for a whole side's current
+xm2 outp gcasp d1p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=10 ad=5.8 as=6.38 pd=42.9 ps=47.19
+xm4 outn gcasn d1n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=10 ad=5.8 as=6.38 pd=42.9 ps=47.19
 
 * Clamps to vss while clamp is high
 * gin and gcas are left to the bias, which holds them at vss while en is low, so the replica has
