@@ -4,7 +4,7 @@ source layout/procs.tcl
 
 # Sizes: kit device, fingers, finger width and length in um
 set sizes {
-    pair     nfet_01v8      32  2.5  0.15
+    pair     nfet_01v8      20  4.0  0.15
     replica  nfet_01v8       4  3.3  0.15
     tail     nfet_01v8       6  2.0  0.15
     cascode  nfet_01v8_lvt  10  4.0  0.15

@@ -5,9 +5,10 @@
 * Input pair in the isolated p-well
 * 80 um gives gm1 + gmb1 near 16.7 mS at 1.17 mA, so the input conductance is near 14 mS
 * at typical and 10 mS at ss_cold, where the constant-gm bias runs 0.68 mA
-* 32 fingers of 2.5 um carry a quarter of the gate poly resistance of 16 fingers of 5 um
-xm1 d1p ginp inp well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=32 ad=12.33 as=11.60 pd=94.86 ps=89.28
-xm3 d1n ginn inn well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=32 ad=12.33 as=11.60 pd=94.86 ps=89.28
+* 20 fingers of 4 um carry two thirds of the gate poly resistance of 16 fingers of 5 um. Narrower
+* fingers lengthen the row, whose longer input tracks and wiring take back most of the gain.
+xm1 d1p ginp inp well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=12.76 as=11.60 pd=94.38 ps=85.80
+xm3 d1n ginn inn well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=12.76 as=11.60 pd=94.38 ps=85.80
 
 * Replica of M1 for the bias servo
 * It sits in M1's well and carries the well on its body, so the servo tracks the input nodes at every code
