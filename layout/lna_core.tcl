@@ -33,6 +33,7 @@ set cascode_dummy {cascode vss vss vss}
 # take wider bus gaps and thinner tracks, since noise is most sensitive to their gate capacitance.
 # The tails' columns carry two fingers of tail current each, so each lands on its track through a
 # pad, given as its height and its reach past the track's outer edge, that holds two via1 cuts.
+# The pair's columns take such pads too, which halves the via resistance in series with the inputs.
 # Past their outer units their input tracks carry a whole link's current, so they widen outward
 # by widen um there. The cascodes' output tracks carry a whole side's current.
 set rows [list \
@@ -46,7 +47,7 @@ set rows [list \
     pair [dict create tap well \
         units [list $well_dummy $M1 $M3 $M3 $M1 $M3 $M1 $M1 $M3 $replica] \
         tracks {{d1p replica_drain} inp inn {d1n replica}} \
-        buses {ginp {0 1 left} ginn {1 0 right} gin {0 1 right}} \
+        buses {ginp {0 1 left} ginn {1 0 right} gin {0 1 right}} pad {0.64 0.035} \
         out {replica_drain right replica right}] \
     cascodes [dict create tap vss \
         units [list $cascode_dummy $M2 $M4 $M4 $M2 $cascode_dummy] \
