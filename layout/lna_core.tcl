@@ -4,10 +4,10 @@ source layout/procs.tcl
 
 # Sizes: kit device, fingers, finger width and length in um
 set sizes {
-    pair     nfet_01v8      16  5.0  0.15
+    pair     nfet_01v8      20  4.0  0.15
     replica  nfet_01v8       4  3.3  0.15
     tail     nfet_01v8       6  2.0  0.15
-    cascode  nfet_01v8_lvt   8  5.0  0.15
+    cascode  nfet_01v8_lvt  10  4.0  0.15
     clamp    nfet_01v8       1  1.0  0.15
 }
 set dummy_fingers 2
@@ -33,6 +33,7 @@ set cascode_dummy {cascode vss vss vss}
 # take wider bus gaps and thinner tracks, since noise is most sensitive to their gate capacitance.
 # The tails' columns carry two fingers of tail current each, so each lands on its track through a
 # pad, given as its height and its reach past the track's outer edge, that holds two via1 cuts.
+# The pair's columns take such pads too, which halves the via resistance in series with the inputs.
 # Past their outer units their input tracks carry a whole link's current, so they widen outward
 # by widen um there. The cascodes' output tracks carry a whole side's current.
 set rows [list \
@@ -46,7 +47,7 @@ set rows [list \
     pair [dict create tap well \
         units [list $well_dummy $M1 $M3 $M3 $M1 $M3 $M1 $M1 $M3 $replica] \
         tracks {{d1p replica_drain} inp inn {d1n replica}} \
-        buses {ginp {0 1 left} ginn {1 0 right} gin {0 1 right}} \
+        buses {ginp {0 1 left} ginn {1 0 right} gin {0 1 right}} pad {0.64 0.035} \
         out {replica_drain right replica right}] \
     cascodes [dict create tap vss \
         units [list $cascode_dummy $M2 $M4 $M4 $M2 $cascode_dummy] \
@@ -570,7 +571,7 @@ foreach net {d1p d1n} {
 }
 
 # Place the input links
-# Each link is wide enough for two by two via2 cuts at each end, and its landings are taller
+# Each link is wide enough for two by two via2 cuts at the tails' end, where its landing is taller
 # than wide, for the enclosure that via2 needs on two adjacent sides. An inner link stands on
 # the first tap of the pair row that clears the tails' ring.
 set link_width [contact_side via2 2]
@@ -584,6 +585,12 @@ foreach t [dict get $pair taps] {
     }
 }
 set outmost [expr {$link_x(outer) + $link_width / 2}]
+
+# Land the links on the pair's input tracks within their height, in one line of three cuts
+# where the track holds only one, since a taller landing would meet the next track.
+set pair_height [dict get $pair track_height]
+set land_width $link_width
+if {[cuts via2 $link_width $pair_height] < 3} {set land_width [contact_side via2 3]}
 
 # Link the inputs of the pair and of the tails
 # Past the tails' outer units, from a pad of their own at the edge, the input tracks widen
@@ -603,8 +610,8 @@ dict for {net slots} $side_links {
         set sign [expr {$side eq "left" ? -1 : 1}]
         set x [expr {$sign * $link_x($slot)}]
         set end [expr {$x + $sign * $link_width / 2}]
-        set bottom [expr {min($y_land, $y_pair) - $link_height / 2}]
-        set top [expr {max($y_land, $y_pair) + $link_height / 2}]
+        set bottom [expr {$y_land - $link_height / 2}]
+        set top [expr {$y_pair + $pair_height / 2}]
         rect m3 [expr {$x - $link_width / 2}] $bottom [expr {$x + $link_width / 2}] $top
         lappend risers [list $x $bottom $top]
         set start [expr {$sign * $edge_x}]
@@ -614,10 +621,10 @@ dict for {net slots} $side_links {
         }
         rect m2 [expr {min($start, $end)}] [expr {min($y_inner, $y_outer)}] \
             [expr {max($start, $end)}] [expr {max($y_inner, $y_outer)}]
-        foreach y [list $y_land $y_pair] {
-            via_array $x $y $link_width $link_height {via2}
-        }
-        report_stack "$net $slot link" $x $link_width $link_height {via2}
+        via_array $x $y_land $link_width $link_height {via2}
+        via_array $x $y_pair $land_width $pair_height {via2}
+        report_stack "$net $slot link, tail end" $x $link_width $link_height {via2}
+        report_stack "$net $slot link, pair end" $x $land_width $pair_height {via2}
         span [list tails track $level $net] [expr {$end - $sign * 0.3}]
         span [list pair track [track_of $pair $net] $net] [expr {$end - $sign * 0.3}]
         if {$slot eq "outer"} {
@@ -750,6 +757,26 @@ dict for {key reach} $spans {
     }
     lappend painted [list $place $net $from $to]
     rect m2 $from [expr {$y - $height / 2}] $to [expr {$y + $height / 2}]
+}
+
+# Widen each input track on its port's side, past the pair's units, over the other input's level
+# Only the replica's and the well dummy's columns pass under the widened part.
+foreach net {inp inn} other {inn inp} {
+    set sign [expr {[dict get $side_links $net left] eq "outer" ? -1 : 1}]
+    lassign [dict get $spans [list pair track [track_of $pair $other] $other]] from to
+    set limit [expr {$sign < 0 ? $from : $to}]
+    foreach item [dict get $pads pair] {
+        lassign $item x pad_net
+        if {$pad_net in [list $net replica replica_drain]} continue
+        if {$sign * $x > $sign * $limit} {set limit $x}
+    }
+    set inner [expr {$limit + $sign * (0.3 + $gap)}]
+    set y_own [track_y $pair $net]
+    set y_other [track_y $pair $other]
+    set y1 [expr {min($y_own, $y_other) - $pair_height / 2}]
+    set y2 [expr {max($y_own, $y_other) + $pair_height / 2}]
+    rect m2 [expr {min($inner, $sign * $outmost)}] $y1 [expr {max($inner, $sign * $outmost)}] $y2
+    puts [format "layout: %s track %.2f um wide from x %.2f to the link" $net [expr {$y2 - $y1}] $inner]
 }
 
 # Join the vss rings by m4 spines at both sides, and the spines by the tails' strap

@@ -3,10 +3,12 @@
 .subckt lna_core outp outn inp inn gtp gtn ginp ginn gcasp gcasn gin replica_drain replica well clamp vdd vss
 
 * Input pair in the isolated p-well
-* 16 fingers of 5 um give gm1 + gmb1 near 16.7 mS at 1.17 mA, so the input conductance is near 14 mS
+* 80 um gives gm1 + gmb1 near 16.7 mS at 1.17 mA, so the input conductance is near 14 mS
 * at typical and 10 mS at ss_cold, where the constant-gm bias runs 0.68 mA
-xm1 d1p ginp inp well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.60 pd=95.22 ps=84.64
-xm3 d1n ginn inn well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=11.60 pd=95.22 ps=84.64
+* 20 fingers of 4 um carry two thirds of the gate poly resistance of 16 fingers of 5 um. Narrower
+* fingers lengthen the row, whose longer input tracks and wiring take back most of the gain.
+xm1 d1p ginp inp well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=12.76 as=11.60 pd=94.38 ps=85.80
+xm3 d1n ginn inn well sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=12.76 as=11.60 pd=94.38 ps=85.80
 
 * Replica of M1 for the bias servo
 * It sits in M1's well and carries the well on its body, so the servo tracks the input nodes at every code
@@ -22,8 +24,10 @@ xmf2 inn gtn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd
 
 * Cascodes
 * Low-threshold devices keep gcas under the bias mirror's headroom at 1.62 V
-xm2 outp gcasp d1p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=6.53 pd=42.32 ps=47.61
-xm4 outn gcasn d1n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=6.53 pd=42.32 ps=47.61
+* 10 fingers of 4 um carry a third less gate poly resistance than 8 of 5 um, and still leave
+* 0.74 um output tracks for a whole side's current
+xm2 outp gcasp d1p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=10 ad=5.8 as=6.38 pd=42.9 ps=47.19
+xm4 outn gcasn d1n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=10 ad=5.8 as=6.38 pd=42.9 ps=47.19
 
 * Clamps to vss while clamp is high
 * gin and gcas are left to the bias, which holds them at vss while en is low, so the replica has
