@@ -17,7 +17,7 @@ xwell well_tap replica b3 b2 b1 b0 en vdd vss lna_well
 * It takes the kit's pw2dn parameters without the series resistance. The kit's own model gives
 * 1e-12 ohm at this area, whose conductance cancels in the solve and leaves microamps of false
 * current on the well in the operating point and in transient.
-dwell well vdd well_junction area=378.89 pj=92.22
+dwell well vdd well_junction area=380.72 pj=97.90
 .model well_junction d level=3 tlevc=1 area=1e12
 + cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
 + cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
