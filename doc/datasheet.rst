@@ -21,8 +21,9 @@ bias up, then releases the clamps, then raises READY.
    :width: 60%
 
 The drawn core above holds the input pair and its bias replica in the
-isolated p-well, the tails, the cascodes and the clamps. The coils, the
-capacitors, the bias and the well string stay outside it.
+isolated p-well, the tails, the cascodes and the clamps. The bias and the well
+string are drawn cells of their own. The coils stay off the macro, and the
+capacitors are placed with it.
 
 Ports
 -----
@@ -151,11 +152,11 @@ iip3-model``), which holds every corner.
 Performance
 -----------
 
-The table comes from ``signoff run signoff/anslo.toml`` and ``signoff run
-signoff/anslo_core.toml``, as ``make test`` runs them. Every row of the
-specification is judged on the whole LNA with lna_core
-extracted from its layout (capacitance only) and the other blocks as
-transistors, at the five corners, at well codes 0, 8 and 15 where the row
+The table comes from ``signoff run`` of every configuration in signoff/, as
+``make test`` runs them. Every row of the specification is judged on the
+whole LNA with lna_core, lna_bias and lna_well extracted from their layouts
+with their resistance and the other blocks as transistors, at the five
+corners, at well codes 0, 8 and 15 where the row
 names them, and over 10 fixed-seed mismatch samples at every corner on the
 mismatch rows. Typical is tt at code 8. The IIP3 rows come from the model,
 which each run fits to block simulations of the extracted core at the same
@@ -171,6 +172,23 @@ corner. The sequencer's rows come from Icarus and from the routed design.
 
 .. image:: iip3.png
    :alt: IIP3 against well code, model at every corner and transistors at tt
+
+Strong inputs
+-------------
+
+The LNA has one gain mode. At -10 dBm available, the largest input that a
+Bluetooth LE receiver must take, it sits near or past its input 1 dB
+compression point, and its outputs swing up to 0.8 V over vdd. The table
+gives, at code 8, the input 1 dB compression point, the largest input at
+which every core device stays within 1.98 V, and at -10 dBm the largest
+device voltage and the mixer gates' peak against vss. The cascode's drain to
+source sets the safe input at every corner, and it is -9.3 dBm at ff_cold, so
+every core device stays within 1.98 V at -10 dBm. Your mixer's switches must
+take the gate peak against their own channel voltage. The table comes from
+``make swing`` on the circuit before the pair and the cascodes were redrawn
+with 4 um fingers, and it was not run again after that change.
+
+.. include:: swing.rst
 
 IIP3 from the model and from the transistors
 --------------------------------------------
@@ -284,9 +302,10 @@ Limitations
 -----------
 
 The body-bias trim does not cancel the cubic, as the well code section
-says. The noise figure at tt misses the 4.5 dB stretch row. The sequencer's
-junction leakage is missing from the power-down current, because the kit's
-cell netlists give no junction areas. The core runs 3 to 6% off its share of
-the replica current at the extreme corners, because the well string's
-current is fed into the replica node by mirror units that follow the bias.
+says. The noise figure at tt misses the 4.5 dB stretch row. The core runs 3
+to 6% off its share of the replica current at the extreme corners, because
+the well string's current is fed into the replica node by mirror units that
+follow the bias. At the crossing of slow transistors, 1.62 V, 85 C and low
+resistors, the gcas feed and the input pair sit under 50 mV from triode.
+At ff_hot the tails' columns carry 7% over the kit's via1 limit.
 signoff/pending lists each of these with its figure.

@@ -467,8 +467,9 @@ Gate contacts at both ends
 
 Magic exits 0 after a Tcl error
    Magic leaves a script at its first error and still exits 0, and it
-   draws over cells left by an earlier run. The script empties build/layout
-   first, and make checks that the GDS exists afterwards.
+   draws over cells left by an earlier run. Each script empties its own
+   folder under build/layout first, and make checks that the GDS exists
+   afterwards.
 
 Ground joined through the substrate
    signoff refuses a vss that is joined only through the substrate, so
@@ -484,6 +485,386 @@ Well junction
    the well's area over the deep n-well as a fixed 45 fF from well to vdd,
    so the well carries about a third more capacitance than the junction
    has. That only slows the well's wake, which row wake_settle covers.
+
+Extraction with resistance
+--------------------------
+
+Tails' ground return
+   Each vss ring met its metal 4 spine through one stack of single cuts, the
+   spines were not joined, and the tails' source current ran through the li
+   ring. With the core extracted with its resistance the supply current fell
+   from 2.71 to 2.06 mA at tt. The tails' source track now rises through
+   four via2 and via3 stacks (4 + 4 and 8 + 8 cuts) at the taps between
+   units onto a metal 4 strap, 4.70 um wide over the tails, which joins the
+   spines and carries the vss port. The rings carry 3 uA of core current.
+
+Input and drain links
+   Each input landed on one via2 at each end of its link, and the tails'
+   0.36 um input track carried a whole side's current over the fingers.
+   Each input now has two links, one past the n-well ring and one through
+   the pair row beside the tails, each with 2 x 2 via2 cuts at both ends.
+   Past the tails' outer units the input tracks widen to 0.62 um. The drain
+   risers land on 3 via2 cuts at the pair and 6 at the cascodes.
+
+Tail columns
+   Each two-finger tail column carries 0.54 mA at ff_hot. The tails' source
+   columns keep metal 1 over their whole height, and every tail column
+   lands on a 0.26 x 0.64 um pad with two via1 cuts, at 0.93 of the limit.
+   A third cut needs 0.96 um, which three tracks over 2 um fingers do not
+   leave.
+
+Via arrays short of metal
+   Arrays sized exactly to their cuts fail via2.5 and m3.4 in the kit's
+   KLayout deck, because Magic's contact area carries less metal round a cut
+   than the deck wants on two adjacent edges. The scripts grow the metal by
+   0.03 to 0.05 um round each array.
+
+Current table
+   Currents at ff_hot, 1.62 mA a side, against the kit's limits at 90 C
+   (0.36 mA a cut for mcon, 0.29 mA for via1, 0.48 mA for via2 and via3,
+   2.8 mA/um for met1 and met2, 6.8 mA/um for met3 and met4). li carries
+   core current only inside each device's own columns.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Path
+        - Current (mA)
+        - Cuts or width
+        - Limit (mA)
+        - Ratio
+      * - Tail columns, two fingers
+        - 0.54
+        - 2 via1
+        - 0.58
+        - 0.93
+      * - Tail source columns, metal 1 contact
+        - 0.54
+        - 5 mcon
+        - 1.80
+        - 0.30
+      * - Tail edge columns, one finger
+        - 0.27
+        - 2 via1
+        - 0.58
+        - 0.47
+      * - Tail source track, met2
+        - 0.86
+        - 0.36 um
+        - 1.01
+        - 0.85
+      * - vss stacks, outer pair
+        - 0.98
+        - 8 via2, 8 via3
+        - 3.84
+        - 0.26
+      * - vss stacks, inner pair
+        - 0.71
+        - 4 via2, 4 via3
+        - 1.92
+        - 0.37
+      * - Metal 4 strap over the tails
+        - 3.24
+        - 4.70 um
+        - 32.0
+        - 0.10
+      * - Tail input tracks over the fingers, met2
+        - 0.73
+        - 0.36 um
+        - 1.01
+        - 0.72
+      * - Tail input tracks past the outer units, met2
+        - 1.01
+        - 0.62 um
+        - 1.74
+        - 0.58
+      * - Inner input links, via2 at each end
+        - 1.01
+        - 4 via2
+        - 1.92
+        - 0.53
+      * - Inner input links, met3
+        - 1.01
+        - 0.74 um
+        - 5.03
+        - 0.20
+      * - Outer input links, via2 at each end
+        - 0.62
+        - 4 via2
+        - 1.92
+        - 0.32
+      * - Pair input and drain tracks, met2
+        - 0.81
+        - 0.57 um
+        - 1.60
+        - 0.51
+      * - M1 source and drain columns, two fingers
+        - 0.20
+        - 1 via1, 1 mcon
+        - 0.29, 0.36
+        - 0.70, 0.56
+      * - Drain risers, pair end
+        - 0.84
+        - 3 via2
+        - 1.44
+        - 0.58
+      * - Drain risers, cascode end
+        - 0.84
+        - 6 via2
+        - 2.88
+        - 0.29
+      * - Drain risers, met3
+        - 0.84
+        - 0.40 um
+        - 2.72
+        - 0.31
+      * - Cascode columns, two fingers
+        - 0.41
+        - 2 mcon, 2 via1
+        - 0.72, 0.58
+        - 0.56, 0.70
+      * - Cascode output tracks, met2
+        - 1.62
+        - 0.85 um
+        - 2.38
+        - 0.68
+      * - Replica columns, two fingers
+        - 0.17
+        - 1 mcon, 1 via1
+        - 0.36, 0.29
+        - 0.46, 0.57
+      * - Bias tail copy drain column
+        - 0.35
+        - 3 via1
+        - 0.87
+        - 0.40
+      * - Bias tail copy ring lead
+        - 0.35
+        - 4 via1, 3 via2, 3 via3
+        - 1.16
+        - 0.30
+      * - Bias vdd and vss trunks, met3
+        - 0.6
+        - 1.2 um
+        - 8.2
+        - 0.07
+
+   The well string carries 30 uA, and every via there has at least two cuts.
+
+Contacts move the core current
+   The wiring no longer drops more than 30 mV at ff_hot, but the extraction
+   gives each diffusion contact about 185 ohm, so each inner tail column of
+   six contacts reads 30 ohm and puts about 14 of the 18 mV on the tail
+   sources at tt. With only the core drawn, the supply current at tt read
+   2.51 mA with resistance against 2.71 mA with capacitance only. The bias
+   block's tail copy, drawn as one 2 um finger, reads about 100 ohm between
+   its source and vss, which lifts gtail by some 19 mV and the core current
+   by about 7%. With every block drawn the two nearly cancel, and the
+   supply current at tt reads 2.72 mA (ac bench).
+
+Gate resistance counted twice
+   Magic puts each finger's gate terminal at the finger's middle, so the
+   extraction with resistance carries the finger poly, 839 ohm from each
+   end bar of a 5 um M1 finger. That is 26.2 ohm for the 16 fingers of M1,
+   about three times the distributed figure of a finger contacted at both
+   ends, and the top's estimates counted the same poly again. The top now
+   joins the core's gate ports straight to their feeds, and the extraction
+   alone carries the gate resistance.
+
+Wire loads counted twice
+   The top added 20 fF on each input, 15 fF on each output and estimates on
+   the tail gates, gin, gcas and the well, while the extracted core carries
+   its own wiring on those nets (30 fF on each input). The top now keeps
+   only the routes between blocks, at 0.09 fF/um of met3 over their
+   lengths. The tank capacitor went from 14.2 to 14.3 um square, which
+   balances the worst band edge between ff_hot and the slow corners
+   (``signoff sim signoff/anslo.toml ac`` at ss_cold, ff_hot and tt with
+   14.2, 14.4 and 14.6 um, then 14.3 um).
+
+Noise with resistance
+   With the core extracted with its resistance row nf read 6.05 dB at
+   ss_hot and code 15, over the 6 dB limit. A breakdown of the output noise
+   powers there gave the pair's channels 37%, the tails' 23%, the coil loss
+   16%, the cascodes' 10% and the core's resistors 14%, of which the gate
+   nets of the pair took 6.4%. The attempts below each ran noise at ss_hot
+   and code 15 (``signoff sim signoff/anslo.toml noise --corner ss_hot
+   --samples 0 --at code=15``) and ac at every corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - NF at ss_hot
+        - Worst S11, worst gain
+      * - Start
+        - 6.05 dB
+        - -9.44 dB, 10.62 dB
+      * - Pair as 32 fingers of 2.5 um, links landing within the track
+        - 5.95 dB
+        - -8.78 dB, 10.52 dB
+      * - Metal 3 straps over the pair's input tracks
+        - 5.98 to 6.00 dB
+        - dropped, their capacitance cost more than their resistance
+      * - Input tracks widened to 1.44 um on the port side
+        - 5.94 dB
+        -
+      * - Cascodes as 10 fingers of 4 um
+        - 5.90 dB
+        - -8.86 dB, 10.46 dB
+      * - Pair as 20 fingers of 4 um
+        - 5.915 dB
+        - -9.15 dB, 10.58 dB
+      * - Two via1 cuts a pair column, kept
+        - 5.91 dB
+        - -9.16 dB, 10.59 dB
+
+   Poly contacts along the gate bars, wider tail tracks, a third input link
+   and one-finger tail units gained nothing. With every core resistor made
+   noiseless the final layout reads 5.52 dB, so the 5.5 dB aim is out of
+   reach by layout alone. The finger poly makes up about 8% of the noise,
+   and the extraction counts it at three times its distributed figure.
+   A core current 8% higher (26 tail copy units) gained only 0.055 dB.
+
+Core current at ff_hot
+   The core's wiring was sized for 1.62 mA a side at ff_hot, the current of
+   the first bias. The extracted LNA draws 4.76 mA at ff_hot (ac bench,
+   code 0), about 2 mA a side, because the mirror units grew and the bias
+   block's drawn tail copy sees more source resistance than the tails. At
+   that current the tail columns and the tails' source track run 5 to 15%
+   over the kit's limits, which stays open in signoff/pending.
+
+Model's DC sweep on the extracted bias and well
+   With the bias extracted with its resistance, each point of the model
+   bench's DC sweep took about 100 Newton iterations, and the 656 points of
+   a corner took about 50 minutes. With only the well extracted besides the
+   core they still took about 30 minutes. KLU at the sweep's tolerances did
+   not finish a corner in 30 minutes. The model bench now lists only the
+   core, the input network and the load in its cells and includes the bias
+   and well schematics in its decks, so the model is fitted to the core
+   extracted with its resistance, as before. Every other bench runs on the
+   extracted bias and well. At tt the model bench's LNA draws 2.50 mA,
+   against 2.72 mA with the bias extracted, because the drawn tail copy's
+   source resistance lifts the core current.
+
+Planted fault for the model row
+   The gate resistor fault, which entered the top's gate estimates in
+   kilohms, went with the estimates. A fault that swapped the core's tail
+   gate ports in the top's instance line took the transistors' gain at tt
+   from 13.36 to 10.65 dB, but the model's gain fell with it, to 11.07 dB,
+   because the model's input run sees the changed input admittance, so
+   model_gain read 0.42 dB and caught nothing (model bench at tt by hand).
+   No circuit fault moves a model row now, and signoff/pending lists the
+   gap.
+
+KLU for the transient benches
+   On the extracted cells Sparse took 26 ms an iteration, and the swing
+   bench a minute a power. KLU took a quarter of that, so the wake, sleep,
+   swing and two-tone decks select it. The noise decks stay on Sparse,
+   which .noise needs.
+
+Bias headroom
+   At slow transistors, 1.62 V, 85 C, low resistors and code 15, xnb sat
+   69 mV into triode, because pg sat 1.21 V under vdd. The mirror units are
+   now 24 um at 1.5 um (two 12 um fingers, against 12 um at 2 um), the beta
+   multiplier pair is 1.25 times wider and xrb 35.4 um long, which keeps
+   the core current within 2% of the first bias at every corner. Units
+   three times wide at 2 um tripled the capacitance on pg and slowed the
+   wake at ss_cold to 0.776 us. Widening xnb alone left its margin, which
+   pg - nb and its threshold set, unchanged. A pair 1.5 to 2 times wider
+   moved the current 4 to 10% with temperature, and low-threshold mirror
+   units raised it 6 to 16%. The gcas feed and M1 can't both keep 50 mV
+   there, since their margins share about 0.45 V less the input node
+   voltage. VDS - VDSAT at that crossing, code 15, both blocks as
+   schematics (``signoff sim crossings/anslo_crossings.toml headroom
+   --corner ss_rc_low_hot --at code=15 --schematic --samples 0``), in mV:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - Before
+        - After
+      * - xnb
+        - -69
+        - 67
+      * - xpa, xpb
+        - 294, 968
+        - 401, 933
+      * - xnlow, xplow
+        - 135, 900
+        - 203, 880
+      * - xpg
+        - 68
+        - 120
+      * - xpc (gcas feed)
+        - -31
+        - -38
+      * - xpt, xntr
+        - 47, 94
+        - 58, 84
+      * - xmrc, xps, xptail
+        - 494, 955, 247
+        - 534, 1021, 308
+      * - xpsense, xpref
+        - 222, 257
+        - 211, 255
+      * - xm1, xm3
+        - 43
+        - 38
+      * - xmr (replica)
+        - 34
+        - 35
+      * - xmf1, xmf2
+        - 96
+        - 85
+      * - xm2, xm4
+        - 763
+        - 740
+
+   The servo's phase margin, with the loop broken at xpsense's gate, code
+   15, is 73.0 degrees at that crossing (loop gain 11.2 dB), 67.7 degrees at
+   ff_cold and 65.4 degrees at ff_hot, with gain margins near 20 dB.
+
+Well overshoot in the wake
+   At ss_cold and code 15 the well peaked at 0.478 V after clamp fell
+   (wake bench, new figure well_peak_v). The string follows the bias
+   replica node, which overshoots by 0.2 V for about 40 ns while gin
+   settles, and at code 15 the tap reaches the well through only its
+   switches. A 20 kohm res_high_po filter in lna_input, into the well's
+   4 pF bypass, holds the peak at 0.382 V there, and settle_us moved from
+   0.571 to 0.584 us. Row well_peak holds it at code 15 at every corner.
+
+Sleep current with junction areas
+   The kit's sky130_fd_sc_hd netlists give their transistors no junction
+   areas. flow/extract_seq.py extracts the routed 6_final.gds flat in Magic
+   with areas and perimeters, and the sleep bench simulates that netlist,
+   596 devices with 176 um2 of drain and source, as many of each model and
+   size as the 42 placed cells hold. i_pd_ua moved from 0.0055032 to
+   0.0052869 uA at tt and from 0.0556585 to 0.0558128 uA at ff_hot
+   (``signoff sim signoff/anslo.toml sleep``), so the junctions add about
+   0.07 nA. Magic exits 0 when it can't find its script, and a load of a
+   missing top cell makes an empty one, so the script passes absolute
+   paths, checks the cell list and accepts a run only when Magic prints its
+   last line. With hierarchy on, ext2spice writes negative capacitors, so
+   the netlist is written flat.
+
+lna_bias layout
+   The bias is drawn in rows of kit-generator unit cells, each row in its
+   own tap ring, with metal 2 tracks over the fingers and one metal 3 trunk
+   a net in a central channel. Stacked vias on 0.4 um trunks held no via3
+   cut, which left the right-hand rows open in LVS, so the trunks are at
+   least 0.5 um. Short two-finger gates contacted at both ends left their
+   poly pads 0.15 um apart, so the pads join into bars. The cell is about
+   ten times the core's area, mostly empty space beside the narrow rows.
+
+lna_well layout
+   The metal 1 lead from the en riser first stopped 0.1 um short of the
+   feed switch's gate bar, so a net floated in LVS. The string's 30 uA
+   first returned through li and the ring to a vss label 12 um away, and
+   code 0 sat 0.43 to 0.62 mV over vss. Metal 1 now takes the string's foot
+   straight into the vss metal, and code 0 reads 2.4 to 3.7 uV. The
+   extraction keeps the two end dummies with every terminal on vss, so the
+   schematic carries them as xdummy_left and xdummy_right.
 
 Runs outside CI
 ---------------

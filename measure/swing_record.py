@@ -19,6 +19,9 @@ TABLE = Path("doc/swing.rst")
 CORES = 5
 SUMMARY = ("gain_small_db", "p1db_dbm", "safe_dbm", "stress_max_v", "mixer_gate_v")
 
+# Highest power of the swing deck, where a safe figure means no device reached the rating
+HIGHEST_DBM = -5.0
+
 
 def worst_device(values):
     """Name and voltage of the largest terminal voltage among the core devices."""
@@ -55,7 +58,8 @@ def record(output):
              f"     - Largest device voltage at {STRESS_DBM:g} dBm (V)", "     - Mixer gate peak (V)"]
     for corner, (gain, p1db, safe, stress, mixer, device, _) in rows.items():
         lines.append(f"{corner:<8} {gain:>7.2f} {p1db:>6.2f} {safe:>6.2f} {stress:>6.3f} {mixer:>6.3f}  {device}")
-        table += [f"   * - {corner}", f"     - {p1db:.1f}", f"     - {safe:.1f}", f"     - {stress:.2f} ({device})",
+        safe_text = f"{safe:.1f} or more" if safe >= HIGHEST_DBM - 1e-6 else f"{safe:.1f}"
+        table += [f"   * - {corner}", f"     - {p1db:.1f}", f"     - {safe_text}", f"     - {stress:.2f} ({device})",
                   f"     - {mixer:.2f}"]
     return "\n".join(lines) + "\n", "\n".join(table) + "\n"
 

@@ -2,6 +2,8 @@ ANSLO model DC sweep
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/spice/lna_bias.spice
+.include $ROOT/spice/lna_well.spice
 
 * Tolerances for a cubic term near 0.4% of the linear one at the sweep's ends
 * The sweep stays on Sparse, since KLU at these tolerances had not finished one corner in 30 minutes.

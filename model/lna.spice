@@ -2,6 +2,8 @@
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/spice/lna_bias.spice
+.include $ROOT/spice/lna_well.spice
 .include $ROOT/spice/anslo.spice
 .include $ROOT/bench/mixer_load.spice
 

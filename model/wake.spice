@@ -2,6 +2,8 @@ ANSLO model wake lag
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/spice/lna_bias.spice
+.include $ROOT/spice/lna_well.spice
 .include $ROOT/spice/anslo.spice
 .include $ROOT/bench/mixer_load.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

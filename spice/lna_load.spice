@@ -13,7 +13,7 @@ rcoiln coiln outn 11.5
 ccoiln outn vss 40f
 
 * Tank capacitors
-* 0.41 pF with the mixer, device and wire capacitance puts the gain peak a little above 2.44 GHz,
+* 0.42 pF with the mixer, device and wire capacitance puts the gain peak a little above 2.44 GHz,
 * so the band is held at both capacitor corners
 xctp outp vss sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3
 xctn outn vss sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3

@@ -73,14 +73,16 @@ code range. At tt the transistor two-tone of `make iip3-codes` falls from
 
 ## Results
 
-The table comes from the last `signoff run` of signoff/anslo.toml and
-signoff/anslo_core.toml, which simulate lna_core extracted from its layout
-(capacitance only) with the other blocks as transistors, over the five
-corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), the well codes 0, 8 and 15
-where the row says so, and 10 fixed-seed mismatch samples at every corner on
-the two mismatch rows. Typical is tt at code 8. `python3
-measure/datasheet_figures.py` writes it here and into doc/figures.rst, which
-doc/datasheet.rst includes, from that run's values.csv files.
+The table comes from the last `signoff run` of every configuration in
+signoff/. signoff/anslo.toml simulates lna_core, lna_bias and lna_well
+extracted from their layouts with their resistance, and the other blocks as
+transistors. Each of signoff/anslo_core.toml, anslo_bias.toml and
+anslo_well.toml extracts its own cell alone. The runs cover the five corners
+(tt, ss_cold, ss_hot, ff_cold, ff_hot), the well codes 0, 8 and 15 where the
+row says so, and 10 fixed-seed mismatch samples at every corner on the two
+mismatch rows. Typical is tt at code 8. `python3
+measure/datasheet_figures.py` writes the table here and into doc/figures.rst,
+which doc/datasheet.rst includes, from those runs' values.csv files.
 
 <!-- figures: written by measure/datasheet_figures.py -->
 | Row | Min | Typ | Max | Unit | Limit | Source |
@@ -148,8 +150,9 @@ model/anslo_lna.va is a behavioural model of the LNA for OpenVAF, with input
 admittance, a fifth-order transfer from the input swing to the output
 current, a parallel tank on each output, output noise and a first-order wake
 lag on en. `make` compiles it into build/model/anslo_lna.osdi. Bench model
-(model/bench.py) runs at every corner. It simulates the extracted core in a
-DC sweep at all 16 codes, driven from a floating source EMF through 100 ohm a
+(model/bench.py) runs at every corner. It simulates the core extracted with
+its resistance, with the bias and the well as schematics, since their
+extraction makes the DC sweep ten times slower, in a DC sweep at all 16 codes, driven from a floating source EMF through 100 ohm a
 side with each tail gate following the opposite input, and in ac runs of the
 input admittance, the output tank and the whole LNA's gain, a noise run and
 a wake transient. model/fit.py fits the model's parameters from these runs,
@@ -160,18 +163,36 @@ fails when a run fails, when the well does not rise with the code, when a
 third-order product sits less than 20 dB over the FFT floor, or when the
 model's two-tone misses the intercept of its own polynomial.
 
-The planted fault tests/faults/gate_resistor_kilohm.patch enters the input
-pair's gate resistors in kilohms, and row model_gain catches it.
+No planted circuit fault moves a model row at present. The gate resistor
+fault went with the top's gate resistor estimates, and signoff/pending lists
+the gap as model_fault.
 
 ## Layout
 
-`make layout`, which `make` runs too, draws lna_core in Magic with the kit's
-device generators and writes build/layout/lna_core.gds. The sizes sit in a
-table at the top of layout/lna_core.tcl, and placement and routing follow from
-them, so you change a finger count, width or length there and rebuild. The
-script prints the isolated p-well's area and perimeter, which the well junction
-`dwell` in spice/anslo.spice takes, since Magic extracts no device for it.
-`make plot` redraws doc/lna_core.png.
+`make layout`, which `make` runs too, draws lna_core, lna_bias and lna_well in
+Magic with the kit's device generators, one script a cell in layout/, and
+writes build/layout/CELL.gds. layout/procs.tcl holds the few procedures that
+the scripts share, such as a device call and a via array whose size sets its
+cut count. The sizes sit in a table at the top of each script, and placement
+and routing follow from them, so you change a finger count, width or length
+there and rebuild. The core's script prints the isolated p-well's area and
+perimeter, which the well junction `dwell` in spice/anslo.spice takes, since
+Magic extracts no device for it. `make plot` redraws doc/CELL.png.
+
+Every drawn cell is signed off extracted with its resistance, in its own
+configuration (signoff/anslo_core.toml, anslo_bias.toml and anslo_well.toml)
+and in signoff/anslo.toml. Each wire is sized for its current at ff_hot
+within the kit's limits at 90 C, and the design notes tabulate the core's
+paths against those limits.
+
+| Figure | lna_core | lna_bias | lna_well |
+| --- | --- | --- | --- |
+| DRC, the kit's KLayout deck and Magic's full rules | no error | no error | no error |
+| LVS against spice/CELL.spice | match | match | match |
+| Cell | 45.93 x 37.60 um | 113.46 x 143.32 um | 40.50 x 35.80 um |
+| Extracted wiring capacitance | 286.4 fF | 1574 fF | 155.3 fF |
+
+### lna_core
 
 ![lna_core](doc/lna_core.png)
 
@@ -179,46 +200,47 @@ script prints the isolated p-well's area and perimeter, which the well junction
 | --- | --- | --- | --- |
 | Clamps | xcgtp, xcwell, xcgtn | 1 | vss |
 | Tails | dummy, Mf1, Mf2, Mf2, Mf1, dummy | 3, dummies 2 | vss |
-| Input pair | well dummy, M1, M3, M3, M1, M3, M1, M1, M3, replica | 4 | well, inside an n-well ring on vdd over the deep n-well |
-| Cascodes | dummy, M2, M4, M4, M2, dummy | 4, dummies 2 | vss |
+| Input pair | well dummy, M1, M3, M3, M1, M3, M1, M1, M3, replica | 5 of 4 um | well, inside an n-well ring on vdd over the deep n-well |
+| Cascodes | dummy, M2, M4, M4, M2, dummy | 5 of 4 um, dummies 2 | vss |
 
-Every gate finger is contacted at both ends. Each gate's top and bottom buses
-meet in metal 3 beside its row, except gtp's, which meet on the riser from its
-clamp, so that the gtp and gtn buses come out about as long as each other. The
-columns on inp and inn keep metal 1 over their whole height, since li alone
-would put some 5 ohm in series with each input. Every other column stays in li
-and takes metal 1 only where it meets its own metal 2 track, so no drain faces
-the source beside it in metal 1. The tracks are spread over the finger width.
-The pair's drains rise in metal 3 to the cascode sources, the inputs of the
-pair and of the tails meet outside the n-well ring, and metal 4 spines join the
-vss rings. Taps stand between all units.
-
-`signoff run signoff/anslo_core.toml` checks the layout and simulates the whole
-LNA with the core extracted, capacitance only, and the other blocks as
-transistors.
-
-| Figure | Value |
-| --- | --- |
-| DRC, the kit's KLayout deck and Magic's full rules | no error |
-| LVS against spice/lna_core.spice | match |
-| Cell | 43.41 x 39.60 um, 1719.0 um2 |
-| Isolated p-well | 35.41 x 10.70 um, 378.89 um2, perimeter 92.22 um |
-| Extracted wiring capacitance | 257.5 fF |
-| Gain, 2.40 to 2.48 GHz, at least 9 dB | 13.23 dB at tt, 11.33 dB worst at ss_cold |
-
-The wiring capacitance that costs the most noise figure sits between each
-pair device's drain and source, mostly in the li columns themselves. The input
-tracks cross each other's full-height columns, which gives most of inn to inp.
-
-| Net pair | Extracted |
-| --- | --- |
-| d1p to inp, d1n to inn | 9.2 fF, 9.4 fF |
-| d1p to outp, d1n to outn | 3.4 fF, 3.3 fF |
-| d1n to d1p, inn to inp, gtn to gtp | 1.6 fF, 3.2 fF, 1.2 fF |
-| gtp to vss, gtn to vss | 4.2 fF, 4.6 fF |
+Every gate finger is contacted at both ends. The pair and the cascodes use
+4 um fingers, since the extraction counts each finger's poly, and narrower
+fingers lower it. The columns on inp and inn and the tails' source columns
+keep metal 1 over their whole height. Every other column stays in li and takes
+metal 1 only where it meets its own metal 2 track. The pair's drains rise in
+metal 3 to the cascode sources on via2 arrays. Each input joins the pair and
+the tails through two metal 3 links, one past the n-well ring and one through
+the pair row beside the tails. Four via2 and via3 stacks take the tails'
+source track up to a metal 4 strap that joins the vss spines and holds the
+vss port. The isolated p-well measures 39.25 x 9.70 um, 380.72 um2 with a
+perimeter of 97.90 um.
 
 The planted fault tests/faults/well_stack_open.patch leaves the well's via
 stack without its li contact, and LVS catches it.
+
+### lna_bias
+
+![lna_bias](doc/lna_bias.png)
+
+The bias is drawn in rows of unit cells, each row in its own tap ring, with
+metal 2 tracks over the fingers and one metal 3 trunk a net in a central
+channel. The beta multiplier pair is placed dummy, B B A B B, dummy. The 40
+mirror units sit in four rows, the second pair mirroring the first about the
+array's centre, so xpa, xpb, xpg and xpt share their centroid. The servo pair
+is placed dummy, A B B A, dummy. The resistors are snakes whose segments are
+sized to extract to the schematic's length.
+
+### lna_well
+
+![lna_well](doc/lna_well.png)
+
+The 15 string segments and a dummy at each end stand in one row, the string
+running out along the odd positions and back along the even ones, so a
+gradient across the row moves the middle taps about half as far. Each first
+switch of the tap tree sits under its own tap, and each later switch midway
+between the two that drive it. A p-tap ring on vss encloses the string and
+every NMOS, and the code inverters' PMOS sit in an n-well with its own n-tap
+ring on vdd.
 
 ## Sequencer flow
 
@@ -227,10 +249,15 @@ OpenROAD-flow-scripts flow in $FLOW_HOME on sky130hd, with a 32 MHz clock. The
 flow reads rtl/anslo_seq.sv with SYNTHESIS defined, so the clock gate is the
 kit's nor2b_1, dlrtp_1 and and2_1. flow/seq_flow.py empties build/flow, runs
 the flow on two cores, checks and times the routed design, and only then
-writes build/flow/anslo_seq.spice, the routed netlist that the sleep bench
-simulates. It has every placed cell that holds devices, and one capacitor to
-vss on each net with the wire capacitance that the flow extracted. The whole
-run takes about a minute.
+writes build/flow/anslo_seq.spice, the routed netlist of kit cells that
+seq_bench simulates. It has every placed cell that holds devices, and one
+capacitor to vss on each net with the wire capacitance that the flow
+extracted. flow/extract_seq.py then extracts the routed GDS flat in Magic
+into build/flow/anslo_seq_extracted.spice, whose 596 devices carry their
+junction areas, since the kit's cell netlists give none, and the sleep bench
+simulates that netlist. The script fails unless the devices match, model by
+model and size by size, what the placed cells hold. The whole run takes about
+a minute.
 
 In sleep the clock keeps running at clk, so any buffer on clk ahead of the
 gate would draw from vdd. The flow marks the clk net and the three gate cells
@@ -283,13 +310,24 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-`make` builds the sequencer for co-simulation, runs its stock flow, which
-writes its routed netlist of kit cells, draws the core's layout in Magic and
-compiles the model with OpenVAF. `make sim` runs every bench of the whole LNA at the typical corner
-and prints its figures. `make test` runs the measurement tests with pytest,
-then `signoff run` on every configuration in signoff/, and prints
-signoff/pending, the list of figures and parts that are not met or not built
-yet.
+`make` builds the sequencer for co-simulation, runs its stock flow and
+extracts the routed sequencer, draws the drawn cells in Magic and compiles
+the model with OpenVAF. `make sim` runs every bench of the whole LNA at the
+typical corner and prints its figures. `make test` runs the measurement tests
+with pytest, then `signoff run` on every configuration in signoff/, and
+prints signoff/pending, the list of figures and parts that are not met or not
+built yet.
+
+These targets make records outside CI, each written into doc/ with the
+command that made it:
+
+| Target | Record |
+| --- | --- |
+| `make swing` | doc/swing.txt and doc/swing.rst, device voltages, input compression and the largest safe input at every corner |
+| `make mixer` | doc/iip3_mixer.txt, the transistor two-tone at code 8 into a switching mixer at tt and ss_cold |
+| `make model-cards` | model/cards.spice, one model card a corner at code 8 |
+| `make iip3-model`, `make two-tone-extracted`, `make iip3-codes` | IIP3 of the model and of the transistors against code |
+| `make crossings` | build/crossings/table.txt, every bench at the crossings |
 
 ## Schematic symbols
 
