@@ -140,12 +140,15 @@ The code picks one of 16 taps of a string fed from a replica of the input
 nodes, so the well sits at code / 15 of the input node voltage. Every RF row
 holds at codes 0, 8 and 15. The code was meant to trim IIP3 through the body
 effect of the input pair, but the transistor two-tone of ``make iip3-codes``
-moves by under 0.6 dB over the codes, falling as the well rises, and the
+moves by under 0.4 dB over the codes at tt, falling as the well rises, and the
 model falls as slowly at every corner, so leave the code at 8. At the fast
 corners single codes of the model stand off their neighbours, because the
 kit's device models kink inside the two-tone's swing there. The table gives
 the well and the model's IIP3 at tt, from doc/iip3_model.txt (``make
-iip3-model``), which holds every corner.
+iip3-model``), which holds every corner. It and the transistor records below
+come from the core extracted with capacitance only and were not run again on
+the cells extracted with resistance, where the sign-off model reads +2.03 dBm
+at code 8 and tt (model bench by hand).
 
 .. include:: trim.rst
 

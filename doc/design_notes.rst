@@ -866,6 +866,16 @@ lna_well layout
    extraction keeps the two end dummies with every terminal on vss, so the
    schematic carries them as xdummy_left and xdummy_right.
 
+Records on the final circuit
+   ``make swing`` ran the swing bench at every corner on the circuit before
+   the pair and the cascodes took 4 um fingers, and it was not run again
+   after that change. Each corner took about 30 minutes on one core with
+   KLU, so the deck steps seven powers from -30 to -5 dBm with 20 samples a
+   period. At every corner the cascode's drain to source sets the largest
+   safe input, -9.3 dBm at ff_cold, and at -10 dBm the mixer gates peak at
+   2.17 to 2.78 V against vss. ``make mixer`` runs its four two-tones
+   together, since each takes about half an hour with the cells extracted.
+
 Runs outside CI
 ---------------
 
@@ -1012,6 +1022,15 @@ Crossings
    At the crossing of ss, low resistors and capacitors and 85 C, the beta
    multiplier's xnb and the gcas feed sit 69 and 44 mV into triode (an
    operating point with the core as schematic), with every figure still met.
+
+   That table comes from the core extracted with capacitance only. With
+   every drawn cell extracted with its resistance, only ac and noise ran at
+   the four process and passives crossings (``signoff sim
+   crossings/anslo_crossings.toml noise ac --samples 0``). Gain held at
+   9.83 dB or more and S11 at -9.10 dB or less, but NF read 6.003 dB at ss,
+   low resistors and capacitors, 85 C and code 0, over the 6 dB row, and
+   5.96 to 5.97 dB at codes 8 and 15. The supply and temperature crossings
+   and the other benches were not run again.
 
 Well at code 15 under mismatch
    ``signoff sim signoff/anslo.toml well --corner ss_cold --samples 10

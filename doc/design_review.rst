@@ -350,8 +350,10 @@ transistors.
      - Serious
      - The tails' source track rises through via2 and via3 arrays to a
        metal 4 strap that joins both spines, and every stack is a cut
-       array sized for the ff_hot current. Every drawn cell is signed off
-       with its resistance.
+       array sized for 1.62 mA a side. Every drawn cell is signed off
+       with its resistance. The LNA now runs about 2 mA a side at ff_hot,
+       where the tail columns and the tails' source track run over the
+       kit's limits, listed as core_tail_via_current.
      - Every row of every configuration on the cells extracted with
        resistance, and the current table in the design notes.
    * - E2
@@ -362,7 +364,8 @@ transistors.
      - Each input has two links with 2 x 2 via2 cuts at each end, the
        tails' input tracks widen past their units, and the drain risers
        land on 3 and 6 via2 cuts.
-     - Rows nf and s11 on the extracted cells, and the current table.
+     - Rows nf and s11 on the extracted cells, and the current table in
+       the design notes.
    * - E3
      - The top added wire loads on nets that the extracted core already
        carries, and the tank was tuned on them.

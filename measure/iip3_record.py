@@ -174,13 +174,33 @@ def mixer_record():
              "# of -30 dBm available each at code 8, worst IM3 side, IIP3 in dBm. The static load is one",
              "# switch gate a side with its channel at vss, the mixer four switches with the LO running.",
              f"{'corner':<8} {'static':>7} {'mixer':>7} {'change':>7}"]
+
+    # Start the four runs together, one core each, since each takes about half an hour
+    runs = {}
+    for corner in MIXER_CORNERS:
+        for bench in ("twotone", "twotone_mixer"):
+            command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+                       "--out", str(OUT / bench / corner), *at]
+            print(f"iip3_record: {' '.join(command)}", flush=True)
+            runs[corner, bench] = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                                   text=True)
+    outputs = {}
+    for (corner, bench), process in runs.items():
+        output, _ = process.communicate()
+        (OUT / bench).mkdir(parents=True, exist_ok=True)
+        (OUT / bench / f"{corner}.log").write_text(output)
+        print(output, end="", flush=True)
+        if process.returncode != 0:
+            raise RecordError(f"signoff sim of {bench} at {corner} exited with status {process.returncode}")
+        outputs[corner, bench] = output
+
     for corner in MIXER_CORNERS:
         figures = []
         for bench in ("twotone", "twotone_mixer"):
-            runs = figures_of(simulate(bench, corner, at), bench, corner)
-            if DEFAULT_CODE not in runs:
+            found = figures_of(outputs[corner, bench], bench, corner)
+            if DEFAULT_CODE not in found:
                 raise RecordError(f"{bench} {corner} code={DEFAULT_CODE}: signoff sim printed no line for this run")
-            figures += need(runs[DEFAULT_CODE], ["iip3_dbm"], f"{bench} {corner}")
+            figures += need(found[DEFAULT_CODE], ["iip3_dbm"], f"{bench} {corner}")
         static, mixer = figures
         lines.append(f"{corner:<8} {static:>7.2f} {mixer:>7.2f} {mixer - static:>7.2f}")
     return {MIXER_RECORD: "\n".join(lines) + "\n"}
