@@ -509,11 +509,4 @@ foreach port $ports {
 }
 
 # Write the layout
-select top cell
-lassign [sky130::getbox] x1 y1 x2 y2
-puts [format "layout: lna_well %.2f x %.2f um, area %.1f um2" \
-    [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
-save lna_well
-gds write ../lna_well.gds
-puts "layout: wrote build/layout/lna_well.gds"
-quit -noprompt
+write_cell lna_well

@@ -116,3 +116,15 @@ proc via_enclosed {x y contacts} {
         via_array $x $y $width $height $layer
     }
 }
+
+# Save a finished cell, write its GDS beside its folder and leave Magic
+proc write_cell {cell} {
+    select top cell
+    lassign [sky130::getbox] x1 y1 x2 y2
+    puts [format "layout: $cell %.2f x %.2f um, area %.1f um2" \
+        [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+    save $cell
+    gds write ../$cell.gds
+    puts "layout: wrote build/layout/$cell.gds"
+    quit -noprompt
+}
