@@ -211,6 +211,19 @@ than 11 dB over the -10 dBm limit at tt.
 
 .. include:: iip3_compare.rst
 
+Every IIP3 figure above, of the rows, of the model and of the transistor
+records, is taken with the static gate load of bench/mixer_load.spice, one
+switch gate a side with its channel at vss. A passive mixer switches its
+gates' channel charge with the LO, and that load moves the LNA's third-order
+product. bench/twotone_mixer.spice drives four nfet_01v8 switches of 66 um
+by 0.15 um, their gates on the outputs and the LO of 0.5 V with 0.4 V peak
+on their drains, into an IF load of 1 kohm and 10 pF a side, and ``make
+mixer`` records the transistor two-tone at code 8 with both loads in
+doc/iip3_mixer.txt.
+
+.. literalinclude:: iip3_mixer.txt
+   :language: none
+
 Simulating the macro
 --------------------
 
@@ -250,8 +263,8 @@ which is a fixed share of the swing at the pins, and each output feeds a
 parallel R, L and C to vdd with a white noise current. en drives a
 first-order lag that scales the bias and the signal current.
 
-The last column gives the card of code 8 that the tt run of ``make
-iip3-model`` fitted.
+The last column gives the card anslo_tt of model/cards.spice, which the
+sign-off model bench fitted at tt and code 8.
 
 .. list-table::
    :header-rows: 1
@@ -264,36 +277,36 @@ iip3-model`` fitted.
    * - gin, cin
      - Input conductance and capacitance of each side at 2.44 GHz
      - S, F
-     - 10.80 mS, 409.7 fF
+     - 9.51 mS, 360.7 fF
    * - node_gain
      - Input pair's differential swing over the swing at the pins
      -
-     - 0.954
+     - 0.961
    * - gm1, gm3, gm5
      - Odd coefficients of the differential output current in the pair's
        swing (gm2 and gm4 come out near zero)
      - A/V, A/V^3, A/V^5
-     - 16.23 mS, -35.6 mA/V^3, -0.478 A/V^5
+     - 14.10 mS, -33.0 mA/V^3, -0.394 A/V^5
    * - ibias
      - Bias current of each output
      - A
-     - 1.173 mA
+     - 1.065 mA
    * - rtank, ltank, ctank
      - Tank of each side, from the output impedance across 2.30 to 2.60 GHz
      - ohm, H, F
-     - 737.9 ohm, 6.191 nH, 483.3 fF
+     - 737.6 ohm, 6.190 nH, 483.6 fF
    * - noise_density
      - Noise current density of each output
      - A^2/Hz
-     - 1.60e-22
+     - 1.53e-22
    * - isupply, isleep
      - Supply current of the LNA awake and asleep, without the sequencer
      - A
-     - 2.712 mA, 0.36 nA
+     - 2.493 mA, 0.37 nA
    * - tau
      - Wake lag, set so that the model settles to 5% when the transistors do
      - s
-     - 150.7 ns
+     - 150.4 ns
 
 ``signoff sim signoff/anslo.toml model --corner C`` fits every parameter at
 corner C and writes one card for each code into cards.spice in its run

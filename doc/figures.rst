@@ -1,5 +1,5 @@
 .. Written by measure/datasheet_figures.py from the values.csv of the last
-   signoff run of signoff/anslo.toml and signoff/anslo_core.toml
+   signoff run of each configuration in signoff/
 
 .. list-table::
    :header-rows: 1
@@ -14,93 +14,93 @@
      - Conditions
      - Source
    * - Voltage gain, source EMF to mixer gates, 2.40 to 2.48 GHz, typical corner
-     - 13.23
-     - 13.23
-     - 13.23
+     - 12.84
+     - 12.84
+     - 12.84
      - dB
      - at least 9
      - tt
-     - extracted core
+     - extracted cells
    * - Voltage gain, source EMF to mixer gates, 2.40 to 2.48 GHz, well codes 0, 8 and 15
-     - 11.27
-     - 13.23
-     - 13.23
+     - 10.76
+     - 12.84
+     - 12.84
      - dB
      - at least 9
      - every corner, codes 0, 8, 15
-     - extracted core
+     - extracted cells
    * - Voltage gain over the band, 10 fixed-seed mismatch samples at every corner
-     - 10.94
+     - 10.32
      - 
-     - 13.32
+     - 12.99
      - dB
      - at least 9
      - 10 mismatch samples a corner
-     - extracted core
+     - extracted cells
    * - Noise figure at 2.44 GHz from .noise, well codes 0, 8 and 15
-     - 3.89
-     - 4.72
-     - 5.58
+     - 3.98
+     - 4.91
+     - 5.88
      - dB
      - at most 6
      - every corner, codes 0, 8, 15
-     - extracted core
+     - extracted cells
    * - Differential S11 against 200 ohm, 2.40 to 2.48 GHz, well codes 0, 8 and 15
-     - -11.14
-     - -10.44
-     - -9.52
+     - -11.78
+     - -11.04
+     - -9.43
      - dB
      - at most -8
      - every corner, codes 0, 8, 15
-     - extracted core
+     - extracted cells
    * - Differential-mode K, 100 MHz to 20 GHz, well codes 0, 8 and 15
-     - 3.32
-     - 6.70
-     - 10.02
+     - 3.73
+     - 6.50
+     - 9.33
      - 
      - at least 1
      - every corner, codes 0, 8, 15
-     - extracted core
+     - extracted cells
    * - Differential-mode K, 100 MHz to 20 GHz, 10 fixed-seed mismatch samples at every corner
-     - 3.20
+     - 3.70
      - 
-     - 11.01
+     - 10.49
      - 
      - at least 1
      - 10 mismatch samples a corner
-     - extracted core
+     - extracted cells
    * - Common-mode input conductance, 100 MHz to 20 GHz, positive, well codes 0, 8 and 15
-     - 0.65
-     - 0.937
-     - 1.42
+     - 0.675
+     - 1.03
+     - 1.55
      - mS
      - at least 0
      - every corner, codes 0, 8, 15
-     - extracted core
+     - extracted cells
    * - IIP3 available, tones at 2.42 and 2.46 GHz, default code before trim
-     - -1.79
-     - 2.89
-     - 6.09
+     - -2.43
+     - 2.03
+     - 4.04
      - dBm
      - at least -10
      - every corner
      - model fitted to the extracted core
    * - Power-down current from vdd
-     - 0.0039
-     - 0.0055
-     - 0.0557
+     - 0.0044
+     - 0.0054
+     - 0.056
      - uA
      - at most 1
      - every corner
-     - extracted core, routed sequencer
+     - extracted cells, routed sequencer
    * - From pd falling to supply current within 5% of final
-     - 0.46
-     - 0.513
-     - 0.575
+     - 0.448
+     - 0.494
+     - 0.502
      - us
      - at most 1
      - every corner
-     - extracted core, sequencer RTL
+     - extracted cells, sequencer RTL
    * - From pd falling to READY high
      - 0.812
      - 0.812
@@ -108,27 +108,27 @@
      - us
      - at most 1
      - every corner
-     - extracted core, sequencer RTL
+     - extracted cells, sequencer RTL
    * - Bias start-up: supply current after wake from the clamped state
-     - 1.54
-     - 2.71
-     - 4.69
+     - 1.52
+     - 2.72
+     - 4.76
      - mA
      - at least 1
      - every corner
-     - extracted core, sequencer RTL
+     - extracted cells, sequencer RTL
    * - Supply power at typical
-     - 4.88
-     - 4.88
-     - 4.88
+     - 4.89
+     - 4.89
+     - 4.89
      - mW
      - at most 8
      - tt
-     - extracted core, sequencer RTL
+     - extracted cells, sequencer RTL
    * - Model gain at 2.44 GHz against the transistors, absolute difference
-     - 0.245
-     - 0.395
-     - 0.632
+     - 0.275
+     - 0.388
+     - 0.517
      - dB
      - at most 1
      - every corner
@@ -174,82 +174,106 @@
      - tt
      - routed sequencer
    * - Noise figure at 2.44 GHz at typical
-     - 4.72
-     - 4.72
-     - 4.72
+     - 4.91
+     - 4.91
+     - 4.91
      - dB
      - at most 4.5 (stretch)
      - tt
-     - extracted core
+     - extracted cells
    * - IIP3 available at the best code, typical
-     - 2.96
-     - 2.96
-     - 2.96
+     - 2.12
+     - 2.12
+     - 2.12
      - dBm
      - at least -5 (stretch)
      - tt
      - model fitted to the extracted core
    * - READY rise after the supply current is within 5% of final, time between them
-     - 0.237
-     - 0.299
-     - 0.352
+     - 0.31
+     - 0.318
+     - 0.364
      - us
      - at least 0
      - every corner
-     - extracted core, sequencer RTL
+     - extracted cells, sequencer RTL
+   * - Largest well voltage after clamp falls, inside the 0 to 0.45 V range, well code 15
+     - 0.386
+     - 
+     - 0.429
+     - V
+     - at most 0.45
+     - every corner, codes 15
+     - extracted cells, sequencer RTL
    * - Well voltage at code 0, distance from vss, at most half a step
-     - 5.6e-05
-     - 8.1e-05
-     - 0.00036
+     - 0.0036
+     - 0.004
+     - 0.0065
      - mV
      - at most 15
      - every corner
-     - extracted core
+     - extracted cells
    * - Well voltage at code 15, inside the 0 to 0.45 V range and spanning most of it
-     - 0.382
+     - 0.386
      - 0.399
-     - 0.433
+     - 0.429
      - V
      - at least 0.36 and at most 0.45
      - every corner
-     - extracted core
+     - extracted cells
    * - Smallest rise of the well between adjacent codes, over all 16 codes
-     - 25.39
-     - 26.53
-     - 28.78
+     - 25.49
+     - 26.32
+     - 28.28
      - mV
      - at least 10
      - every corner
-     - extracted core
+     - extracted cells
    * - Largest distance of the well from code / 15 of the string feed, over all 16 codes
-     - 0.00013
-     - 0.00017
-     - 0.00067
+     - 0.175
+     - 0.208
+     - 0.25
      - mV
      - at most 3
      - every corner
-     - extracted core
+     - extracted cells
    * - Largest rise of the well between adjacent codes, at most one and a half nominal steps
-     - 25.58
-     - 26.69
-     - 28.92
+     - 25.99
+     - 26.82
+     - 28.84
      - mV
      - at most 45
      - every corner
-     - extracted core
+     - extracted cells
    * - Real parts of the differential-mode input and output admittances, 100 MHz to 20 GHz, positive
-     - 0.156
-     - 0.17
-     - 0.218
+     - 0.16
+     - 0.175
+     - 0.214
      - mS
      - at least 0
      - every corner
-     - extracted core
+     - extracted cells
    * - Voltage gain, source EMF to mixer gates, 2.40 to 2.48 GHz, with lna_core extracted from its layout and the other blocks as transistors
-     - 11.33
-     - 13.23
-     - 13.23
+     - 10.67
+     - 12.68
+     - 12.68
      - dB
      - at least 9
      - every corner
      - extracted core
+   * - From pd falling to supply current within 5% of final, with lna_bias extracted from its layout and the other blocks as transistors, sequencer co-simulated
+     - 0.451
+     - 0.495
+     - 0.506
+     - us
+     - at most 1
+     - every corner
+     - extracted bias, sequencer RTL
+   * - Well voltage at code 15, inside the 0 to 0.45 V range, with lna_well extracted from its layout and the other blocks as transistors
+     - 0.383
+     - 0.398
+     - 0.431
+     - V
+     - at most 0.45
+     - every corner
+     - extracted well

@@ -88,36 +88,39 @@ which doc/datasheet.rst includes, from those runs' values.csv files.
 <!-- figures: written by measure/datasheet_figures.py -->
 | Row | Min | Typ | Max | Unit | Limit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain_typical | 13.23 | 13.23 | 13.23 | dB | at least 9 | extracted core |
-| gain | 11.27 | 13.23 | 13.23 | dB | at least 9 | extracted core |
-| gain_mismatch | 10.94 |  | 13.32 | dB | at least 9 | extracted core |
-| nf | 3.89 | 4.72 | 5.58 | dB | at most 6 | extracted core |
-| s11 | -11.14 | -10.44 | -9.52 | dB | at most -8 | extracted core |
-| stability_k | 3.32 | 6.70 | 10.02 |  | at least 1 | extracted core |
-| stability_k_mismatch | 3.20 |  | 11.01 |  | at least 1 | extracted core |
-| stability_cm | 0.65 | 0.937 | 1.42 | mS | at least 0 | extracted core |
-| iip3 | -1.79 | 2.89 | 6.09 | dBm | at least -10 | model fitted to the extracted core |
-| pd_current | 0.0039 | 0.0055 | 0.0557 | uA | at most 1 | extracted core, routed sequencer |
-| wake_settle | 0.46 | 0.513 | 0.575 | us | at most 1 | extracted core, sequencer RTL |
-| wake_ready | 0.812 | 0.812 | 0.812 | us | at most 1 | extracted core, sequencer RTL |
-| startup | 1.54 | 2.71 | 4.69 | mA | at least 1 | extracted core, sequencer RTL |
-| power | 4.88 | 4.88 | 4.88 | mW | at most 8 | extracted core, sequencer RTL |
-| model_gain | 0.245 | 0.395 | 0.632 | dB | at most 1 | model fitted to the extracted core |
+| gain_typical | 12.84 | 12.84 | 12.84 | dB | at least 9 | extracted cells |
+| gain | 10.76 | 12.84 | 12.84 | dB | at least 9 | extracted cells |
+| gain_mismatch | 10.32 |  | 12.99 | dB | at least 9 | extracted cells |
+| nf | 3.98 | 4.91 | 5.88 | dB | at most 6 | extracted cells |
+| s11 | -11.78 | -11.04 | -9.43 | dB | at most -8 | extracted cells |
+| stability_k | 3.73 | 6.50 | 9.33 |  | at least 1 | extracted cells |
+| stability_k_mismatch | 3.70 |  | 10.49 |  | at least 1 | extracted cells |
+| stability_cm | 0.675 | 1.03 | 1.55 | mS | at least 0 | extracted cells |
+| iip3 | -2.43 | 2.03 | 4.04 | dBm | at least -10 | model fitted to the extracted core |
+| pd_current | 0.0044 | 0.0054 | 0.056 | uA | at most 1 | extracted cells, routed sequencer |
+| wake_settle | 0.448 | 0.494 | 0.502 | us | at most 1 | extracted cells, sequencer RTL |
+| wake_ready | 0.812 | 0.812 | 0.812 | us | at most 1 | extracted cells, sequencer RTL |
+| startup | 1.52 | 2.72 | 4.76 | mA | at least 1 | extracted cells, sequencer RTL |
+| power | 4.89 | 4.89 | 4.89 | mW | at most 8 | extracted cells, sequencer RTL |
+| model_gain | 0.275 | 0.388 | 0.517 | dB | at most 1 | model fitted to the extracted core |
 | seq_bench | 0 | 0 | 0 |  | at most 0 | RTL and routed netlist |
 | seq_reset | 0 | 0 | 0 |  | at most 0 | RTL |
 | seq_slack_slow | 0.691 | 0.691 | 0.691 | ns | at least 0 | routed sequencer |
 | seq_slack_fast | 0.206 | 0.206 | 0.206 | ns | at least 0 | routed sequencer |
 | seq_violations | 0 | 0 | 0 |  | at most 0 | routed sequencer |
-| nf_stretch | 4.72 | 4.72 | 4.72 | dB | at most 4.5 (stretch) | extracted core |
-| iip3_stretch | 2.96 | 2.96 | 2.96 | dBm | at least -5 (stretch) | model fitted to the extracted core |
-| wake_order | 0.237 | 0.299 | 0.352 | us | at least 0 | extracted core, sequencer RTL |
-| well_zero | 5.6e-05 | 8.1e-05 | 0.00036 | mV | at most 15 | extracted core |
-| well_top | 0.382 | 0.399 | 0.433 | V | at least 0.36 and at most 0.45 | extracted core |
-| well_monotonic | 25.39 | 26.53 | 28.78 | mV | at least 10 | extracted core |
-| well_track | 0.00013 | 0.00017 | 0.00067 | mV | at most 3 | extracted core |
-| well_step | 25.58 | 26.69 | 28.92 | mV | at most 45 | extracted core |
-| stability_ports | 0.156 | 0.17 | 0.218 | mS | at least 0 | extracted core |
-| core_gain | 11.33 | 13.23 | 13.23 | dB | at least 9 | extracted core |
+| nf_stretch | 4.91 | 4.91 | 4.91 | dB | at most 4.5 (stretch) | extracted cells |
+| iip3_stretch | 2.12 | 2.12 | 2.12 | dBm | at least -5 (stretch) | model fitted to the extracted core |
+| wake_order | 0.31 | 0.318 | 0.364 | us | at least 0 | extracted cells, sequencer RTL |
+| well_peak | 0.386 |  | 0.429 | V | at most 0.45 | extracted cells, sequencer RTL |
+| well_zero | 0.0036 | 0.004 | 0.0065 | mV | at most 15 | extracted cells |
+| well_top | 0.386 | 0.399 | 0.429 | V | at least 0.36 and at most 0.45 | extracted cells |
+| well_monotonic | 25.49 | 26.32 | 28.28 | mV | at least 10 | extracted cells |
+| well_track | 0.175 | 0.208 | 0.25 | mV | at most 3 | extracted cells |
+| well_step | 25.99 | 26.82 | 28.84 | mV | at most 45 | extracted cells |
+| stability_ports | 0.16 | 0.175 | 0.214 | mS | at least 0 | extracted cells |
+| core_gain | 10.67 | 12.68 | 12.68 | dB | at least 9 | extracted core |
+| bias_wake | 0.451 | 0.495 | 0.506 | us | at most 1 | extracted bias, sequencer RTL |
+| well_range | 0.383 | 0.398 | 0.431 | V | at most 0.45 | extracted well |
 <!-- end of figures -->
 
 The IIP3 rows come from the Verilog-A model, which bench model fits at each
