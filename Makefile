@@ -24,12 +24,12 @@ $(SEQ)/anslo_seq.vvp: rtl/anslo_seq.sv
 # The script empties build/flow first and writes the netlist last, after every check has passed.
 flow: $(FLOW)/anslo_seq.spice $(FLOW)/anslo_seq_extracted.spice
 
-$(FLOW)/anslo_seq.spice: rtl/anslo_seq.sv flow/seq_flow.py flow/spice_netlist.py flow/config.mk \
+$(FLOW)/anslo_seq.spice: rtl/anslo_seq.sv flow/seq_flow.py flow/spice_netlist.py flow/kit_netlist.py flow/config.mk \
 		flow/anslo_seq.sdc flow/keep_gate.tcl flow/connect_gate.tcl
 	python3 flow/seq_flow.py build
 
 # Extract the routed sequencer from its GDS with Magic, with its junction areas, for the sleep bench
-$(FLOW)/anslo_seq_extracted.spice: $(FLOW)/anslo_seq.spice flow/extract_seq.py
+$(FLOW)/anslo_seq_extracted.spice: $(FLOW)/anslo_seq.spice flow/extract_seq.py flow/kit_netlist.py
 	python3 flow/extract_seq.py
 
 # Draw each cell with the kit's device generators

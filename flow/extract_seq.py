@@ -8,6 +8,8 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from kit_netlist import subcircuits
+
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "anslo_seq"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A"
@@ -62,21 +64,12 @@ class ExtractError(Exception):
 def kit_devices(path):
     """Devices of every kit cell, as (model, w, l) in um."""
     cells = {}
-    name = None
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            name = words[1]
-            cells[name] = Counter()
-        elif words[0].lower() == ".ends":
-            name = None
-        elif name and words[0][0].lower() in "xmr":
+    for name, _, body in subcircuits(path):
+        cells[name] = Counter()
+        for words in body:
             models = [word for word in words if word.startswith("sky130_fd_pr__")]
-            if not models:
-                continue
-            cells[name][device_key(models[0], parameters(words))] += 1
+            if words[0][0].lower() in "xmr" and models:
+                cells[name][device_key(models[0], parameters(words))] += 1
     return cells
 
 

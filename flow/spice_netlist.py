@@ -7,6 +7,10 @@ from pathlib import Path
 
 import odb
 
+# Find the shared reader beside this file, since OpenROAD starts it as a script
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit_netlist import subcircuits  # noqa: E402
+
 TOP = "anslo_seq"
 PORTS = ["clk", "rst_n", "pd", "en", "clamp", "ready"]
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
@@ -15,20 +19,8 @@ UNITS = {"PF": 1e-12, "FF": 1e-15}
 
 def kit_cells(path):
     """Port order of every kit cell, and whether it holds any device."""
-    cells = {}
-    name = None
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            name = words[1]
-            cells[name] = [words[2:], False]
-        elif words[0].lower() == ".ends":
-            name = None
-        elif name and words[0][0].lower() in "xmdrc":
-            cells[name][1] = True
-    return cells
+    return {name: [ports, any(words[0][0].lower() in "xmdrc" for words in body)]
+            for name, ports, body in subcircuits(path)}
 
 
 def wire_capacitance(path):
