@@ -200,6 +200,10 @@ paths against those limits.
 | Cell | 45.93 x 37.60 um | 113.46 x 143.32 um | 40.50 x 35.80 um |
 | Extracted wiring capacitance | 286.4 fF | 1574 fF | 155.3 fF |
 
+The cell sizes are those that the layout scripts print, and the wiring
+capacitance is the figure CELL.wiring_fF of the last `signoff run` of each
+cell's own configuration.
+
 ### lna_core
 
 ![lna_core](doc/lna_core.png)
