@@ -18,11 +18,13 @@ vb0 b0 0 {vdd*(code-2*floor(code/2))}
 * Port sources 1 to 4 on rf_inp, rf_inn, outp and outn
 * The inputs sit at 0 V as behind the balun. The outputs are driven through 1 uF,
 * so the coils keep their DC and the port stays a short from 100 MHz up.
-vport1 rf_inp 0 dc 0 ac 0
-vport2 rf_inn 0 dc 0 ac 0
-vport3 drive3 0 dc 0 ac 0
+* The sp analysis takes each port's reference resistance out of Y again. 1 mOhm keeps
+* the port near a short at DC as well, though no DC flows in any port here.
+vport1 rf_inp 0 dc 0 ac 1 portnum 1 z0 1m
+vport2 rf_inn 0 dc 0 ac 1 portnum 2 z0 1m
+vport3 drive3 0 dc 0 ac 1 portnum 3 z0 1m
 cport3 drive3 outp 1u
-vport4 drive4 0 dc 0 ac 0
+vport4 drive4 0 dc 0 ac 1 portnum 4 z0 1m
 cport4 drive4 outn 1u
 
 * LNA and mixer gates
@@ -30,8 +32,18 @@ xdut rf_inp rf_inn outp outn en clamp b3 b2 b1 b0 vdd 0 anslo
 xmixp outp 0 mixer_load
 xmixn outn 0 mixer_load
 
+* Select KLU, and keep the operating point that sp solves
+.options klu keepopinfo
+
 .control
-op
+* Drive the four ports in turn at each frequency on one operating point
+* sp steps by a fixed ratio and stops short of a stop frequency off its grid. With 14 points
+* an octave it ends at 19.9986 GHz, within the 0.1% that measure/stab.py allows.
+sp oct 14 1e8 2e10
+set admittance = $curplot
+
+* Read the supply current from the operating point
+setplot previous
 let idd = -i(vdd)
 echo "supply current at the operating point: $&idd A"
 
@@ -41,61 +53,27 @@ if idd < 1e-3
   quit
 end
 
-* Drive port 1
-alter @vport1[acmag] = 1
-ac dec 50 1e8 2e10
-set run1 = $curplot
-let y11 = -i(vport1)
-let y21 = -i(vport2)
-let y31 = -i(vport3)
-let y41 = -i(vport4)
-
-* Drive port 2
-alter @vport1[acmag] = 0
-alter @vport2[acmag] = 1
-ac dec 50 1e8 2e10
-set run2 = $curplot
-let y12 = -i(vport1)
-let y22 = -i(vport2)
-let y32 = -i(vport3)
-let y42 = -i(vport4)
-
-* Drive port 3
-alter @vport2[acmag] = 0
-alter @vport3[acmag] = 1
-ac dec 50 1e8 2e10
-set run3 = $curplot
-let y13 = -i(vport1)
-let y23 = -i(vport2)
-let y33 = -i(vport3)
-let y43 = -i(vport4)
-
-* Drive port 4
-alter @vport3[acmag] = 0
-alter @vport4[acmag] = 1
-ac dec 50 1e8 2e10
-set run4 = $curplot
-let y14 = -i(vport1)
-let y24 = -i(vport2)
-let y34 = -i(vport3)
-let y44 = -i(vport4)
-
-* Gather the four columns in the last run
-let y11 = {$run1}.y11
-let y21 = {$run1}.y21
-let y31 = {$run1}.y31
-let y41 = {$run1}.y41
-let y12 = {$run2}.y12
-let y22 = {$run2}.y22
-let y32 = {$run2}.y32
-let y42 = {$run2}.y42
-let y13 = {$run3}.y13
-let y23 = {$run3}.y23
-let y33 = {$run3}.y33
-let y43 = {$run3}.y43
+* Name the admittances as measure/stab.py reads them
+* yIJ is the current into port I with port J driven at 1 V and the others shorted
+setplot $admittance
+let y11 = y_1_1
+let y21 = y_2_1
+let y31 = y_3_1
+let y41 = y_4_1
+let y12 = y_1_2
+let y22 = y_2_2
+let y32 = y_3_2
+let y42 = y_4_2
+let y13 = y_1_3
+let y23 = y_2_3
+let y33 = y_3_3
+let y43 = y_4_3
+let y14 = y_1_4
+let y24 = y_2_4
+let y34 = y_3_4
+let y44 = y_4_4
 
 * Write the admittances for measure/stab.py
-* yIJ is the current into port I with port J driven at 1 V and the others shorted
 set wr_singlescale
 set wr_vecnames
 wrdata stab.txt y11 y21 y31 y41 y12 y22 y32 y42 y13 y23 y33 y43 y14 y24 y34 y44
