@@ -64,12 +64,25 @@ doc/%.png: $(LAYOUT)/%.gds doc/plot_layout.py
 plots: all
 	python3 doc/plot_datasheet.py
 
-# Run every bench once at the typical corner
+# Run every bench once at the typical corner, side by side
+# Each bench has its own run folder, and each prints its time when it ends. The output of each
+# bench stays in build/sim/BENCH.log until all have ended.
 sim: all
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench at tt"; \
-	  signoff sim signoff/anslo.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
+	@mkdir -p build/sim; \
+	for bench in $(BENCHES); do \
+	  echo "== $$bench at tt, started"; \
+	  ( start=$$(date +%s); \
+	    signoff sim signoff/anslo.toml $$bench --corner tt --samples 0 -j 2 > build/sim/$$bench.log 2>&1; \
+	    status=$$?; echo $$status > build/sim/$$bench.status; \
+	    echo "== $$bench at tt, ended with status $$status after $$(( $$(date +%s) - start )) s" ) & \
+	done; \
+	wait; \
+	status=0; \
+	for bench in $(BENCHES); do \
+	  echo "== $$bench at tt"; cat build/sim/$$bench.log; \
+	  [ "$$(cat build/sim/$$bench.status)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 # Test the measurement code
 pytest: all
@@ -80,7 +93,9 @@ signoff: all
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
+	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \
+	  echo "== signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \

@@ -19,7 +19,7 @@ from model import fit
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "anslo_lna.osdi"
-BLOCK_RUNS = ("input", "dc_sweep", "tank", "noise", "reference", "wake")
+BLOCK_RUNS = ("input", "bias", "dc_sweep", "tank", "noise", "reference", "wake")
 DEFAULT_CODE = 8
 
 # Two-tone of the model, as bench/twotone.spice drives the transistors
@@ -173,14 +173,16 @@ def main():
 
     # Simulate the blocks
     # The input run comes first, because it gives the share of each input that reaches the
-    # opposite tail gate, which the DC sweep applies.
+    # opposite tail gate, and the bias run gives the voltages that the DC sweep holds.
     for name in BLOCK_RUNS:
         simulate(ROOT / "model" / f"{name}.spice", folder, environment)
         if name == "input":
             admittance = fit.input_admittance(folder / "input.txt")
             (folder / "follow.spice").write_text(
                 "* Tail gate follow, written by model/bench.py from input.txt\n"
-                f".csparam tail_follow = {admittance['tail_follow']:.10g}\n")
+                f".param tail_follow = {admittance['tail_follow']:.10g}\n")
+        if name == "bias":
+            (folder / "held.spice").write_text(fit.held_sources(folder / "bias.txt"))
 
     # Fit the transfer of every code
     sweeps = fit.read_sweep(folder / "dc_sweep.txt")

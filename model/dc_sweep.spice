@@ -2,29 +2,17 @@ ANSLO model DC sweep
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/lna_bias.spice
-.include $ROOT/spice/lna_well.spice
 
 * Tolerances for a cubic term near 0.4% of the linear one at the sweep's ends
-* The sweep stays on Sparse, since KLU at these tolerances had not finished one corner in 30 minutes.
 .options reltol=1e-7 abstol=1e-15 vntol=1e-10
 
 * Supply and static controls
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vclamp clamp 0 0
-.csparam supply = {vdd}
 
-* Well code, stepped by the control loop
-vb3 b3 0 0
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
-
-* Bias, well string, core and coils
+* Core and coils
 * The gate resistors and the wire loads of the top carry no DC current and are left out.
-xbias gin gcas gtail replica replica_drain en vdd 0 lna_bias
-xwell well replica b3 b2 b1 b0 en vdd 0 lna_well
 xcore core_outp core_outn inp inn gtp gtn gin gin gcas gcas gin replica_drain replica well clamp vdd 0 lna_core
 xload outp outn vdd 0 lna_load
 vmeterp outp core_outp 0
@@ -33,60 +21,60 @@ vmetern outn core_outn 0
 * Differential source EMF through 100 ohm a side
 * The source floats, as the balun does behind its coupling capacitors at the tone spacing, so
 * it carries differential current only and leaves the inputs' common mode free.
-vswing emfp emfn 0
 rsourcep emfp inp 100
 rsourcen emfn inn 100
 
-* Bias of each input, set before the sweep
-vcentrep centrep 0 0
-vcentren centren 0 0
+* Position along the sweep
+* The one sweep runs through every code, 41 swings a code, so that each point starts from the one
+* before it. The swing rises through even codes and falls through odd ones, so that each step
+* moves either the swing or the code.
+.param swing_points = 41
+.param swing_step = 0.004
+vposition position 0 0
+bcode code 0 v = floor((v(position) + 0.5) / {swing_points})
+bstep step 0 v = floor(v(position) + 0.5) - {swing_points} * v(code)
+bodd odd 0 v = v(code) - 2 * floor((v(code) + 0.5) / 2)
+bswing emfp emfn v = {swing_step} * (v(step) + v(odd) * ({swing_points} - 1 - 2 * v(step)) - ({swing_points} - 1) / 2)
 
-* Tail gates follow the opposite input, as through their coupling capacitors
+* Bias and well held at each code's voltages
+* The bench writes the voltages that bias.spice found in the whole LNA. No DC current flows
+* between the bias block or the well string and the core's signal path, so holding them leaves
+* the core's transfer as it was, and the sweep solves the core alone.
+.include $SIGNOFF_DIR/held.spice
+
+* Tail gates follow the opposite input about its bias, as through their coupling capacitors
 * The bench writes the share of the opposite input that reaches each tail gate at 2.44 GHz,
 * which the coupling capacitor splits with the tail's gate and the bottom plate.
 .include $SIGNOFF_DIR/follow.spice
-egatep gtp gtail inn centren 1
-egaten gtn gtail inp centrep 1
+egatep gtp gtail inn centren {tail_follow}
+egaten gtn gtail inp centrep {tail_follow}
 
 .control
 set num_threads=1
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  * Set the code
-  let bit3 = supply * floor($code / 8)
-  let bit2 = supply * (floor($code / 4) - 2 * floor($code / 8))
-  let bit1 = supply * (floor($code / 2) - 2 * floor($code / 4))
-  let bit0 = supply * ($code - 2 * floor($code / 2))
-  alter vb3 dc = $&bit3
-  alter vb2 dc = $&bit2
-  alter vb1 dc = $&bit1
-  alter vb0 dc = $&bit0
 
-  * Find the input bias with the tail gates at gtail
-  alter egatep gain = 0
-  alter egaten gain = 0
-  op
-  let centre_p = v(inp)
-  let centre_n = v(inn)
-  alter vcentrep dc = $&centre_p
-  alter vcentren dc = $&centre_n
-  alter egatep gain = $&tail_follow
-  alter egaten gain = $&tail_follow
-  echo "dc sweep: code $code, input bias $&centre_p V and $&centre_n V"
+* Clear the simulator's HSPICE compatibility before the sweep
+* Under it every point of a DC sweep starts again from the junction guesses and falls back to
+* gmin stepping. The kit's models have been read by now, and reading a script whose first line
+* is *ng_script makes ngspice take up the cleared setting.
+unset ngbehavior
+echo "*ng_script" > compatibility.txt
+source compatibility.txt
 
-  * Sweep the differential EMF
-  dc vswing -0.08 0.08 0.004
-  let output_p = i(vmeterp)
-  let output_n = i(vmetern)
-  let node_p = v(inp)
-  let node_n = v(inn)
-  let well_v = v(well)
-  let gate_p = v(gtp) - v(gtail)
-  let code = 0 * output_p + $code
-  set wr_singlescale
-  set wr_vecnames
-  set appendwrite
-  option numdgt=12
-  wrdata dc_sweep.txt code output_p output_n node_p node_n well_v gate_p
-end
+* Sweep 16 codes of 41 swings
+dc vposition 0 655 1
+let emf = v(emfp) - v(emfn)
+let code = v(code)
+let output_p = i(vmeterp)
+let output_n = i(vmetern)
+let node_p = v(inp)
+let node_n = v(inn)
+let well_v = v(well)
+let gate_p = v(gtp) - v(gtail)
+setscale emf
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata dc_sweep.txt code output_p output_n node_p node_n well_v gate_p
+echo "dc sweep: wrote dc_sweep.txt"
 .endc
 .end

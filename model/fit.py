@@ -12,7 +12,7 @@ if __package__ in (None, ""):
 from measure.reader import InputError, finite_number, read_columns, read_named_values, read_text
 from measure.wake import SETTLE_BAND, crossings, final_current, settle_time
 
-SWEEP_COLUMNS = ["v-sweep", "code", "output_p", "output_n", "node_p", "node_n", "well_v", "gate_p"]
+SWEEP_COLUMNS = ["emf", "code", "output_p", "output_n", "node_p", "node_n", "well_v", "gate_p"]
 CODES = tuple(range(16))
 ORDER = 5
 SWEEP_POINTS_MIN = 4 * ORDER
@@ -30,13 +30,15 @@ FOLLOW_SHARE = 0.01
 # Each band edge of the tank run sits within this share of the fitted susceptance
 TANK_SHARE = 0.05
 
+HELD_COLUMNS = ["code", "gin", "gcas", "gtail", "replica", "replica_drain", "well", "centrep", "centren"]
+
 INPUT_NAMES = ("frequency_hz", "conductance_s", "susceptance_s", "node_gain", "tail_follow")
 TANK_COLUMNS = ["frequency", "resistance", "reactance"]
 WAKE_COLUMNS = ["time", "supply", "v(en)"]
 
 
 def read_sweep(path):
-    """Columns of the DC sweep for each code, from blocks that each repeat the header."""
+    """Columns of the DC sweep for each code, in order of rising EMF."""
     columns = {}
     for number, line in enumerate(read_text(path).splitlines(), start=1):
         fields = line.split()
@@ -60,11 +62,12 @@ def read_sweep(path):
     sweeps = {}
     for code in CODES:
         table = np.array(columns[code])
+        table = table[np.argsort(table[:, 0], kind="stable")]
         emf = table[:, 0]
         if len(emf) < SWEEP_POINTS_MIN:
             raise InputError(f"{path}: code {code} has {len(emf)} points, fewer than {SWEEP_POINTS_MIN}")
         if np.any(np.diff(emf) <= 0):
-            raise InputError(f"{path}: the EMF of code {code} does not rise through the sweep")
+            raise InputError(f"{path}: code {code} holds the same EMF twice")
         if abs(emf[0] + emf[-1]) > 1e-3 * (emf[-1] - emf[0]):
             raise InputError(f"{path}: the sweep of code {code} runs from {emf[0]:g} to {emf[-1]:g} V, "
                              f"not evenly about its bias")
@@ -78,6 +81,20 @@ def read_sweep(path):
             "gate_p": table[:, 7],
         }
     return sweeps
+
+
+def held_sources(path):
+    """Sources that hold each node of the bias run at its voltage for the code on node code."""
+    columns = read_table(path, HELD_COLUMNS)
+    codes = columns[0]
+    if sorted(np.round(codes).astype(int).tolist()) != list(CODES) or np.any(np.abs(codes - np.round(codes)) > 1e-6):
+        raise InputError(f"{path}: codes {', '.join(f'{code:g}' for code in codes)} are not 0 to 15 once each")
+    order = np.argsort(codes)
+    lines = [f"* Bias and input nodes at each code, written by model/bench.py from {Path(path).name}"]
+    for index, name in enumerate(HELD_COLUMNS[1:], start=1):
+        points = ", ".join(f"{round(codes[k])}, {columns[index][k]:.12g}" for k in order)
+        lines.append(f"bheld_{name} {name} 0 v = pwl(v(code), {points})")
+    return "\n".join(lines) + "\n"
 
 
 def fit_transfer(sweep):

@@ -2,6 +2,9 @@ ANSLO model input admittance
 
 .include $ROOT/model/lna.spice
 
+* Select KLU, four times faster than Sparse on the extracted cells' netlists
+.options klu
+
 * Balun as a 2 x 100 ohm source
 vsp sp 0 dc 0 ac 0.5
 vsn sn 0 dc 0 ac -0.5

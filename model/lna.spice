@@ -2,8 +2,6 @@
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/lna_bias.spice
-.include $ROOT/spice/lna_well.spice
 .include $ROOT/spice/anslo.spice
 .include $ROOT/bench/mixer_load.spice
 

@@ -2,6 +2,9 @@ ANSLO model output tank
 
 .include $ROOT/model/lna.spice
 
+* Select KLU, four times faster than Sparse on the extracted cells' netlists
+.options klu
+
 * Balun at rest, 2 x 100 ohm
 vsp sp 0 0
 vsn sn 0 0

@@ -53,6 +53,14 @@ def write_sweep(path, rows_by_code):
     return path
 
 
+def serpentine(rows_by_code):
+    """One block of rows, the swing rising through even codes and falling through odd ones."""
+    rows = []
+    for code, block in enumerate(rows_by_code):
+        rows += block if code % 2 == 0 else block[::-1]
+    return [rows]
+
+
 def all_codes(changes=None):
     """Rows of every code, with keyword changes for some codes."""
     changes = changes or {}
@@ -72,6 +80,48 @@ def test_known_cubic_recovered(tmp_path):
     gm = fit.pair_coefficients(coefficients, ratio)
     assert gm[0] == pytest.approx(LINEAR / RATIO, rel=1e-6)
     assert gm[2] == pytest.approx(CUBIC / RATIO ** 3, rel=1e-4)
+
+
+def test_serpentine_sweep_read_in_order(tmp_path):
+    print("fit: one sweep through every code, the swing falling through odd codes")
+    sweeps = fit.read_sweep(write_sweep(tmp_path / "dc_sweep.txt", serpentine(all_codes())))
+    coefficients, _ = fit.fit_transfer(sweeps[7])
+    assert np.all(np.diff(sweeps[7]["emf"]) > 0)
+    assert coefficients[3] == pytest.approx(CUBIC, rel=1e-4)
+
+
+def test_repeated_swing_fails(tmp_path):
+    rows = all_codes()
+    rows[5][3] = list(rows[5][2])
+    with pytest.raises(InputError, match="same EMF twice"):
+        fit.read_sweep(write_sweep(tmp_path / "dc_sweep.txt", rows))
+
+
+def write_bias(path, codes):
+    header = " ".join(f"{name:<20}" for name in fit.HELD_COLUMNS)
+    lines = [header]
+    for code in codes:
+        values = [code, 1.27 - 0.003 * code, 1.48, 1.13, 0.4, 0.65, WELL_STEP * code, 0.41, 0.411]
+        lines.append(" ".join(f"{value: .12e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_held_sources_in_code_order(tmp_path):
+    print("fit: held sources from a bias run whose codes come out of order")
+    order = [code ^ (code >> 1) for code in fit.CODES]
+    text = fit.held_sources(write_bias(tmp_path / "bias.txt", order))
+    lines = [line for line in text.splitlines() if line.startswith("bheld_")]
+    assert [line.split()[1] for line in lines] == fit.HELD_COLUMNS[1:]
+    well = lines[fit.HELD_COLUMNS.index("well") - 1]
+    points = [float(value) for value in well.split("pwl(v(code),")[1].rstrip(")").split(",")]
+    assert points[0::2] == list(fit.CODES)
+    assert points[1::2] == pytest.approx([WELL_STEP * code for code in fit.CODES])
+
+
+def test_held_sources_need_every_code(tmp_path):
+    with pytest.raises(InputError, match="once each"):
+        fit.held_sources(write_bias(tmp_path / "bias.txt", list(range(15)) + [14]))
 
 
 def test_bias_current(tmp_path):

@@ -158,12 +158,14 @@ model/anslo_lna.va is a behavioural model of the LNA for OpenVAF, with input
 admittance, a fifth-order transfer from the input swing to the output
 current, a parallel tank on each output, output noise and a first-order wake
 lag on en. `make` compiles it into build/model/anslo_lna.osdi. Bench model
-(model/bench.py) runs at every corner. It simulates the core extracted with
-its resistance, with the bias and the well as schematics, since their
-extraction makes the DC sweep ten times slower, in a DC sweep at all 16 codes, driven from a floating source EMF through 100 ohm a
-side with each tail gate following the opposite input, and in ac runs of the
-input admittance, the output tank and the whole LNA's gain, a noise run and
-a wake transient. model/fit.py fits the model's parameters from these runs,
+(model/bench.py) runs at every corner on the core, the bias and the well
+extracted with their resistance. A bias run steps through the 16 codes and
+records the bias, well and input voltages of each. One DC sweep then runs
+through every code, driven from a floating source EMF through 100 ohm a side
+with each tail gate following the opposite input, and holds the bias and the
+well at the recorded voltages, since no DC current flows between them and the
+core's signal path. The bench also makes ac runs of the input admittance, the
+output tank and the whole LNA's gain, a noise run and a wake transient. model/fit.py fits the model's parameters from these runs,
 and the bench runs the compiled model in ngspice for its gain, noise, wake
 and a two-tone at every code. It prints gain_err_db against the transistors'
 gain at 2.44 GHz, iip3_dbm at code 8 and iip3_best_dbm over the codes. It
