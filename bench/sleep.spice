@@ -34,16 +34,28 @@ xdut rf_inp rf_inn outp outn en clamp b3 b2 b1 b0 vdd 0 anslo
 xmixp outp 0 mixer_load
 xmixn outn 0 mixer_load
 
-.control
-* Save only the supply current
-save vdd#branch
+* Supply charge on 1 F, read as v(qdd) in coulombs
+* Each clock edge moves about 4.5 fC through vdd, against 0.04 fC of leakage a period, so the
+* current is integrated by the solver's own method. Averaging i(vdd) afterwards misweighs the
+* first step after each edge and reads several times the leakage.
+fdd qdd 0 vdd 1
+cdd qdd 0 1
+.ic v(qdd)=0
 
-* Average over the last 32 clock periods
-* The average starts 1 us in, where the current of each clock period is within 0.2% of its value at 3 us.
-* Keep the 0.5 ns step, because the current spikes at the clock edges and a longer step misweighs them.
-tran 0.5n 2u
-meas tran idd avg i(vdd) from=1u to=2u
-let i_pd_ua = -idd * 1e6
+.control
+* Save only the supply charge
+save qdd
+
+* Run 64 clock periods
+* Keep the 1 ns step limit. At 2 ns the trapezoidal rule rings between edges and moves charge from
+* one period to the next, and at 0.5 ns the edges of some periods take other steps and read 2.5% high.
+tran 1n 2.01u
+
+* Take the charge of the last 32 periods
+* Both window edges sit a quarter period after a rising clock edge, where the supply is quiet.
+meas tran q_start find v(qdd) at=1.0078125u
+meas tran q_end find v(qdd) at=2.0078125u
+let i_pd_ua = (q_end - q_start) / 1u * 1e6
 echo "i_pd_ua = $&i_pd_ua"
 .endc
 .end
