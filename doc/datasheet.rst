@@ -162,7 +162,7 @@ with their resistance and the other blocks as transistors, at the five
 corners, at well codes 0, 8 and 15 where the row
 names them, and over 10 fixed-seed mismatch samples at every corner on the
 mismatch rows. Typical is tt at code 8. The IIP3 rows come from the model,
-which each run fits to block simulations of the extracted core at the same
+which each run fits to block simulations of the extracted cells at the same
 corner. The sequencer's rows come from Icarus and from the routed design.
 
 .. include:: figures.rst
@@ -196,7 +196,8 @@ with 4 um fingers, and it was not run again after that change.
 IIP3 from the model and from the transistors
 --------------------------------------------
 
-The model takes its cubic from a DC sweep of the extracted core, driven from
+The model takes its cubic from a DC sweep of the extracted core, with the
+bias and the well held at the voltages of the whole extracted LNA, driven from
 a floating differential source EMF through 100 ohm a side, so the input
 nodes' common mode is free, with each tail gate following the share of the
 opposite input that its coupling capacitor passes at 2.44 GHz. A transistor

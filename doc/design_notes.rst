@@ -734,17 +734,32 @@ Core current at ff_hot
    over the kit's limits, which stays open in signoff/pending.
 
 Model's DC sweep on the extracted bias and well
-   With the bias extracted with its resistance, each point of the model
-   bench's DC sweep took about 100 Newton iterations, and the 656 points of
-   a corner took about 50 minutes. With only the well extracted besides the
-   core they still took about 30 minutes. KLU at the sweep's tolerances did
-   not finish a corner in 30 minutes. The model bench now lists only the
-   core, the input network and the load in its cells and includes the bias
-   and well schematics in its decks, so the model is fitted to the core
-   extracted with its resistance, as before. Every other bench runs on the
-   extracted bias and well. At tt the model bench's LNA draws 2.50 mA,
-   against 2.72 mA with the bias extracted, because the drawn tail copy's
-   source resistance lifts the core current.
+   signoff's start-up file sets ngbehavior=hsa, which the kit needs to read
+   its models, and under it ngspice starts every point of a DC sweep again
+   from the junction guesses. Each of the model bench's 656 points fell
+   back to dynamic gmin stepping, 661 times at ff_cold, so the bench took
+   28 minutes at ff_cold with the bias and the well as schematics, and 30
+   to 50 minutes a corner with them extracted. The DC sweep now unsets
+   ngbehavior and reads a script whose first line is \*ng_script, which
+   makes ngspice take up the cleared setting after the models are read,
+   and each point starts from the one before. With the extracted bias and
+   well in circuit a code step still took 70 to 300 Newton iterations of
+   30 ms, and fell back to gmin stepping at ff_cold, where one sweep
+   through the 16 codes took 9 minutes. A transient that stepped the codes
+   1 us apart left the well 0.5 mV short of settled. So the bench splits
+   the work. model/bias.spice finds the whole LNA's operating point at each
+   code with KLU, in 27 s at tt and 64 s at ff_cold, and
+   model/dc_sweep.spice runs one sweep through every code on the core
+   alone, with gin, gcas, gtail, the replica's nodes, the well and the
+   input bias held at that code's voltages. No DC current flows between
+   these nodes and the core's signal path. At tt and code 8 the held
+   sweep's output currents came within 1.3 nA of a sweep with the extracted
+   bias and well in circuit, and both read the DC IIP3 at +2.6353 dBm (hand
+   runs of both decks on the model bench's tt netlists). The model's wake
+   run now stops at 1.2 us with a 1 ns step limit, which moved its settling
+   by 0.5 ns and its final current by 0.03%. At ff_cold the bench's
+   command took 210 s (signoff sim of bench model, beside three other
+   simulations).
 
 Planted fault for the model row
    The gate resistor fault, which entered the top's gate estimates in
@@ -753,8 +768,19 @@ Planted fault for the model row
    from 13.36 to 10.65 dB, but the model's gain fell with it, to 11.07 dB,
    because the model's input run sees the changed input admittance, so
    model_gain read 0.42 dB and caught nothing (model bench at tt by hand).
-   No circuit fault moves a model row now, and signoff/pending lists the
-   gap.
+   The model's DC sweep builds its own core instance, so a slip on the
+   top's instance line reaches the model only through the runs of the
+   whole LNA, which measure the input and the tank but not the pair's
+   transconductance. tests/faults/cascode_gate_on_gin.patch ties the n
+   side's cascode gate to gin in place of gcas, one word on that line. At
+   tt the transistors' gain falls from 13.51 to 12.87 dB, which every gain
+   row still passes, while the model stays at 14.13 dB, and model_gain
+   reads 1.27 dB against its 1 dB limit (signoff sim of bench model at tt
+   on a patched copy). In the fault check of ``signoff run
+   signoff/anslo.toml --only faults`` model_gain read 1.39 dB at tt,
+   1.66 dB at ss_hot, 0.9999 dB at ss_cold and 0.86 dB at ff_cold, and at
+   ff_hot the bench stopped on a kink of 1.07e-5 of the swing at code 7,
+   so tt and ss_hot catch the slip.
 
 KLU for the transient benches
    On the extracted cells Sparse took 26 ms an iteration, and the swing
@@ -847,6 +873,24 @@ Sleep current with junction areas
    paths, checks the cell list and accepts a run only when Magic prints its
    last line. With hierarchy on, ext2spice writes negative capacitors, so
    the netlist is written flat.
+
+Sleep current read from the averaged current
+   The sleep bench averaged i(vdd) after the run. Each clock edge moves
+   about 4.5 fC through vdd each way, against a few hundredths of a
+   femtocoulomb of leakage a period, and the average misweighs the first
+   step after each edge. With the same window and a 0.5 ns step, a run
+   3.05 us long read 3.80 nA at tt against 5.44 nA for a run of 2 us, and a
+   5 ns step read 27.6 nA. The bench now feeds i(vdd) into 1 F, so that the
+   solver integrates the charge by its own method, and divides the charge
+   of 32 whole clock periods, each window edge a quarter period after a
+   rising clock edge, by their length. It reads 1.33 nA at tt, 0.67 nA at
+   ss_cold and 51.5 nA at ff_hot (signoff sim of bench sleep). With the
+   clock held still the DC current at tt is 1.17 nA. Periods 32 to 48 and
+   48 to 64 agree within 0.8% at these three corners, and the figure moves
+   by about 2% with the step limit between 0.5 and 2 ns, so the bench keeps
+   1 ns. Some periods from about 0.94 us on read a few percent high at
+   every step limit tried, which bounds the figure's accuracy to a few
+   percent, while ff_hot stands 19 times under the limit.
 
 lna_bias layout
    The bias is drawn in rows of kit-generator unit cells, each row in its

@@ -415,3 +415,34 @@ transistors.
        ``make model``.
      - tests/test_example.py, which runs the example deck and compares its
        supply current with the ac bench's.
+
+Review of the high-input mode, the macro and the wiring budget
+--------------------------------------------------------------
+
+A review of the plan for the high-input mode and the macro worked their
+cases through the drawn LNA and the CI run of a clean clone. The rows that
+the high-input mode and the macro settle arrive with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F4
+     - A clean clone ran .ci/run green in 41 min 41 s. The model bench took
+       28 minutes at ff_cold, because each of its 656 DC points fell back
+       to dynamic gmin stepping, and stab, wake, sleep, well and ac took
+       2608, 1738, 1409, 1063 and 848 s of CPU over their runs.
+     - Serious
+     - The model's DC sweep clears ngspice's HSPICE compatibility, so each
+       point starts from the one before, and runs once through every code
+       on the core with the bias and the well held at the voltages that a
+       bias run of the whole LNA gives. The stab bench solves its four
+       ports in one sp analysis, the ac and well benches use KLU, and the
+       transients stop once their figures are read. The design notes
+       tabulate each bench's time.
+     - CI_RUN_PLACEHOLDER

@@ -26,7 +26,7 @@ EXTRACTED = {
 SOURCES = {
     "sleep": "{cells}, routed sequencer",
     "wake": "{cells}, sequencer RTL",
-    "model": "model fitted to the extracted core",
+    "model": "model fitted to the extracted cells",
     "seq_bench": "RTL and routed netlist",
     "seq_reset": "RTL",
     "seq_flow": "routed sequencer",

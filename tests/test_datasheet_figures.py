@@ -53,7 +53,7 @@ def test_minimum_typical_and_maximum(tmp_path, monkeypatch):
     assert table["gain"]["conditions"] == "every corner, codes 0, 8, 15"
     assert table["gain"]["source"] == "extracted cells"
     assert (table["iip3"]["min"], table["iip3"]["typ"], table["iip3"]["max"]) == (-1.79, 2.89, 2.89)
-    assert table["iip3"]["source"] == "model fitted to the extracted core"
+    assert table["iip3"]["source"] == "model fitted to the extracted cells"
     assert table["iip3"]["figure"] == "IIP3 available, default code"
     print(datasheet_figures.markdown(list(table.values())))
 

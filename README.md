@@ -124,7 +124,7 @@ which doc/datasheet.rst includes, from those runs' values.csv files.
 <!-- end of figures -->
 
 The IIP3 rows come from the Verilog-A model, which bench model fits at each
-corner to DC, ac, noise and transient runs of the extracted core, and then
+corner to DC, ac, noise and transient runs of the extracted cells, and then
 drives with two tones at 2.42 and 2.46 GHz of -30 dBm available each.
 `make iip3-model` records the model's IIP3 against code at every corner in
 doc/iip3_model.txt, and `make two-tone-extracted` records the transistor
@@ -173,9 +173,11 @@ fails when a run fails, when the well does not rise with the code, when a
 third-order product sits less than 20 dB over the FFT floor, or when the
 model's two-tone misses the intercept of its own polynomial.
 
-No planted circuit fault moves a model row at present. The gate resistor
-fault went with the top's gate resistor estimates, and signoff/pending lists
-the gap as model_fault.
+The planted fault tests/faults/cascode_gate_on_gin.patch ties the n side's
+cascode gate to gin on the top's core instance line. The transistors' gain
+falls by about 0.6 dB, which every gain row still passes, while the model's
+DC sweep builds its own core instance and does not see the slip, so row
+model_gain catches it.
 
 ## Layout
 
