@@ -19,7 +19,7 @@ from model import fit
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "anslo_lna.osdi"
-BLOCK_RUNS = ("input", "bias", "dc_sweep", "tank", "noise", "reference", "wake")
+BLOCK_RUNS = ("input", "bias", "dc_centre", "dc_sweep", "tank", "noise", "reference", "wake")
 DEFAULT_CODE = 8
 
 # Two-tone of the model, as bench/twotone.spice drives the transistors
@@ -62,7 +62,7 @@ def simulate(deck, folder, environment):
     if skipped:
         raise InputError(f"{deck.name}: {skipped[0]}")
     for line in log.splitlines():
-        if line.startswith(("input:", "tank:", "noise:", "reference:", "wake:", "dc sweep:", "behaviour:")):
+        if line.startswith(("input:", "bias:", "tank:", "noise:", "reference:", "wake:", "dc sweep:", "behaviour:")):
             print(f"  {line}", flush=True)
 
 
@@ -173,7 +173,8 @@ def main():
 
     # Simulate the blocks
     # The input run comes first, because it gives the share of each input that reaches the
-    # opposite tail gate, and the bias run gives the voltages that the DC sweep holds.
+    # opposite tail gate, the bias run gives the voltages that the DC sweep holds, and the centre
+    # run gives each code's input bias, about which the tail gates follow.
     for name in BLOCK_RUNS:
         simulate(ROOT / "model" / f"{name}.spice", folder, environment)
         if name == "input":
@@ -183,6 +184,8 @@ def main():
                 f".param tail_follow = {admittance['tail_follow']:.10g}\n")
         if name == "bias":
             (folder / "held.spice").write_text(fit.held_sources(folder / "bias.txt"))
+        if name == "dc_centre":
+            (folder / "centres.spice").write_text(fit.centre_sources(folder / "dc_centre.txt"))
 
     # Fit the transfer of every code
     sweeps = fit.read_sweep(folder / "dc_sweep.txt")

@@ -18,7 +18,8 @@ xmixn outn 0 mixer_load
 
 .control
 set num_threads=1
-echo "code gin gcas gtail replica replica_drain well centrep centren" > bias.txt
+set numdgt=12
+echo "* Bias of each code, written by model/bias.spice" > bias.txt
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * Set the code
   let bit3 = supply * floor($code / 8)
@@ -30,18 +31,17 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vb1 dc = $&bit1
   alter vb0 dc = $&bit0
 
-  * Record the bias, the well and the input nodes
+  * Record the bias and the well
   op
+  let code = $code
   let gin = v(xdut.gin)
   let gcas = v(xdut.gcas)
   let gtail = v(xdut.gtail)
   let replica = v(xdut.replica)
   let replica_drain = v(xdut.replica_drain)
   let well = v(xdut.well)
-  let centrep = v(xdut.inp)
-  let centren = v(xdut.inn)
-  echo "$code $&gin $&gcas $&gtail $&replica $&replica_drain $&well $&centrep $&centren" >> bias.txt
-  echo "bias: code $code, input bias $&centrep V and $&centren V"
+  print code gin gcas gtail replica replica_drain well >> bias.txt
+  echo "bias: code $code, gin $&gin V, well $&well V"
 end
 .endc
 .end

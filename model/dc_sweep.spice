@@ -1,28 +1,6 @@
 ANSLO model DC sweep
 
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-
-* Tolerances for a cubic term near 0.4% of the linear one at the sweep's ends
-.options reltol=1e-7 abstol=1e-15 vntol=1e-10
-
-* Supply and static controls
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vclamp clamp 0 0
-
-* Core and coils
-* The gate resistors and the wire loads of the top carry no DC current and are left out.
-xcore core_outp core_outn inp inn gtp gtn gin gin gcas gcas gin replica_drain replica well clamp vdd 0 lna_core
-xload outp outn vdd 0 lna_load
-vmeterp outp core_outp 0
-vmetern outn core_outn 0
-
-* Differential source EMF through 100 ohm a side
-* The source floats, as the balun does behind its coupling capacitors at the tone spacing, so
-* it carries differential current only and leaves the inputs' common mode free.
-rsourcep emfp inp 100
-rsourcen emfn inn 100
+.include $ROOT/model/sweep_circuit.spice
 
 * Position along the sweep
 * The one sweep runs through every code, 41 swings a code, so that each point starts from the one
@@ -36,15 +14,11 @@ bstep step 0 v = floor(v(position) + 0.5) - {swing_points} * v(code)
 bodd odd 0 v = v(code) - 2 * floor((v(code) + 0.5) / 2)
 bswing emfp emfn v = {swing_step} * (v(step) + v(odd) * ({swing_points} - 1 - 2 * v(step)) - ({swing_points} - 1) / 2)
 
-* Bias and well held at each code's voltages
-* The bench writes the voltages that bias.spice found in the whole LNA. No DC current flows
-* between the bias block or the well string and the core's signal path, so holding them leaves
-* the core's transfer as it was, and the sweep solves the core alone.
-.include $SIGNOFF_DIR/held.spice
-
 * Tail gates follow the opposite input about its bias, as through their coupling capacitors
-* The bench writes the share of the opposite input that reaches each tail gate at 2.44 GHz,
-* which the coupling capacitor splits with the tail's gate and the bottom plate.
+* The bench writes each code's input bias from dc_centre.spice, and the share of the opposite
+* input that reaches each tail gate at 2.44 GHz, which the coupling capacitor splits with the
+* tail's gate and the bottom plate.
+.include $SIGNOFF_DIR/centres.spice
 .include $SIGNOFF_DIR/follow.spice
 egatep gtp gtail inn centren {tail_follow}
 egaten gtn gtail inp centrep {tail_follow}

@@ -9,7 +9,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.reader import InputError, finite_number, read_columns, read_named_values, read_text
+from measure.reader import InputError, finite_number, named_values, read_columns, read_named_values, read_text
 from measure.wake import SETTLE_BAND, crossings, final_current, settle_time
 
 SWEEP_COLUMNS = ["emf", "code", "output_p", "output_n", "node_p", "node_n", "well_v", "gate_p"]
@@ -30,7 +30,8 @@ FOLLOW_SHARE = 0.01
 # Each band edge of the tank run sits within this share of the fitted susceptance
 TANK_SHARE = 0.05
 
-HELD_COLUMNS = ["code", "gin", "gcas", "gtail", "replica", "replica_drain", "well", "centrep", "centren"]
+HELD_NAMES = ("code", "gin", "gcas", "gtail", "replica", "replica_drain", "well")
+CENTRE_COLUMNS = ["v-sweep", "centrep", "centren"]
 
 INPUT_NAMES = ("frequency_hz", "conductance_s", "susceptance_s", "node_gain", "tail_follow")
 TANK_COLUMNS = ["frequency", "resistance", "reactance"]
@@ -83,17 +84,42 @@ def read_sweep(path):
     return sweeps
 
 
-def held_sources(path):
-    """Sources that hold each node of the bias run at its voltage for the code on node code."""
-    columns = read_table(path, HELD_COLUMNS)
-    codes = columns[0]
-    if sorted(np.round(codes).astype(int).tolist()) != list(CODES) or np.any(np.abs(codes - np.round(codes)) > 1e-6):
+def read_bias(path):
+    """Voltages of each code from blocks of 'name = number' lines, one block a code."""
+    lines = [(number, line) for number, line in enumerate(read_text(path).splitlines(), start=1)
+             if line.strip() and not line.startswith("*")]
+    size = len(HELD_NAMES)
+    if not lines or len(lines) % size:
+        raise InputError(f"{path}: {len(lines)} lines, not blocks of {size}")
+    blocks = [named_values(path, lines[start:start + size], HELD_NAMES) for start in range(0, len(lines), size)]
+    codes = [block["code"] for block in blocks]
+    if sorted(codes) != list(CODES):
         raise InputError(f"{path}: codes {', '.join(f'{code:g}' for code in codes)} are not 0 to 15 once each")
-    order = np.argsort(codes)
-    lines = [f"* Bias and input nodes at each code, written by model/bench.py from {Path(path).name}"]
-    for index, name in enumerate(HELD_COLUMNS[1:], start=1):
-        points = ", ".join(f"{round(codes[k])}, {columns[index][k]:.12g}" for k in order)
-        lines.append(f"bheld_{name} {name} 0 v = pwl(v(code), {points})")
+    return {round(block["code"]): block for block in blocks}
+
+
+def pwl_source(name, values):
+    """A source that holds node name at the value of the code on node code."""
+    points = ", ".join(f"{code}, {values[code]:.12g}" for code in CODES)
+    return f"bheld_{name} {name} 0 v = pwl(v(code), {points})"
+
+
+def held_sources(path):
+    """Sources that hold the bias and the well at each code's voltages from the bias run."""
+    bias = read_bias(path)
+    lines = [f"* Bias and well at each code, written by model/bench.py from {Path(path).name}"]
+    lines += [pwl_source(name, {code: bias[code][name] for code in CODES}) for name in HELD_NAMES[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def centre_sources(path):
+    """Sources that hold the input bias of each code from the centre run."""
+    codes, centrep, centren = read_table(path, CENTRE_COLUMNS)
+    if len(codes) != len(CODES) or np.any(np.abs(codes - np.array(CODES)) > 1e-6):
+        raise InputError(f"{path}: codes {', '.join(f'{code:g}' for code in codes)} are not 0 to 15 in order")
+    lines = [f"* Input bias at each code, written by model/bench.py from {Path(path).name}"]
+    lines += [pwl_source(name, dict(zip(CODES, column))) for name, column in
+              (("centrep", centrep), ("centren", centren))]
     return "\n".join(lines) + "\n"
 
 

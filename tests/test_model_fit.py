@@ -98,13 +98,17 @@ def test_repeated_swing_fails(tmp_path):
 
 
 def write_bias(path, codes):
-    header = " ".join(f"{name:<20}" for name in fit.HELD_COLUMNS)
-    lines = [header]
+    """Blocks as model/bias.spice prints them, one a code."""
+    lines = ["* Bias of each code"]
     for code in codes:
-        values = [code, 1.27 - 0.003 * code, 1.48, 1.13, 0.4, 0.65, WELL_STEP * code, 0.41, 0.411]
-        lines.append(" ".join(f"{value: .12e}" for value in values))
+        values = [code, 1.27 - 0.003 * code, 1.48, 1.13, 0.4, 0.65, WELL_STEP * code]
+        lines += [f"{name} = {value:.12e}" for name, value in zip(fit.HELD_NAMES, values)]
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def pwl_points(line):
+    return [float(value) for value in line.split("pwl(v(code),")[1].rstrip(")").split(",")]
 
 
 def test_held_sources_in_code_order(tmp_path):
@@ -112,9 +116,8 @@ def test_held_sources_in_code_order(tmp_path):
     order = [code ^ (code >> 1) for code in fit.CODES]
     text = fit.held_sources(write_bias(tmp_path / "bias.txt", order))
     lines = [line for line in text.splitlines() if line.startswith("bheld_")]
-    assert [line.split()[1] for line in lines] == fit.HELD_COLUMNS[1:]
-    well = lines[fit.HELD_COLUMNS.index("well") - 1]
-    points = [float(value) for value in well.split("pwl(v(code),")[1].rstrip(")").split(",")]
+    assert [line.split()[1] for line in lines] == list(fit.HELD_NAMES[1:])
+    points = pwl_points(lines[fit.HELD_NAMES.index("well") - 1])
     assert points[0::2] == list(fit.CODES)
     assert points[1::2] == pytest.approx([WELL_STEP * code for code in fit.CODES])
 
@@ -122,6 +125,23 @@ def test_held_sources_in_code_order(tmp_path):
 def test_held_sources_need_every_code(tmp_path):
     with pytest.raises(InputError, match="once each"):
         fit.held_sources(write_bias(tmp_path / "bias.txt", list(range(15)) + [14]))
+    path = write_bias(tmp_path / "bias.txt", fit.CODES)
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(InputError, match="blocks"):
+        fit.held_sources(path)
+
+
+def test_centre_sources(tmp_path):
+    print("fit: input bias of each code from the centre run")
+    rows = [" ".join(f"{value: .12e}" for value in (code, 0.41 + 1e-5 * code, 0.411)) for code in fit.CODES]
+    path = tmp_path / "dc_centre.txt"
+    path.write_text(" ".join(fit.CENTRE_COLUMNS) + "\n" + "\n".join(rows) + "\n")
+    lines = fit.centre_sources(path).splitlines()[1:]
+    assert [line.split()[1] for line in lines] == ["centrep", "centren"]
+    assert pwl_points(lines[0])[1::2] == pytest.approx([0.41 + 1e-5 * code for code in fit.CODES])
+    path.write_text(" ".join(fit.CENTRE_COLUMNS) + "\n" + "\n".join(rows[:15]) + "\n")
+    with pytest.raises(InputError, match="in order"):
+        fit.centre_sources(path)
 
 
 def test_bias_current(tmp_path):
