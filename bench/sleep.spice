@@ -46,16 +46,18 @@ cdd qdd 0 1
 * Save only the supply charge
 save qdd
 
-* Run 64 clock periods
+* Run 48 clock periods
 * Keep the 1 ns step limit. At 2 ns the trapezoidal rule rings between edges and moves charge from
 * one period to the next, and at 0.5 ns the edges of some periods take other steps and read 2.5% high.
-tran 1n 2.01u
+tran 1n 1.51u
 
-* Take the charge of the last 32 periods
-* Both window edges sit a quarter period after a rising clock edge, where the supply is quiet.
+* Take the charge of the last 16 periods
+* The charge of each period settles within 1% by 1 us, and periods 32 to 48 read within 0.8%
+* of periods 48 to 64. Both window edges sit a quarter period after a rising clock edge, where
+* the supply is quiet.
 meas tran q_start find v(qdd) at=1.0078125u
-meas tran q_end find v(qdd) at=2.0078125u
-let i_pd_ua = (q_end - q_start) / 1u * 1e6
+meas tran q_end find v(qdd) at=1.5078125u
+let i_pd_ua = (q_end - q_start) / 0.5u * 1e6
 echo "i_pd_ua = $&i_pd_ua"
 .endc
 .end

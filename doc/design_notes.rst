@@ -181,8 +181,11 @@ Sleep current on the routed netlist
 Wake transient step
    With a 0.1 ns step the wake run took 4.4 minutes at tt. A 0.5 ns step
    takes seconds and moves settle_us by 0.4 ns and the final current by
-   0.07%, so the sleep and wake benches use 0.5 ns. A maximum step of 50 ps
-   stopped ngspice with a timestep too small at a clock edge.
+   0.07%, so the sleep and wake benches took 0.5 ns. A maximum step of 50 ps
+   stopped ngspice with a timestep too small at a clock edge. The clock
+   edges force fine steps whatever the limit, so the wake bench now steps
+   at most 2 ns and stops 2 us after pd falls, which moved settle_us by
+   43 ps at tt and 4 ps at ss_cold and left the well peak unchanged.
 
 Benches
 -------
@@ -195,6 +198,24 @@ Noise under KLU
 Single-point noise analysis
    With one frequency point the noise vectors are scalars, so indexing them
    fails. The deck squares inoise_spectrum and reads frequency whole.
+
+Bench time
+   A clean clone ran CI in 41 min 41 s, and the benches took stab 2608 s,
+   wake 1738 s, sleep 1409 s, well 1063 s and ac 848 s of CPU over their
+   runs, and the model bench 28 minutes at ff_cold alone. The stab deck
+   solved the operating point five times, once for its op and once in each
+   of four ac runs, each with gmin stepping, and one sp analysis now drives
+   the four ports at each frequency on one operating point, on KLU, at 14
+   points an octave. K moved by at most 0.19% and gcm not at all at tt, and
+   a grid ten times finer put K's minimum under both grids. The ac deck
+   takes its supply current from the operating point of its ac run and 17
+   points across the band, which gave the figures of 81 points. The well
+   deck runs on KLU at ngspice's default step, since its transient only
+   guards against a failed operating point, and gave the same figures to
+   every printed digit. The wake and sleep cuts are in their own notes.
+   None of these drops a row, corner, code or sample.
+
+   BENCH_TIME_PLACEHOLDER
 
 
 Linearity
@@ -882,15 +903,17 @@ Sleep current read from the averaged current
    3.05 us long read 3.80 nA at tt against 5.44 nA for a run of 2 us, and a
    5 ns step read 27.6 nA. The bench now feeds i(vdd) into 1 F, so that the
    solver integrates the charge by its own method, and divides the charge
-   of 32 whole clock periods, each window edge a quarter period after a
-   rising clock edge, by their length. It reads 1.33 nA at tt, 0.67 nA at
-   ss_cold and 51.5 nA at ff_hot (signoff sim of bench sleep). With the
-   clock held still the DC current at tt is 1.17 nA. Periods 32 to 48 and
-   48 to 64 agree within 0.8% at these three corners, and the figure moves
-   by about 2% with the step limit between 0.5 and 2 ns, so the bench keeps
-   1 ns. Some periods from about 0.94 us on read a few percent high at
-   every step limit tried, which bounds the figure's accuracy to a few
-   percent, while ff_hot stands 19 times under the limit.
+   of whole clock periods, each window edge a quarter period after a
+   rising clock edge, by their length. Over periods 32 to 64 it read
+   1.33 nA at tt, 0.67 nA at ss_cold and 51.5 nA at ff_hot (signoff sim of
+   bench sleep). With the clock held still the DC current at tt is
+   1.17 nA. Periods 32 to 48 and 48 to 64 agree within 0.8% at these three
+   corners, so the bench stops after period 48 and reads periods 32 to 48.
+   The figure moves by about 2% with the step limit between 0.5 and 2 ns,
+   so the bench keeps 1 ns. Some periods from about 0.94 us on read a few
+   percent high at every step limit tried, which bounds the figure's
+   accuracy to a few percent, while ff_hot stands 19 times under the
+   limit.
 
 lna_bias layout
    The bias is drawn in rows of kit-generator unit cells, each row in its
