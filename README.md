@@ -328,11 +328,12 @@ make
 
 `make` builds the sequencer for co-simulation, runs its stock flow and
 extracts the routed sequencer, draws the drawn cells in Magic and compiles
-the model with OpenVAF. `make sim` runs every bench of the whole LNA at the
-typical corner and prints its figures. `make test` runs the measurement tests
-with pytest, then `signoff run` on every configuration in signoff/, and
-prints signoff/pending, the list of figures and parts that are not met or not
-built yet.
+the model with OpenVAF. `make sim` runs the six benches of the whole LNA at
+the typical corner side by side, prints each bench's time as it ends, and then
+prints their figures. `make test` runs the measurement tests with pytest, then
+`signoff run` on every configuration in signoff/, printing the time of each,
+and prints signoff/pending, the list of figures and parts that are not met or
+not built yet.
 
 These targets make records outside CI, each written into doc/ with the
 command that made it:
