@@ -797,11 +797,17 @@ Planted fault for the model row
    tt the transistors' gain falls from 13.51 to 12.87 dB, which every gain
    row still passes, while the model stays at 14.13 dB, and model_gain
    reads 1.27 dB against its 1 dB limit (signoff sim of bench model at tt
-   on a patched copy). In the fault check of ``signoff run
-   signoff/anslo.toml --only faults`` model_gain read 1.39 dB at tt,
-   1.66 dB at ss_hot, 0.9999 dB at ss_cold and 0.86 dB at ff_cold, and at
-   ff_hot the bench stopped on a kink of 1.07e-5 of the swing at code 7,
-   so tt and ss_hot catch the slip.
+   on a patched copy). The first fault check, ``signoff run
+   signoff/anslo.toml --only faults``, found no catch. The DC sweep then
+   took each code's input bias from the whole LNA, where the slip moves
+   the n input 36 mV, so the sweep's n tail gate sat 34 mV off gtail, and
+   at ff_hot the bench stopped on a kink of 1.07e-5 of the swing at code 7.
+   A run that stops makes the row an error at that corner, which is no
+   catch. The centre run now finds each code's input bias on the sweep's
+   own circuit. On the patched copy model_gain then read 1.27 dB at tt,
+   1.50 dB at ss_hot, 1.63 dB at ff_hot, 0.85 dB at ss_cold and 0.74 dB at
+   ff_cold (signoff
+   sim of bench model at each corner).
 
 KLU for the transient benches
    On the extracted cells Sparse took 26 ms an iteration, and the swing
