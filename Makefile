@@ -101,7 +101,31 @@ signoff: all
 	cat signoff/pending; \
 	exit $$status
 
-test: pytest signoff
+# Test the measurement code and sign off every configuration, all side by side
+# Each signoff run takes every core, since the fault runs of the largest configuration leave most of
+# them idle. Each output stays in build/test/NAME.log until all have ended, then prints in turn.
+test: all
+	@mkdir -p build/test; \
+	start=$$(date +%s); \
+	( python3 -m pytest -q tests > build/test/pytest.log 2>&1; echo $$? > build/test/pytest.status; \
+	  echo "== pytest ended after $$(( $$(date +%s) - start )) s" ) & \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status; \
+	    echo "== signoff run $$config took $$(( $$(date +%s) - start )) s" ) & \
+	done; \
+	wait; \
+	status=0; \
+	echo "== pytest"; cat build/test/pytest.log; \
+	[ "$$(cat build/test/pytest.status)" = 0 ] || status=1; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/test/$$name.log; \
+	  [ "$$(cat build/test/$$name.status)" = 0 ] || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 # Two-tone IIP3 at every well code at tt and at codes 0, 8 and 15 at ss_cold and ff_hot, run by hand
 iip3-codes: all

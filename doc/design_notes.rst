@@ -777,10 +777,12 @@ Model's DC sweep on the extracted bias and well
    sweep's output currents came within 1.3 nA of a sweep with the extracted
    bias and well in circuit, and both read the DC IIP3 at +2.6353 dBm (hand
    runs of both decks on the model bench's tt netlists). The model's wake
-   run now stops at 1.2 us with a 1 ns step limit, which moved its settling
-   by 0.5 ns and its final current by 0.03%. At ff_cold the bench's
-   command took 210 s (signoff sim of bench model, beside three other
-   simulations).
+   run now stops at 1.2 us with a 2 ns step limit, which moved its settling
+   by 0.4 ns and its final current by 0.03%, and the input run also gives
+   the transistors' gain that the model meets, which took a run of its own
+   with the same circuit and drive. At ff_cold the bench's command took
+   210 s before these two cuts (signoff sim of bench model, beside three
+   other simulations).
 
 Planted fault for the model row
    The gate resistor fault, which entered the top's gate estimates in
@@ -806,8 +808,7 @@ Planted fault for the model row
    catch. The centre run now finds each code's input bias on the sweep's
    own circuit. On the patched copy model_gain then read 1.27 dB at tt,
    1.50 dB at ss_hot, 1.63 dB at ff_hot, 0.85 dB at ss_cold and 0.74 dB at
-   ff_cold (signoff
-   sim of bench model at each corner).
+   ff_cold (signoff sim of bench model at each corner).
 
 KLU for the transient benches
    On the extracted cells Sparse took 26 ms an iteration, and the swing

@@ -19,7 +19,7 @@ from model import fit
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "anslo_lna.osdi"
-BLOCK_RUNS = ("input", "bias", "dc_centre", "dc_sweep", "tank", "noise", "reference", "wake")
+BLOCK_RUNS = ("input", "bias", "dc_centre", "dc_sweep", "tank", "noise", "wake")
 DEFAULT_CODE = 8
 
 # Two-tone of the model, as bench/twotone.spice drives the transistors

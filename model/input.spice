@@ -1,4 +1,4 @@
-ANSLO model input admittance
+ANSLO model input admittance and reference gain
 
 .include $ROOT/model/lna.spice
 
@@ -40,5 +40,10 @@ echo "susceptance_s = $&susceptance" >> input.txt
 echo "node_gain = $&ratio" >> input.txt
 echo "tail_follow = $&follow" >> input.txt
 echo "input: wrote input.txt"
+
+* Gain of the transistors at band centre, for the model to meet
+let gain = db(v(outp) - v(outn))
+echo "gain_db = $&gain" > reference.txt
+echo "reference: wrote reference.txt"
 .endc
 .end

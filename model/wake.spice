@@ -41,10 +41,10 @@ xmixn outn 0 mixer_load
 .control
 set num_threads=1
 
-* Run to 1.2 us
+* Run to 1.2 us at a 2 ns step limit
 * The supply current settles near 0.53 us, and its mean over the last tenth of this run comes
 * within 0.03% of the mean over 1.8 to 2 us.
-tran 1n 1.2u
+tran 2n 1.2u
 let supply = -i(vdd)
 set wr_singlescale
 set wr_vecnames
