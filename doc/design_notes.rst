@@ -215,7 +215,91 @@ Bench time
    every printed digit. The wake and sleep cuts are in their own notes.
    None of these drops a row, corner, code or sample.
 
-   BENCH_TIME_PLACEHOLDER
+   The table gives each bench's runs in the CI run of a clean clone with
+   an empty HOME, which passed in 23 min 12 s with every configuration
+   signed off at once. Each figure is the time from a run's log opening to
+   its last write, summed over the run's corners, codes and samples, read
+   by measure/bench_time.py. Each run is one ngspice thread, but every core
+   was busy, so the figures run above the CPU time of a run alone. The
+   configuration anslo took 1242 s, its spec check 834 s and its fault
+   check 407 s, and the build before the tests took about 150 s. ``make
+   sim`` runs its six benches side by side, and on a built tree it took
+   4 min 22 s, the sleep bench last at 263 s, before the sleep run was cut
+   from 64 to 48 clock periods.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Configuration
+        - Bench
+        - Runs
+        - Seconds
+        - Longest run
+      * - anslo
+        - ac
+        - 66
+        - 871
+        - 29
+      * - anslo
+        - model
+        - 5
+        - 861
+        - 248
+      * - anslo
+        - noise
+        - 16
+        - 342
+        - 46
+      * - anslo
+        - seq_bench
+        - 1
+        - 1
+        - 1
+      * - anslo
+        - seq_flow
+        - 1
+        - 3
+        - 3
+      * - anslo
+        - seq_reset
+        - 1
+        - 0
+        - 0
+      * - anslo
+        - sleep
+        - 5
+        - 856
+        - 191
+      * - anslo
+        - stab
+        - 70
+        - 827
+        - 23
+      * - anslo
+        - wake
+        - 10
+        - 1384
+        - 164
+      * - anslo
+        - well
+        - 5
+        - 414
+        - 111
+      * - anslo_bias
+        - wake
+        - 5
+        - 572
+        - 117
+      * - anslo_core
+        - ac
+        - 5
+        - 38
+        - 9
+      * - anslo_well
+        - well
+        - 5
+        - 133
+        - 39
 
 
 Linearity

@@ -54,17 +54,17 @@
      - every corner, codes 0, 8, 15
      - extracted cells
    * - Differential-mode K, 100 MHz to 20 GHz, well codes 0, 8 and 15
-     - 3.73
+     - 3.74
      - 6.50
-     - 9.33
+     - 9.34
      - 
      - at least 1
      - every corner, codes 0, 8, 15
      - extracted cells
    * - Differential-mode K, 100 MHz to 20 GHz, 10 fixed-seed mismatch samples at every corner
-     - 3.70
+     - 3.71
      - 
-     - 10.49
+     - 10.51
      - 
      - at least 1
      - 10 mismatch samples a corner
@@ -78,17 +78,17 @@
      - every corner, codes 0, 8, 15
      - extracted cells
    * - IIP3 available, tones at 2.42 and 2.46 GHz, default code before trim
-     - -2.43
-     - 2.03
-     - 4.04
+     - -1.96
+     - 2.68
+     - 5.46
      - dBm
      - at least -10
      - every corner
-     - model fitted to the extracted core
+     - model fitted to the extracted cells
    * - Power-down current from vdd
-     - 0.0044
-     - 0.0054
-     - 0.056
+     - 0.00067
+     - 0.0013
+     - 0.0514
      - uA
      - at most 1
      - every corner
@@ -96,7 +96,7 @@
    * - From pd falling to supply current within 5% of final
      - 0.448
      - 0.494
-     - 0.502
+     - 0.503
      - us
      - at most 1
      - every corner
@@ -126,13 +126,13 @@
      - tt
      - extracted cells, sequencer RTL
    * - Model gain at 2.44 GHz against the transistors, absolute difference
-     - 0.275
-     - 0.388
-     - 0.517
+     - 0.276
+     - 0.407
+     - 0.543
      - dB
      - at most 1
      - every corner
-     - model fitted to the extracted core
+     - model fitted to the extracted cells
    * - Self-checking bench of the sequencer RTL, failed checks
      - 0
      - 0
@@ -182,15 +182,15 @@
      - tt
      - extracted cells
    * - IIP3 available at the best code, typical
-     - 2.12
-     - 2.12
-     - 2.12
+     - 2.77
+     - 2.77
+     - 2.77
      - dBm
      - at least -5 (stretch)
      - tt
-     - model fitted to the extracted core
+     - model fitted to the extracted cells
    * - READY rise after the supply current is within 5% of final, time between them
-     - 0.31
+     - 0.309
      - 0.318
      - 0.364
      - us

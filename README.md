@@ -93,24 +93,24 @@ which doc/datasheet.rst includes, from those runs' values.csv files.
 | gain_mismatch | 10.32 |  | 12.99 | dB | at least 9 | extracted cells |
 | nf | 3.98 | 4.91 | 5.88 | dB | at most 6 | extracted cells |
 | s11 | -11.78 | -11.04 | -9.43 | dB | at most -8 | extracted cells |
-| stability_k | 3.73 | 6.50 | 9.33 |  | at least 1 | extracted cells |
-| stability_k_mismatch | 3.70 |  | 10.49 |  | at least 1 | extracted cells |
+| stability_k | 3.74 | 6.50 | 9.34 |  | at least 1 | extracted cells |
+| stability_k_mismatch | 3.71 |  | 10.51 |  | at least 1 | extracted cells |
 | stability_cm | 0.675 | 1.03 | 1.55 | mS | at least 0 | extracted cells |
-| iip3 | -2.43 | 2.03 | 4.04 | dBm | at least -10 | model fitted to the extracted core |
-| pd_current | 0.0044 | 0.0054 | 0.056 | uA | at most 1 | extracted cells, routed sequencer |
-| wake_settle | 0.448 | 0.494 | 0.502 | us | at most 1 | extracted cells, sequencer RTL |
+| iip3 | -1.96 | 2.68 | 5.46 | dBm | at least -10 | model fitted to the extracted cells |
+| pd_current | 0.00067 | 0.0013 | 0.0514 | uA | at most 1 | extracted cells, routed sequencer |
+| wake_settle | 0.448 | 0.494 | 0.503 | us | at most 1 | extracted cells, sequencer RTL |
 | wake_ready | 0.812 | 0.812 | 0.812 | us | at most 1 | extracted cells, sequencer RTL |
 | startup | 1.52 | 2.72 | 4.76 | mA | at least 1 | extracted cells, sequencer RTL |
 | power | 4.89 | 4.89 | 4.89 | mW | at most 8 | extracted cells, sequencer RTL |
-| model_gain | 0.275 | 0.388 | 0.517 | dB | at most 1 | model fitted to the extracted core |
+| model_gain | 0.276 | 0.407 | 0.543 | dB | at most 1 | model fitted to the extracted cells |
 | seq_bench | 0 | 0 | 0 |  | at most 0 | RTL and routed netlist |
 | seq_reset | 0 | 0 | 0 |  | at most 0 | RTL |
 | seq_slack_slow | 0.691 | 0.691 | 0.691 | ns | at least 0 | routed sequencer |
 | seq_slack_fast | 0.206 | 0.206 | 0.206 | ns | at least 0 | routed sequencer |
 | seq_violations | 0 | 0 | 0 |  | at most 0 | routed sequencer |
 | nf_stretch | 4.91 | 4.91 | 4.91 | dB | at most 4.5 (stretch) | extracted cells |
-| iip3_stretch | 2.12 | 2.12 | 2.12 | dBm | at least -5 (stretch) | model fitted to the extracted core |
-| wake_order | 0.31 | 0.318 | 0.364 | us | at least 0 | extracted cells, sequencer RTL |
+| iip3_stretch | 2.77 | 2.77 | 2.77 | dBm | at least -5 (stretch) | model fitted to the extracted cells |
+| wake_order | 0.309 | 0.318 | 0.364 | us | at least 0 | extracted cells, sequencer RTL |
 | well_peak | 0.386 |  | 0.429 | V | at most 0.45 | extracted cells, sequencer RTL |
 | well_zero | 0.0036 | 0.004 | 0.0065 | mV | at most 15 | extracted cells |
 | well_top | 0.386 | 0.399 | 0.429 | V | at least 0.36 and at most 0.45 | extracted cells |
