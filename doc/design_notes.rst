@@ -224,8 +224,9 @@ Bench time
    configuration anslo took 1242 s, its spec check 834 s and its fault
    check 407 s, and the build before the tests took about 150 s. ``make
    sim`` runs its six benches side by side, and on a built tree it took
-   4 min 22 s, the sleep bench last at 263 s, before the sleep run was cut
-   from 64 to 48 clock periods.
+   3 min 3 s, the sleep bench last at 182 s. On a clean clone it builds
+   first, which the CI run above puts at about 150 s with the Python
+   packages.
 
    .. list-table::
       :header-rows: 1
