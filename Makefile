@@ -88,27 +88,12 @@ sim: all
 pytest: all
 	python3 -m pytest -q tests
 
-# Sign off every configuration, then print what is still open
-signoff: all
-	@status=0; \
-	for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  start=$$(date +%s); \
-	  signoff run $$config || status=1; \
-	  echo "== signoff run $$config took $$(( $$(date +%s) - start )) s"; \
-	done; \
-	echo "== signoff/pending"; \
-	cat signoff/pending; \
-	exit $$status
-
-# Test the measurement code and sign off every configuration, all side by side
+# Sign off every configuration side by side, then print what is still open
 # Each signoff run takes every core, since the fault runs of the largest configuration leave most of
 # them idle. Each output stays in build/test/NAME.log until all have ended, then prints in turn.
-test: all
+signoff: all
 	@mkdir -p build/test; \
 	start=$$(date +%s); \
-	( python3 -m pytest -q tests > build/test/pytest.log 2>&1; echo $$? > build/test/pytest.status; \
-	  echo "== pytest ended after $$(( $$(date +%s) - start )) s" ) & \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status; \
@@ -116,8 +101,6 @@ test: all
 	done; \
 	wait; \
 	status=0; \
-	echo "== pytest"; cat build/test/pytest.log; \
-	[ "$$(cat build/test/pytest.status)" = 0 ] || status=1; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; cat build/test/$$name.log; \
@@ -125,6 +108,15 @@ test: all
 	done; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
+	exit $$status
+
+# Test the measurement code beside the sign-off, then print the tests' output
+test: all
+	@mkdir -p build/test; \
+	python3 -m pytest -q tests > build/test/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$tests || status=1; \
+	echo "== pytest"; cat build/test/pytest.log; \
 	exit $$status
 
 # Two-tone IIP3 at every well code at tt and at codes 0, 8 and 15 at ss_cold and ff_hot, run by hand

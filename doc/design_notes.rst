@@ -856,9 +856,10 @@ Model's DC sweep on the extracted bias and well
    the work. model/bias.spice finds the whole LNA's operating point at each
    code with KLU, in 27 s at tt and 64 s at ff_cold, and
    model/dc_sweep.spice runs one sweep through every code on the core
-   alone, with gin, gcas, gtail, the replica's nodes, the well and the
-   input bias held at that code's voltages. No DC current flows between
-   these nodes and the core's signal path. At tt and code 8 the held
+   alone, with gin, gcas, gtail, the replica's nodes and the well held at
+   that code's voltages, about each code's input bias, which
+   model/dc_centre.spice finds on the same circuit. No DC current flows
+   between the held nodes and the core's signal path. At tt and code 8 the held
    sweep's output currents came within 1.3 nA of a sweep with the extracted
    bias and well in circuit, and both read the DC IIP3 at +2.6353 dBm (hand
    runs of both decks on the model bench's tt netlists). The model's wake

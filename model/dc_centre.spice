@@ -11,15 +11,6 @@ vgatep gtp gtail 0
 vgaten gtn gtail 0
 
 .control
-set num_threads=1
-
-* Clear the simulator's HSPICE compatibility before the sweep
-* Under it every point of a DC sweep starts again from the junction guesses and falls back to
-* gmin stepping. The kit's models have been read by now, and reading a script whose first line
-* is *ng_script makes ngspice take up the cleared setting.
-unset ngbehavior
-echo "*ng_script" > compatibility.txt
-source compatibility.txt
 
 * Step through the codes
 dc vcode 0 15 1

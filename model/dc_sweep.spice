@@ -24,15 +24,6 @@ egatep gtp gtail inn centren {tail_follow}
 egaten gtn gtail inp centrep {tail_follow}
 
 .control
-set num_threads=1
-
-* Clear the simulator's HSPICE compatibility before the sweep
-* Under it every point of a DC sweep starts again from the junction guesses and falls back to
-* gmin stepping. The kit's models have been read by now, and reading a script whose first line
-* is *ng_script makes ngspice take up the cleared setting.
-unset ngbehavior
-echo "*ng_script" > compatibility.txt
-source compatibility.txt
 
 * Sweep 16 codes of 41 swings
 dc vposition 0 655 1

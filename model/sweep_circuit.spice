@@ -29,3 +29,15 @@ rsourcen emfn inn 100
 * current flows between the bias block or the well string and the core's signal path, so holding
 * them leaves the core's transfer as it was, and the sweeps solve the core alone.
 .include $SIGNOFF_DIR/held.spice
+
+* Clear the simulator's HSPICE compatibility before the deck's sweep
+* Under it every point of a DC sweep starts again from the junction guesses and falls back to
+* gmin stepping. The kit's models have been read by now, and reading a script whose first line
+* is *ng_script makes ngspice take up the cleared setting. This control block runs before the
+* deck's own.
+.control
+set num_threads=1
+unset ngbehavior
+echo "*ng_script" > compatibility.txt
+source compatibility.txt
+.endc

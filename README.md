@@ -159,11 +159,12 @@ admittance, a fifth-order transfer from the input swing to the output
 current, a parallel tank on each output, output noise and a first-order wake
 lag on en. `make` compiles it into build/model/anslo_lna.osdi. Bench model
 (model/bench.py) runs at every corner on the core, the bias and the well
-extracted with their resistance. A bias run steps through the 16 codes and
-records the bias, well and input voltages of each. One DC sweep then runs
-through every code, driven from a floating source EMF through 100 ohm a side
-with each tail gate following the opposite input, and holds the bias and the
-well at the recorded voltages, since no DC current flows between them and the
+extracted with their resistance. A bias run of the whole LNA records the bias
+and well voltages of each of the 16 codes. The core alone then takes each
+code's input bias in a centre run, and one DC sweep runs through every code,
+driven from a floating source EMF through 100 ohm a side with each tail gate
+following the opposite input about that bias. Both hold the bias and the well
+at the recorded voltages, since no DC current flows between them and the
 core's signal path. The bench also makes ac runs of the input admittance, the
 output tank and the whole LNA's gain, a noise run and a wake transient. model/fit.py fits the model's parameters from these runs,
 and the bench runs the compiled model in ngspice for its gain, noise, wake
