@@ -216,16 +216,16 @@ Bench time
    None of these drops a row, corner, code or sample.
 
    The table gives each bench's runs in the CI run of a clean clone with
-   an empty HOME, which passed in 23 min 12 s with every configuration
-   signed off at once. Each figure is the time from a run's log opening to
-   its last write, summed over the run's corners, codes and samples, read
-   by measure/bench_time.py. Each run is one ngspice thread, but every core
-   was busy, so the figures run above the CPU time of a run alone. The
-   configuration anslo took 1242 s, its spec check 834 s and its fault
-   check 407 s, and the build before the tests took about 150 s. ``make
+   an empty HOME, which passed in 18 min 18 s with the tests and every
+   configuration running at once. Each figure is the time from a run's log
+   opening to its last write, summed over the run's corners, codes and
+   samples, read by measure/bench_time.py. Each run is one ngspice thread,
+   but every core was busy, so the figures run above the CPU time of a run
+   alone. The configuration anslo took 971 s, its spec check 684 s and its
+   fault check 285 s, and the build before the tests took about 130 s. ``make
    sim`` runs its six benches side by side, and on a built tree it took
    3 min 3 s, the sleep bench last at 182 s. On a clean clone it builds
-   first, which the CI run above puts at about 150 s with the Python
+   first, which the CI run above puts at about 130 s with the Python
    packages.
 
    .. list-table::
@@ -239,28 +239,28 @@ Bench time
       * - anslo
         - ac
         - 66
-        - 871
-        - 29
+        - 683
+        - 23
       * - anslo
         - model
         - 5
-        - 861
-        - 248
+        - 686
+        - 211
       * - anslo
         - noise
         - 16
-        - 342
-        - 46
+        - 283
+        - 32
       * - anslo
         - seq_bench
         - 1
-        - 1
-        - 1
+        - 0
+        - 0
       * - anslo
         - seq_flow
         - 1
-        - 3
-        - 3
+        - 4
+        - 4
       * - anslo
         - seq_reset
         - 1
@@ -269,38 +269,38 @@ Bench time
       * - anslo
         - sleep
         - 5
-        - 856
-        - 191
+        - 730
+        - 165
       * - anslo
         - stab
         - 70
-        - 827
-        - 23
+        - 718
+        - 18
       * - anslo
         - wake
         - 10
-        - 1384
-        - 164
+        - 1150
+        - 137
       * - anslo
         - well
         - 5
-        - 414
-        - 111
+        - 342
+        - 92
       * - anslo_bias
         - wake
         - 5
-        - 572
-        - 117
+        - 470
+        - 96
       * - anslo_core
         - ac
         - 5
-        - 38
-        - 9
+        - 30
+        - 8
       * - anslo_well
         - well
         - 5
-        - 133
-        - 39
+        - 107
+        - 31
 
 
 Linearity

@@ -445,6 +445,6 @@ the high-input mode and the macro settle arrive with them.
        ports in one sp analysis, the ac and well benches use KLU, and the
        transients stop once their figures are read. The design notes
        tabulate each bench's time.
-     - .ci/run on a clean clone with an empty HOME, green in 23 min 12 s,
+     - .ci/run on a clean clone with an empty HOME, green in 18 min 18 s,
        which prints each configuration's time, and the bench time table
        in the design notes.

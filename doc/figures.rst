@@ -54,17 +54,17 @@
      - every corner, codes 0, 8, 15
      - extracted cells
    * - Differential-mode K, 100 MHz to 20 GHz, well codes 0, 8 and 15
-     - 3.74
-     - 6.50
-     - 9.34
+     - 3.73
+     - 6.49
+     - 9.33
      - 
      - at least 1
      - every corner, codes 0, 8, 15
      - extracted cells
    * - Differential-mode K, 100 MHz to 20 GHz, 10 fixed-seed mismatch samples at every corner
-     - 3.71
+     - 3.70
      - 
-     - 10.51
+     - 10.50
      - 
      - at least 1
      - 10 mismatch samples a corner
@@ -246,7 +246,7 @@
      - every corner
      - extracted cells
    * - Real parts of the differential-mode input and output admittances, 100 MHz to 20 GHz, positive
-     - 0.16
+     - 0.159
      - 0.175
      - 0.214
      - mS

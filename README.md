@@ -93,8 +93,8 @@ which doc/datasheet.rst includes, from those runs' values.csv files.
 | gain_mismatch | 10.32 |  | 12.99 | dB | at least 9 | extracted cells |
 | nf | 3.98 | 4.91 | 5.88 | dB | at most 6 | extracted cells |
 | s11 | -11.78 | -11.04 | -9.43 | dB | at most -8 | extracted cells |
-| stability_k | 3.74 | 6.50 | 9.34 |  | at least 1 | extracted cells |
-| stability_k_mismatch | 3.71 |  | 10.51 |  | at least 1 | extracted cells |
+| stability_k | 3.73 | 6.49 | 9.33 |  | at least 1 | extracted cells |
+| stability_k_mismatch | 3.70 |  | 10.50 |  | at least 1 | extracted cells |
 | stability_cm | 0.675 | 1.03 | 1.55 | mS | at least 0 | extracted cells |
 | iip3 | -1.96 | 2.68 | 5.46 | dBm | at least -10 | model fitted to the extracted cells |
 | pd_current | 0.00067 | 0.0013 | 0.0514 | uA | at most 1 | extracted cells, routed sequencer |
@@ -117,7 +117,7 @@ which doc/datasheet.rst includes, from those runs' values.csv files.
 | well_monotonic | 25.49 | 26.32 | 28.28 | mV | at least 10 | extracted cells |
 | well_track | 0.175 | 0.208 | 0.25 | mV | at most 3 | extracted cells |
 | well_step | 25.99 | 26.82 | 28.84 | mV | at most 45 | extracted cells |
-| stability_ports | 0.16 | 0.175 | 0.214 | mS | at least 0 | extracted cells |
+| stability_ports | 0.159 | 0.175 | 0.214 | mS | at least 0 | extracted cells |
 | core_gain | 10.67 | 12.68 | 12.68 | dB | at least 9 | extracted core |
 | bias_wake | 0.451 | 0.495 | 0.506 | us | at most 1 | extracted bias, sequencer RTL |
 | well_range | 0.383 | 0.398 | 0.431 | V | at most 0.45 | extracted well |
