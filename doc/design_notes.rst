@@ -965,6 +965,56 @@ Bias headroom
    15, is 73.0 degrees at that crossing (loop gain 11.2 dB), 67.7 degrees at
    ff_cold and 65.4 degrees at ff_hot, with gain margins near 20 dB.
 
+Cascode gate headroom at the crossings
+   Swept over all nine corners and codes 0, 8 and 15 (``signoff sim
+   crossings/anslo_crossings.toml headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_cold,ff_rc_high_hot
+   --at code=0,8,15 --schematic --samples 0``), the gcas feed is worst at
+   code 0, 55 mV into triode at ss_rc_low_hot, and the replica keeps 44 mV
+   at ss_cold and code 15. gcas rides on gin, which carries M1's threshold,
+   so at ss_rc_low_hot gcas falls about 50 mV from code 0 to code 15. The
+   feed binds at code 0 and M1 at code 15, and no offset resistor serves
+   both. Three attempts, kept in runs/bias_crossing_headroom, widened the
+   cascodes to 96 and 128 um and put their bodies on the well, with the
+   feed at a quarter of its current density and a wider replica cascode.
+   The best, bodies on the well, leaves the feed 48.5 mV at ss_rc_low_hot
+   and code 0, and every attempt raises the schematic NF at ss_hot by 0.11
+   to 0.19 dB, from 5.16 dB, through the cascodes' drain capacitance:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Worst margin (mV)
+        - NF at ss_hot (dB)
+        - Worst gain (dB)
+        - Worst S11 (dB)
+      * - Commit 5550da0
+        - -55.4
+        - 5.160
+        - 11.31
+        - -10.10
+      * - Cascodes 96 um
+        - 16.3
+        - 5.272
+        - 10.46
+        - -9.75
+      * - Cascodes 128 um
+        - 42.4
+        - 5.354
+        - 9.67
+        - -9.53
+      * - Cascodes 96 um on the well
+        - 48.5
+        - 5.297
+        - 10.39
+        - -9.72
+
+   The figures are schematic, from the ac and noise benches at the five
+   corners and codes 0, 8 and 15. No attempt was drawn, so none ran
+   extracted, and the circuit is unchanged. A fix needs a cascode gate
+   that does not follow M1's threshold, for example one servoed on the
+   replica's drain.
+
 Well overshoot in the wake
    At ss_cold and code 15 the well peaked at 0.478 V after clamp fell
    (wake bench, new figure well_peak_v). The string follows the bias
