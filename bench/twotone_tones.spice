@@ -33,9 +33,9 @@ vb0 b0 0 {vdd*(code-2*floor(code/2))}
 
 * Settle time before the record, and the record of one 50 ns period, with its sample step
 * The common-mode tail gates take a step when the tones start and settle through the tail gate
-* feeds in about 45 ns, so the record starts after 200 ns. The last sample sits one step before
+* feeds in about 45 ns, so the record starts after 100 ns. The last sample sits one step before
 * the end, so the record holds exactly 50 ns / tstep samples.
-.param settle = 200n
+.param settle = 100n
 .param tstep = 5p
 .param margin = 10
 .csparam settle = {settle}

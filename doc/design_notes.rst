@@ -325,9 +325,15 @@ Two-tone record step
    The two-tone deck first took its record after 20 ns, and IIP3 read
    0.06 dB off, because the tail gates take a common-mode step when the
    tones start and settle through their 30 kohm feeds in about 45 ns. The
-   record now starts at 200 ns. A reltol of 1e-5 put spurs near -113 dBV
-   on the odd bins, where the products sit, so the deck holds its internal
-   step at the 5 ps record step with reltol 1e-4.
+   record first started at 200 ns. A reltol of 1e-5 put spurs near
+   -113 dBV on the odd bins, where the products sit, so the deck holds its
+   internal step at the 5 ps record step with reltol 1e-4. With every
+   drawn cell extracted with its resistance one run took 26 minutes, so
+   the record now starts at 100 ns. At tt and code 8 that moved IIP3 from
+   +1.142 to +1.146 dBm and the floor from -145.7 to -127.9 dBV, still
+   49 dB under the products, and cut the run to 16 minutes (``signoff sim
+   signoff/anslo.toml twotone --corner tt --samples 0``, then with ``--at
+   settle=1e-07``).
 
 Model bench
 -----------
