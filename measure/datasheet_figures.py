@@ -7,7 +7,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIGS = ("signoff/anslo.toml", "signoff/anslo_core.toml", "signoff/anslo_bias.toml", "signoff/anslo_well.toml")
+CONFIGS = ("signoff/anslo.toml", "signoff/anslo_core.toml", "signoff/anslo_bias.toml", "signoff/anslo_well.toml",
+           "signoff/anslo_crossings.toml")
 RUNS = {config: ROOT / "build/signoff" / Path(config).stem / "spec/values.csv" for config in CONFIGS}
 LIMITS = {config: ROOT / config.replace(".toml", ".limits.toml") for config in CONFIGS}
 TABLE = ROOT / "doc/figures.rst"
@@ -22,7 +23,11 @@ EXTRACTED = {
     "signoff/anslo_core.toml": "extracted core",
     "signoff/anslo_bias.toml": "extracted bias",
     "signoff/anslo_well.toml": "extracted well",
+    "signoff/anslo_crossings.toml": "extracted cells at the four process and passives crossings",
 }
+
+# Rows that share a name with another configuration's
+LABELS = {"signoff/anslo_crossings.toml": "{row} at the crossings"}
 SOURCES = {
     "sleep": "{cells}, routed sequencer",
     "wake": "{cells}, sequencer RTL",
@@ -85,7 +90,10 @@ def rows():
     table = []
     for config, path in RUNS.items():
         values = read_values(path)
-        specs = tomllib.loads(LIMITS[config].read_text()).get("spec", [])
+        # Take the locked rows where there are any, and the configuration's own
+        specs = []
+        if LIMITS[config].is_file():
+            specs = tomllib.loads(LIMITS[config].read_text()).get("spec", [])
         own = ROOT / config
         if own.is_file():
             specs += tomllib.loads(own.read_text()).get("spec", [])
@@ -98,7 +106,7 @@ def rows():
             bench = spec["figure"].split(".")[0]
             about = re.sub(r"\s*\((transistors|model)[^)]*\)", "", spec["about"]).split(";")[0]
             table.append({
-                "row": spec["name"],
+                "row": LABELS.get(config, "{row}").format(row=spec["name"]),
                 "figure": about,
                 "min": min(numbers),
                 "typ": typical[0] if typical and not spec.get("samples") else None,

@@ -73,3 +73,25 @@ def test_missing_run_fails(tmp_path, monkeypatch):
     (tmp_path / "values.csv").unlink()
     with pytest.raises(datasheet_figures.FigureError, match="missing"):
         datasheet_figures.rows()
+
+
+def test_own_rows_without_locked_limits(tmp_path, monkeypatch):
+    print("datasheet_figures test: the crossings configuration, with rows of its own only")
+    config = "signoff/anslo_crossings.toml"
+    csv = tmp_path / "values.csv"
+    csv.write_text("row,where,value,unit,netlist\n"
+                   "nf,ss_rc_low_hot code=0,5.95,dB,extracted\n"
+                   "nf,ff_rc_high_cold code=15,4.12,dB,extracted\n"
+                   "nf_aim,ss_rc_low_hot code=0,5.95,dB,extracted\n"
+                   "s11,ff_rc_high_cold code=15,-8.9,dB,extracted\n"
+                   "gain,ss_rc_low_cold code=0,10.1,dB,extracted\n")
+    monkeypatch.setattr(datasheet_figures, "RUNS", {config: csv})
+    monkeypatch.setattr(datasheet_figures, "LIMITS", {config: tmp_path / "none.limits.toml"})
+    table = {entry["row"]: entry for entry in datasheet_figures.rows()}
+    assert sorted(table) == ["gain at the crossings", "nf at the crossings", "nf_aim at the crossings",
+                             "s11 at the crossings"]
+    nf = table["nf at the crossings"]
+    assert (nf["min"], nf["typ"], nf["max"]) == (4.12, None, 5.95)
+    assert nf["limit"] == "at most 6"
+    assert table["nf_aim at the crossings"]["limit"] == "at most 5.9 (stretch)"
+    assert nf["source"] == "extracted cells at the four process and passives crossings"
