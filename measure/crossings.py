@@ -10,6 +10,12 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
+# Put the project root on the path, because make starts this file as a script
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.reader import InputError, jobs
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/anslo_crossings.toml"
 OUT = Path("build/crossings")
@@ -240,15 +246,19 @@ def table(runs, by_figure):
 
 def main():
     by_figure = limits(load_specs(CONFIG))
+    try:
+        parallel = jobs(PARALLEL)
+    except InputError as error:
+        sys.exit(f"error: {error}")
 
     # Clear the last table so that a crash leaves none
     shutil.rmtree(OUT, ignore_errors=True)
     OUT.mkdir(parents=True)
 
-    # Run the benches two at a time
+    # Run the benches JOBS at a time, two unless it is set
     runs = plan()
     done = 0
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
         futures = [pool.submit(execute, run) for run in runs]
         for future in as_completed(futures):
             run, output = future.result()

@@ -8,7 +8,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.reader import InputError, sim_figures
+from measure.reader import InputError, jobs, sim_figures
 
 CONFIG = "signoff/anslo.toml"
 BENCH = "twotone"
@@ -30,7 +30,7 @@ class TableError(Exception):
 
 def command(corner, codes):
     return ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", "0",
-            "-j", str(CORES), "--out", str(OUT / corner),
+            "-j", str(jobs(CORES)), "--out", str(OUT / corner),
             "--at", "code=" + ",".join(str(code) for code in codes)]
 
 
@@ -77,7 +77,7 @@ def main():
     try:
         for corner, codes in SWEEPS:
             rows += run_corner(corner, codes)
-    except TableError as error:
+    except (TableError, InputError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
     text = table(rows)

@@ -8,7 +8,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.reader import InputError, sim_figures
+from measure.reader import InputError, jobs, sim_figures
 from model.fit import read_sweep
 
 CONFIG = "signoff/anslo.toml"
@@ -38,7 +38,7 @@ def figures_of(output, bench, corner):
 
 def simulate(bench, corner, extra=()):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-               "-j", str(CORES), "--out", str(OUT / bench / corner), *extra]
+               "-j", str(jobs(CORES)), "--out", str(OUT / bench / corner), *extra]
     line = " ".join(command)
     print(f"iip3_record: {line}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
@@ -212,7 +212,7 @@ def main():
         sys.exit("usage: iip3_record.py model|extracted|mixer")
     try:
         files = kinds[sys.argv[1]]()
-    except RecordError as error:
+    except (RecordError, InputError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
     for target, text in files.items():

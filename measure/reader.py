@@ -25,6 +25,16 @@ def environment_number(name):
     return finite_number(text, name)
 
 
+def jobs(default):
+    """Simulations to run at once, from JOBS when it is set."""
+    text = os.environ.get("JOBS")
+    if text is None or not text.strip():
+        return default
+    if not text.strip().isdigit() or int(text) < 1:
+        raise InputError(f"JOBS: '{text}' is not a whole number of at least 1")
+    return int(text)
+
+
 def finite_number(text, where):
     try:
         value = float(text)

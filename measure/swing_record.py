@@ -8,7 +8,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.reader import InputError, run, sim_figures
+from measure.reader import InputError, jobs, run, sim_figures
 from measure.swing import DEVICES, RATING_V, STRESS_DBM
 
 CONFIG = "signoff/anslo.toml"
@@ -65,7 +65,7 @@ def record(output):
 
 
 def main():
-    command = ["signoff", "sim", CONFIG, "swing", "-j", str(CORES), "--out", str(OUT)]
+    command = ["signoff", "sim", CONFIG, "swing", "-j", str(jobs(CORES)), "--out", str(OUT)]
     print(f"swing_record: {' '.join(command)}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     print(result.stdout + result.stderr, end="", flush=True)

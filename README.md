@@ -347,6 +347,9 @@ command that made it:
 | `make iip3-model`, `make two-tone-extracted`, `make iip3-codes` | IIP3 of the model and of the transistors against code |
 | `make crossings` | build/crossings/table.txt, every bench at the crossings |
 
+Set `JOBS` on the make line to choose how many simulations a record runs at
+once, for example `make iip3-codes JOBS=8`.
+
 ## Schematic symbols
 
 You place the macro in an xschem schematic with two symbols, one for each
@@ -371,7 +374,8 @@ Beside tt, the five corners pair slow transistors with low supply and high
 resistors and capacitors, and fast ones with the opposite. `make crossings`
 runs ac, noise and stab at well codes 0, 8 and 15, and well, sleep and wake,
 once at each crossing that the corners leave out. It runs two `signoff sim` at
-a time, stays out of CI, and takes about ten minutes.
+a time, or as many as `JOBS` gives (`make crossings JOBS=6`), and stays out
+of CI.
 
 | Crossing | Transistors | Supply | Temperature | Resistors and capacitors |
 | --- | --- | --- | --- | --- |
