@@ -432,6 +432,41 @@ the high-input mode and the macro settle arrive with them.
      - Severity
      - Fix
      - Covered by
+   * - F1
+     - At ff with a 10.6 to 11.5 dB gain step and -10 dBm available, the
+       mixer gates peak at 2.04 V at tt and 2.20 V at ff_hot against vss,
+       and at ff_hot 1.995 V already at -30 dBm, because the outputs sit
+       at vdd in DC.
+     - Serious
+     - Not built in this change. The high-input mode brings it: every
+       ANSLO device and each mixer switch is judged across each pair of
+       its terminals, with the switches' channel at the bias that the
+       mixer bench states, and the datasheet gives the output's peak at
+       the largest input in each mode.
+     - The swing bench in both modes at every corner, with a row on the
+       largest terminal-pair voltage, which arrive with the mode.
+   * - F2
+     - A split cascode, its steering device 2.2 times M2's width, raises
+       NF at ss_hot and code 0 from 5.84 to 6.06 dB with the cells
+       extracted, and leaves S11 at -8.70 dB at ff_hot and code 15 in the
+       mode.
+     - Serious
+     - Not built in this change. The high-input mode brings it, as a
+       switched resistor across the tank chosen by its cost to the normal
+       mode, with every normal-mode row kept within 0.05 dB with the
+       mode's devices drawn and off.
+     - The nf and s11 rows in both modes on the cells extracted with
+       their resistance, which arrive with the mode.
+   * - F3
+     - With lg high at ff_hot and code 15 the steering devices carry at
+       least 2.53 mA of the 4.78 mA into the core's vdd, which is only a
+       metal 1 label on the n-well ring.
+     - Serious
+     - Not built in this change. The high-input mode brings the mode's
+       paths, sized like the others for the largest current with 10%
+       margin and listed in the core's current table.
+     - The current table and the rows on the cells extracted with their
+       resistance in both modes, which arrive with the mode.
    * - F4
      - A clean clone ran .ci/run green in 41 min 41 s. The model bench took
        28 minutes at ff_cold, because each of its 656 DC points fell back
