@@ -80,8 +80,10 @@ let xpc_mv = (abs(@m.xdut.xbias.xpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut
 echo "xpc_mv = $&xpc_mv"
 let xpt_mv = (abs(@m.xdut.xbias.xpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xpt.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
 echo "xpt_mv = $&xpt_mv"
-let xps_mv = (abs(@m.xdut.xbias.xps.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xps.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-echo "xps_mv = $&xps_mv"
+let xpinject_mv = (abs(@m.xdut.xbias.xpinject.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xpinject.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "xpinject_mv = $&xpinject_mv"
+let xncopy_mv = (abs(@m.xdut.xbias.xncopy.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xncopy.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "xncopy_mv = $&xncopy_mv"
 let xptail_mv = (abs(@m.xdut.xbias.xptail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xptail.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
 echo "xptail_mv = $&xptail_mv"
 let xpsense_mv = (abs(@m.xdut.xbias.xpsense.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xpsense.msky130_fd_pr__pfet_01v8[vdsat])) * 1000

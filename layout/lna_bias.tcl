@@ -15,6 +15,8 @@ set sizes {
     small    nfet_01v8       1   0.42 0.15
     inverter pfet_01v8       1   0.84 0.15
     pullup   pfet_01v8       1   0.42 8.0
+    inject   pfet_01v8_lvt   4  12.0  3.0
+    match    nfet_01v8_lvt   4   5.0  2.0
 }
 
 # Resistors: kit width, segments of a snake, segment length in um, end nets
@@ -37,18 +39,18 @@ set mirror_unit(A) {mirror pg vdd nb}
 set mirror_unit(B) {mirror pg vdd pg}
 set mirror_unit(Z) {mirror pg vdd top}
 set mirror_unit(C) {mirror pg vdd common}
-set mirror_unit(S) {mirror pg vdd replica}
-set mirror_unit(s) {string pg vdd replica}
+set mirror_unit(s) {string vdd vdd vdd}
 set mirror_unit(d) {mirror vdd vdd vdd}
 
 # Lay the mirror units out in four rows, the second pair mirroring the first about the centre
 # of the array, so that every device of two or more units shares its centroid with the others.
-# xpz, xptail and the odd string unit stand at mirrored places.
+# xpz and xptail stand at mirrored places. Dummies hold the places of the old string feed, so
+# that the other units keep theirs.
 set mirror_rows {
-    {d T T G T S T T T G T d}
-    {d T T G Z A B S T T T d}
+    {d T T G T d T T T G T d}
+    {d T T G Z A B d T T T d}
     {d T T T s B A C G T T d}
-    {d T G T T T S T G T T d}
+    {d T G T T T d T G T T d}
 }
 
 # Rows from the bottom of each stack
@@ -74,16 +76,24 @@ lappend left [dict create tap vss units [list \
     {diode vss vss vss} {pull mirror vss gin} {diode mirror vss mirror} {pull mirror vss gin} \
     {pull mirror vss gin} {diode vss vss vss}]]
 lappend left [dict create tap vss units [list {pair nb vss low} {diode top vss top}]]
+lappend left [dict create tap vss units [list {match hold replica hold} {match hold copy push}]]
+lappend left [dict create tap vdd units [list {inject push vdd hold} {inject push vdd push}]]
+lappend left [dict create tap vdd units [list {pullup enb vdd kick}]]
+lappend left [dict create tap vdd units [list {inverter en vdd push}]]
 
 set right {}
 foreach device {
     {copy gtail vss replica} {cascode gcas gtail replica_drain} {diode sense vss sense} {switch nb vss arm}
     {switch enb vss gin} {switch enb vss gcas} {small arm vss pg} {small en vss enb}
     {small enb vss nb} {small enb vss arm} {small enb vss mirror}
+    {switch hold vss kick} {small kick vss push}
+    {small enb vss hold} {small enb vss kick}
 } {
     lappend right [dict create tap vss units [list $device]]
 }
-foreach device {{pullup enb vdd arm} {inverter en vdd enb} {inverter en vdd low} {inverter en vdd pg}} {
+foreach device {
+    {pullup enb vdd arm} {inverter en vdd enb} {inverter en vdd low} {inverter en vdd pg}
+} {
     lappend right [dict create tap vdd units [list $device]]
 }
 
@@ -92,7 +102,7 @@ foreach device {{pullup enb vdd arm} {inverter en vdd enb} {inverter en vdd low}
 set trunks {
     common 0.5  sense 0.5  mirror 0.5  half 0.5  low 0.5  top 0.5  nb 0.5  pg 0.5  gin 0.6
     gcas 0.6  gtail 0.8  replica 0.8  vdd 1.2  vss 1.2  nr 0.5  ref 0.5  replica_drain 0.6
-    arm 0.5  enb 0.5  en 0.5
+    arm 0.5  enb 0.5  en 0.5  push 0.5  hold 0.5  copy 0.5  kick 0.5
 }
 
 set ports {gin gcas gtail replica replica_drain en vdd vss}
@@ -108,6 +118,7 @@ set row_gap 1.20
 set well_gap 1.80
 set trunk_gap 0.40
 set channel_gap 2.6
+set segment_space 0.49
 set nwell_over 0.18
 
 source [file join [file dirname [info script]] procs.tcl]
@@ -118,6 +129,24 @@ file delete -force build/layout/lna_bias build/layout/lna_bias.gds
 file mkdir build/layout/lna_bias
 cd build/layout/lna_bias
 load lna_bias
+
+# Read one layer's rectangles from a saved cell, in um about its origin
+proc rects {cell layer} {
+    set file [open $cell.mag]
+    set current ""
+    set result {}
+    while {[gets $file line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den] && ($num != 1 || $den != 2)} {
+            fail "$cell.mag has magscale $num $den"
+        }
+        if {[regexp {^<< (\S+) >>} $line -> current]} continue
+        if {$current eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            lappend result [lmap value [list $a $b $c $d] {expr {$value * 0.005}}]
+        }
+    }
+    close $file
+    return $result
+}
 
 proc size_of {device} {
     foreach {name model fingers width length} $::sizes {
@@ -248,7 +277,44 @@ proc plan_resistor {name kind segments segment ends} {
         buses {} units {} infos {} centres {} pfet 0]
 }
 
+# Plan the copy of the well string, fifteen separate segments joined in metal 1 between dummies
+# Each segment keeps its own end contacts, like the well string's, so the copy has the same share
+# of contact resistance.
+proc plan_chain {name segment count} {
+    global ring_gap resistor_gap tap_width segment_space
+    lassign [device lna_bias_segment res_high_po_1p41 [dict create l $segment guard 0]] cell x1 y1 x2 y2
+    load lna_bias
+    set pitch [grid [expr {$x2 - $x1 + $segment_space}]]
+    set contacts [lsort -real -index 1 [rects lna_bias_segment xpolycontact]]
+    lassign [lindex $contacts end] cx1 cy1 cx2 cy2
+    set end_y [grid [expr {($cy1 + $cy2) / 2}]]
+    set places [expr {$count + 2}]
+    set first [expr {-($places - 1) / 2.0 * $pitch}]
+
+    # Place the segments and join them at alternate ends, the first one's foot left free
+    load lna_bias_$name
+    for {set index 0} {$index < $places} {incr index} {
+        place [list $cell] [expr {$first + $index * $pitch}] 0
+    }
+    for {set number 1} {$number < $count} {incr number} {
+        set y [expr {$number % 2 ? $end_y : -$end_y}]
+        set x [expr {$first + $number * $pitch}]
+        rect m1 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + $pitch + 0.3}] [expr {$y + 0.2}]
+    }
+    save
+    load lna_bias
+    set last [expr {$first + $count * $pitch}]
+    set half [expr {-$first + $x2 + $resistor_gap + $tap_width / 2}]
+    set ring [grid [expr {$y2 + $resistor_gap + $tap_width / 2}]]
+    return [dict create tap vss resistor lna_bias_$name width 1.41 segments 1 ends {vss copy} \
+        pins [list [list [expr {$first + $pitch}] -$end_y] [list $last $end_y]] \
+        dummies [list [expr {$first}] [expr {-$first}]] dummy_half [expr {$x2 - 0.1}] end_y $end_y \
+        taps [list -$half $half] ring $ring outer [expr {$ring + $tap_width / 2}] tracks {} track_y {} \
+        track_height 0 buses {} units {} infos {} centres {} pfet 0]
+}
+
 set left_rows [lmap spec $left {plan_row $spec}]
+lappend left_rows [plan_chain xcopy 2.7 15]
 set right_rows [lmap spec $right {plan_row $spec}]
 foreach {name kind segments segment a b} $resistors {
     lappend right_rows [plan_resistor $name $kind $segments $segment [list $a $b]]
@@ -410,6 +476,17 @@ foreach row $rows {
     # Place a resistor and lead its ends out
     if {[dict get $row resistor] ne ""} {
         place [list [dict get $row resistor]] $x0 $y0
+
+        # Tie both ends of each dummy to the ring in li
+        if {[dict exists $row dummies]} {
+            set half [dict get $row dummy_half]
+            set ring_y [dict get $row ring]
+            foreach dx [dict get $row dummies] {
+                set x [expr {$x0 + $dx}]
+                rect li [expr {$x - $half}] [expr {$y0 + [dict get $row end_y]}] [expr {$x + $half}] [expr {$y0 + $ring_y}]
+                rect li [expr {$x - $half}] [expr {$y0 - $ring_y}] [expr {$x + $half}] [expr {$y0 - [dict get $row end_y]}]
+            }
+        }
         foreach pin [dict get $row pins] net [dict get $row ends] {
             lassign $pin px py
             if {[dict get $row segments] > 1} {
@@ -418,8 +495,13 @@ foreach row $rows {
             }
             rect m1 [expr {$x0 + $px - 0.15}] [expr {$y0 + $py - 0.95}] [expr {$x0 + $px + 0.15}] [expr {$y0 + $py + 0.95}]
             via_array [expr {$x0 + $px}] [expr {$y0 + $py}] 0.26 0.32 {via1}
-            rect m2 [expr {$x0 + [lindex [dict get $row taps] 0]}] [expr {$y0 + $py - 0.16}] \
-                [expr {$x0 + $px + 0.13}] [expr {$y0 + $py + 0.16}]
+            if {[dict get $row side] eq "left"} {
+                rect m2 [expr {$x0 + $px - 0.13}] [expr {$y0 + $py - 0.16}] \
+                    [expr {$x0 + [lindex [dict get $row taps] end]}] [expr {$y0 + $py + 0.16}]
+            } else {
+                rect m2 [expr {$x0 + [lindex [dict get $row taps] 0]}] [expr {$y0 + $py - 0.16}] \
+                    [expr {$x0 + $px + 0.13}] [expr {$y0 + $py + 0.16}]
+            }
             lead $row $net [expr {$y0 + $py}] 0.32
         }
         continue

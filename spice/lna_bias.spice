@@ -83,9 +83,51 @@ xntr replica gtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.
 xmrc gtail gcas replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=2 ad=0.96 as=1.91 pd=7.18 ps=14.36
 
 * String current into the replica node
-* 3.5 units, seven fingers, match the well string's 30 uA at typical, so the tail copy keeps
-* the core's current
-xps replica pg vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=1.5 nf=7 ad=13.92 as=13.92 pd=98.32 ps=98.32
+* The well string draws V(replica) / R from the replica node, which a current set by the bias can
+* match at one corner only. A copy of the string hangs under xncopy, whose gate is joined to the
+* diode xnhold on the replica node, and the mirror forces one current through both, so the copy's
+* top sits at the replica voltage and xpinject returns the copy's current, the string's own.
+* Around the loop the copy's 13 kohm degenerates xncopy, so its gain stays near 0.1.
+* Two units each at 1.5 um match the mirror to about 0.5%, with 0.2 V of drain margin at 1.62 V
+xpinject hold push vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xppush push push vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+
+* A 1 um long pair near weak inversion offsets the copy by about 2 mV at one sigma
+xnhold hold hold replica vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xncopy push hold copy vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* Copy of the well string
+* Fifteen segments like the string's keep the same share of contact resistance, which has its own
+* corner and no temperature coefficient
+xcopy15 copy copy14 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+xcopy14 copy14 copy13 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+xcopy13 copy13 copy12 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+xcopy12 copy12 copy11 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+xcopy11 copy11 copy10 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+xcopy10 copy10 copy9 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+xcopy9 copy9 copy8 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+xcopy8 copy8 copy7 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+xcopy7 copy7 copy6 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+xcopy6 copy6 copy5 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+xcopy5 copy5 copy4 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+xcopy4 copy4 copy3 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+xcopy3 copy3 copy2 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+xcopy2 copy2 copy1 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+xcopy1 copy1 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+xcopy_left vss vss vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+xcopy_right vss vss vss sky130_fd_pr__res_high_po w=1.41 l=2.7
+
+* Start the copy's loop
+* With no current in the loop its nodes rest, so a weak pull-up arms xkick, which opens the mirror
+* until xnhold conducts, and then draws about 1 uA
+xkickup kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkicksense kick hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick push kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Power down the copy's loop
+xoffpush push en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xoffhold hold enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoffkick kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Halve the replica node
 xrdivide replica half vss sky130_fd_pr__res_high_po w=0.35 l=100
