@@ -319,10 +319,8 @@ Limitations
 -----------
 
 The body-bias trim does not cancel the cubic, as the well code section
-says. The noise figure at tt misses the 4.5 dB stretch row. The core runs 3
-to 6% off its share of the replica current at the extreme corners, because
-the well string's current is fed into the replica node by mirror units that
-follow the bias. At the crossing of slow transistors, 1.62 V, 85 C and low
-resistors, the gcas feed and the input pair sit under 50 mV from triode.
+says. The noise figure at tt misses the 4.5 dB stretch row. At the crossing
+of slow transistors, 1.62 V, 85 C and low resistors, the gcas feed and the
+input pair sit under 50 mV from triode.
 At ff_hot the tails' columns carry 7% over the kit's via1 limit.
 signoff/pending lists each of these with its figure.

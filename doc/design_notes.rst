@@ -556,12 +556,86 @@ gcas feed in triode
    at ss_cold.
 
 String current into the replica node
-   The 3.5 mirror units that feed the well string's current into the
-   replica node follow the bias and not the string, so the tail copy runs
-   off the replica's current by the difference. With the replicas at a
-   sixth of the core the error weighs more, and the core runs 4% under its
-   share at ss_cold, 6% at ff_cold and 3% over at ss_hot (operating point,
-   schematic). This is still open.
+   The 3.5 mirror units that fed the well string's current into the
+   replica node followed the bias and not the string, whose current is the
+   replica voltage over res_high_po. The tail copy then ran off the
+   replica's current by the difference, and with the replicas at a sixth of
+   the core the core ran 6.8% under its share at ss_cold and 2.4% under at
+   ff_cold with every cell extracted. A copy of the string, fifteen
+   segments like the string's with their own end contacts, now hangs under
+   xncopy. Its gate is joined to the diode xnhold on the replica node, and
+   the PMOS mirror xppush and xpinject forces one current through both, so
+   the copy's top sits at the replica voltage and xpinject returns the
+   copy's current, the string's own, into the node. The copy's 13 kohm
+   degenerates xncopy, so the gain around this loop stays near 0.1, and a
+   weak pull-up arms xkick, which opens the mirror at wake until xnhold
+   conducts.
+
+   Standard-threshold devices left xncopy in triode at ss_cold, where the
+   mirror's diode needs 1.4 V, and the core ran 3.6% under. Low-threshold
+   devices with the mirror 1.5 um long left -0.9% at ss_cold and +0.5% at
+   ff_hot, because the diode's drain sits 0.3 V from xpinject's. At 3 um
+   the mirror's output conductance halves that.
+
+   The error is the core tails' current against the same operating point
+   with the string fed from an ideal buffer of the replica node and the
+   copy's mirror removed, so that no string current reaches the node
+   (``python3 measure/string_share.py`` on the folders of ``signoff sim
+   signoff/anslo.toml ac --corner CORNER --samples 0 -j 2 --at code=8``,
+   with ``--schematic`` for the schematic columns). The units' columns come
+   from the circuit before the change, run the same way with xps removed in
+   place of the mirror. The error is the same at codes 0 and 15.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Units, schematic
+        - Copy, schematic
+        - Units, extracted
+        - Copy, extracted
+      * - tt
+        - -0.31%
+        - +0.05%
+        - -0.02%
+        - +0.07%
+      * - ss_cold
+        - -6.43%
+        - -0.40%
+        - -6.83%
+        - -0.40%
+      * - ss_hot
+        - +1.20%
+        - -0.04%
+        -
+        -
+      * - ff_cold
+        - -3.33%
+        - +0.16%
+        - -2.41%
+        - +0.18%
+      * - ff_hot
+        - +3.55%
+        - +0.21%
+        -
+        -
+
+   At the four process and passives crossings the error stays within
+   0.4% on the schematic (``signoff sim crossings/anslo_crossings.toml ac
+   --schematic``). Under ten fixed-seed mismatch samples at tt and ss_cold
+   (``--samples 10 --schematic``) the current into the node stays within
+   -0.72% to +0.19% of the tail copy's current, and the copy's top within
+   5.4 mV of the replica. The copy adds 30 uA and its start-up 1 uA, so the
+   supply at tt rose from 2.717 to 2.749 mA with every cell extracted (ac
+   bench, code 8). With the core back at its share, the extracted supply
+   at ss_cold rose from 1.522 to 1.645 mA, and the schematic's at ff_hot
+   fell from 4.585 to 4.484 mA. The bias grew from 16262
+   to 18681 um2. At 1.62 V, 85 C, slow transistors, low resistors and code
+   15, xpinject keeps 219 mV and xncopy 239 mV over vdsat (headroom bench,
+   schematic). The servo's phase margin at code 15 on the schematic stays
+   76.4, 79.0, 80.1, 72.1 and 70.3 degrees at tt, ss_cold, ss_hot, ff_cold
+   and ff_hot (``python3 measure/servo_loop.py`` on the ac folders at
+   code 15, loop broken at xpsense's gate), as before the change.
 
 Layout
 ------

@@ -151,8 +151,9 @@ schematic.
        replica node follow the bias, not the string, so at ss_cold the
        tail copy runs 9 uA short and the core 3.6% low.
      - Minor
-     - Still open.
-     - Listed in signoff/pending.
+     - A copy of the string, held at the replica voltage by a matched pair
+       and a mirror, returns the string's own current into the node.
+     - String share within 0.4% at every corner, in the design notes.
    * - F4
      - Code 15 sat 5.6 mV over the 0.36 V floor at ss_cold, and one of four
        mismatch seeds there put it at 0.343 V.
@@ -263,8 +264,9 @@ in these changes worked cases through them by simulation.
        up to 12% under its share of the replica current with mismatch.
      - Minor
      - A cascode copy on gcas holds the replica's drain at M1's drain
-       voltage. The share error left by the string current stays open.
-     - Listed as replica_string_current in signoff/pending.
+       voltage. The share error left by the string current is closed
+       under F3.
+     - String share within 0.4% at every corner, in the design notes.
    * - G1
      - The gate resistor estimates left out the 152 ohm poly contact at
        each finger end, which cost 0.07 dB of NF at ss_hot.

@@ -88,17 +88,20 @@ xmrc gtail gcas replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=2 
 * diode xnhold on the replica node, and the mirror forces one current through both, so the copy's
 * top sits at the replica voltage and xpinject returns the copy's current, the string's own.
 * Around the loop the copy's 13 kohm degenerates xncopy, so its gain stays near 0.1.
-* Two units each at 1.5 um match the mirror to about 0.5%, with 0.2 V of drain margin at 1.62 V
+* The mirror is low-threshold, because its diode stands on the copy and xncopy, and a standard
+* unit needs 1.4 V at ss_cold. At 3 um its output conductance keeps the 0.3 V between its two
+* drains under 0.4% of the core current, where 1.5 um left 0.9%.
 xpinject hold push vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 xppush push push vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
-* A 1 um long pair near weak inversion offsets the copy by about 2 mV at one sigma
+* The low-threshold pair keeps xncopy 0.15 V out of triode at ss_cold, and its 40 um2 each
+* offsets the copy by about 1 mV at one sigma
 xnhold hold hold replica vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xncopy push hold copy vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * Copy of the well string
 * Fifteen segments like the string's keep the same share of contact resistance, which has its own
-* corner and no temperature coefficient
+* corner and no temperature coefficient. The string's feed switch, under 2 mV, is not copied.
 xcopy15 copy copy14 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
 xcopy14 copy14 copy13 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
 xcopy13 copy13 copy12 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
