@@ -629,13 +629,19 @@ String current into the replica node
    supply at tt rose from 2.717 to 2.749 mA with every cell extracted (ac
    bench, code 8). With the core back at its share, the extracted supply
    at ss_cold rose from 1.522 to 1.645 mA, and the schematic's at ff_hot
-   fell from 4.585 to 4.484 mA. The bias grew from 16262
+   fell from 4.585 to 4.484 mA. The sleep current at ff_hot rose from
+   0.056 to 0.062 uA with every cell extracted (sleep bench), the leakage
+   of the new devices. The bias grew from 16262
    to 18681 um2. At 1.62 V, 85 C, slow transistors, low resistors and code
    15, xpinject keeps 219 mV and xncopy 239 mV over vdsat (headroom bench,
    schematic). The servo's phase margin at code 15 on the schematic stays
    76.4, 79.0, 80.1, 72.1 and 70.3 degrees at tt, ss_cold, ss_hot, ff_cold
    and ff_hot (``python3 measure/servo_loop.py`` on the ac folders at
-   code 15, loop broken at xpsense's gate), as before the change.
+   code 15, loop broken at xpsense's gate), as before the change. At that
+   crossing NF at code 0 fell from 6.003 to 5.919 dB with every cell
+   extracted (``signoff sim crossings/anslo_crossings.toml noise --corner
+   ss_rc_low_hot --samples 0 -j 2``), and at ss_hot it reads 5.883 dB at
+   code 15, as in the sign-off run.
 
 Layout
 ------
