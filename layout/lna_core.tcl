@@ -31,17 +31,19 @@ set cascode_dummy {cascode vss vss vss}
 # A join on the clamp side is the riser from that gate's clamp, carried through the row.
 # A row may set its own bus_gap between bus levels and track_most, its tallest track. The tails
 # take wider bus gaps and thinner tracks, since noise is most sensitive to their gate capacitance.
-# The tails' columns carry two fingers of tail current each, so each lands on its track through a
-# pad, given as its height and its reach past the track's outer edge, that holds two via1 cuts.
+# The tails are units of one finger, so that each of their columns carries one finger of tail
+# current, which two via1 cuts hold at the largest corner. Each lands on its track through a pad,
+# given as its height and its reach past the track's outer edge, that holds two via1 cuts.
 # The pair's columns take such pads too, which halves the via resistance in series with the inputs.
-# Past their outer units their input tracks carry a whole link's current, so they widen outward
-# by widen um there. The cascodes' output tracks carry a whole side's current.
+# A link may feed most of a side's current into the tails' input track, so that track widens
+# outward by widen um over the whole row. The cascodes' output tracks carry a whole side's current
+# past their outer units, so they widen outward by grow um over theirs.
 set rows [list \
     clamps [dict create tap vss \
         units [list {clamp clamp vss gtp} {clamp clamp vss well} {clamp clamp vss gtn}] \
         tracks {{gtp well gtn}} buses {clamp {0 0 left}} out {}] \
     tails [dict create tap vss \
-        units [list $tail_dummy $Mf1 $Mf2 $Mf2 $Mf1 $tail_dummy] \
+        units [list $tail_dummy $Mf1 $Mf2 $Mf2 $Mf1 $Mf1 $Mf2 $Mf2 $Mf1 $Mf1 $Mf2 $Mf2 $Mf1 $tail_dummy] \
         tracks {inp vss inn} buses {gtp {0 1 clamp} gtn {1 0 right}} bus_gap 0.70 track_most 0.36 \
         pad {0.64 0.06} widen 0.26 out {}] \
     pair [dict create tap well \
@@ -52,6 +54,7 @@ set rows [list \
     cascodes [dict create tap vss \
         units [list $cascode_dummy $M2 $M4 $M4 $M2 $cascode_dummy] \
         tracks {outp d1p d1n outn} buses {gcasp {0 1 left} gcasn {1 0 right}} track_most 0.85 \
+        grow {outp 0.20 outn 0.20} \
         out {outp left outn right}] \
 ]
 set isolated pair
@@ -593,9 +596,10 @@ set land_width $link_width
 if {[cuts via2 $link_width $pair_height] < 3} {set land_width [contact_side via2 3]}
 
 # Link the inputs of the pair and of the tails
-# Past the tails' outer units, from a pad of their own at the edge, the input tracks widen
-# outward, over the dummies and the ring, and the links land on the widened part.
+# The tails' input tracks widen outward from each link over the whole row, and the links land
+# on the widened part.
 set widen [dict get $tails widen]
+set landings {}
 set outer_unit [lindex [dict get $tails units] end-1]
 set edge_x [expr {[lindex [dict get $tails centres] end-1] + [dict get $outer_unit half]}]
 dict for {net slots} $side_links {
@@ -614,15 +618,12 @@ dict for {net slots} $side_links {
         set top [expr {$y_pair + $pair_height / 2}]
         rect m3 [expr {$x - $link_width / 2}] $bottom [expr {$x + $link_width / 2}] $top
         lappend risers [list $x $bottom $top]
-        set start [expr {$sign * $edge_x}]
-        foreach item [dict get $pads tails] {
-            lassign $item x_pad net_pad
-            if {$net_pad eq $net && $sign * $x_pad > $sign * $start - 0.3} {set start $x_pad}
-        }
+        set start [expr {-$sign * $edge_x}]
         rect m2 [expr {min($start, $end)}] [expr {min($y_inner, $y_outer)}] \
             [expr {max($start, $end)}] [expr {max($y_inner, $y_outer)}]
         via_array $x $y_land $link_width $link_height {via2}
         via_array $x $y_pair $land_width $pair_height {via2}
+        lappend landings [list $x $net]
         report_stack "$net $slot link, tail end" $x $link_width $link_height {via2}
         report_stack "$net $slot link, pair end" $x $land_width $pair_height {via2}
         span [list tails track $level $net] [expr {$end - $sign * 0.3}]
@@ -757,10 +758,21 @@ dict for {key reach} $spans {
     }
     lappend painted [list $place $net $from $to]
     rect m2 $from [expr {$y - $height / 2}] $to [expr {$y + $height / 2}]
+
+    # Grow an outer track outward where its row asks
+    if {$kind eq "track" && [dict exists $spec grow $net]} {
+        set outward [expr {$y > $y0 ? 1 : -1}]
+        set edge [expr {$y + $outward * $height / 2}]
+        set grown [expr {$edge + $outward * [dict get $spec grow $net]}]
+        rect m2 $from [expr {min($edge, $grown)}] $to [expr {max($edge, $grown)}]
+        puts [format "layout: %s track in row %s %.2f um wide from x %.2f to %.2f" \
+            $net $row [expr {$height + [dict get $spec grow $net]}] $from $to]
+    }
 }
 
 # Widen each input track on its port's side, past the pair's units, over the other input's level
-# Only the replica's and the well dummy's columns pass under the widened part.
+# Only the replica's and the well dummy's columns pass under the widened part, which starts
+# past the other input's inner link.
 foreach net {inp inn} other {inn inp} {
     set sign [expr {[dict get $side_links $net left] eq "outer" ? -1 : 1}]
     lassign [dict get $spans [list pair track [track_of $pair $other] $other]] from to
@@ -769,6 +781,11 @@ foreach net {inp inn} other {inn inp} {
         lassign $item x pad_net
         if {$pad_net in [list $net replica replica_drain]} continue
         if {$sign * $x > $sign * $limit} {set limit $x}
+    }
+    foreach item $landings {
+        lassign $item x land_net
+        set x [expr {$x + $sign * ($land_width / 2 - 0.3)}]
+        if {$land_net eq $other && $sign * $x > $sign * $limit} {set limit $x}
     }
     set inner [expr {$limit + $sign * (0.3 + $gap)}]
     set y_own [track_y $pair $net]
