@@ -75,9 +75,10 @@ lappend left [dict create tap vss units [list \
     {pull mirror vss gin} {diode vss vss vss}]]
 lappend left [dict create tap vss units [list {pair nb vss low} {diode top vss top}]]
 
-set right {}
+# The tail copy's row takes the tails' tracks, pads and source stack
+set right [list [dict create tap vss units [list {copy gtail vss replica}] tail 1]]
 foreach device {
-    {copy gtail vss replica} {cascode gcas gtail replica_drain} {diode sense vss sense} {switch nb vss arm}
+    {cascode gcas gtail replica_drain} {diode sense vss sense} {switch nb vss arm}
     {switch enb vss gin} {switch enb vss gcas} {small arm vss pg} {small en vss enb}
     {small enb vss nb} {small enb vss arm} {small enb vss mirror}
 } {
@@ -110,6 +111,14 @@ set trunk_gap 0.40
 set channel_gap 2.6
 set nwell_over 0.18
 
+# The core's tail row, three tracks over 2 um fingers, of which the copy uses the top two, each
+# column on a pad of two via1 cuts, and the source track rising through a via2 and via3 stack
+set tail_tracks 3
+set tail_track_most 0.36
+set tail_track_gap 0.30
+set tail_pad {0.64 0.06}
+set tail_stack {0.78 0.86}
+
 source [file join [file dirname [info script]] procs.tcl]
 
 # Start from an empty folder, since Magic would load and draw over cells left by an earlier run
@@ -133,6 +142,15 @@ proc unit_cell {device} {
     global drawn
     if {[dict exists $drawn $device]} {return [dict get $drawn $device]}
     lassign [size_of $device] model nf w l
+
+    # Draw the tail copy as the core draws a tail unit, both columns in full metal 1
+    if {$device eq "copy"} {
+        set info [draw_unit lna_bias_copy $model $nf $w $l 1 1]
+        load lna_bias
+        set info [dict merge $info [dict create pad [dict get $info bar] pfet 0]]
+        dict set drawn $device $info
+        return $info
+    }
     set cell lna_bias_$device
     set params [dict create w $w l $l nf $nf guard 0 topc 1 botc 1 min_allc 0]
     lassign [device $cell $model $params] name x1 y1 x2 y2
@@ -224,6 +242,16 @@ proc plan_row {spec} {
         lappend track_y [grid [expr {(($count - 1) / 2.0 - $level) * $pitch}]]
     }
     set buses [list [lindex $gates 0] [lindex $gates end]]
+
+    # Space the copy's tracks as the core spaces the tails'
+    if {[dict exists $spec tail]} {
+        global tail_tracks tail_track_most tail_track_gap
+        set height [expr {min($tail_track_most, ($reach - ($tail_tracks - 1) * $tail_track_gap) / $tail_tracks)}]
+        set height [grid $height]
+        set pitch [expr {($reach - $height) / ($tail_tracks - 1)}]
+        set tracks [list [lindex $tracks 0] $tap]
+        set track_y [list [grid $pitch] 0.0]
+    }
     return [dict merge $spec [dict create infos $infos centres $centres taps $taps ring $ring \
         outer [expr {$ring + $tap_width / 2}] tracks $tracks track_y $track_y track_height $height \
         buses $buses pad $pad pfet $pfet]]
@@ -400,6 +428,66 @@ proc ring {row} {
     lead $row [dict get $row tap] $y_lead 0.41 ring
 }
 
+# Land a column of the tail copy on its track through a pad like a tail column's
+# A pad on the top track reaches past the track's top edge and grows down, one on the source
+# track is centred on it.
+proc tail_pad {row x net} {
+    global tail_pad
+    lassign $tail_pad height reach
+    set level [lsearch [dict get $row tracks] $net]
+    set y [expr {[dict get $row y0] + [lindex [dict get $row track_y] $level]}]
+    if {$level == 0} {
+        set top [expr {$y + [dict get $row track_height] / 2 + $reach}]
+        set bottom [expr {$top - $height}]
+    } else {
+        set bottom [expr {$y - $height / 2}]
+        set top [expr {$y + $height / 2}]
+    }
+    rect via1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
+    puts [format "layout: tail copy %s column pad 0.26 x %.2f um, %d via1" $net $height \
+        [cuts via1 0.26 $height]]
+}
+
+# Take the copy's source track up over the left tap, as the tails' track rises at their taps, and
+# lead it in metal 4 of the stack's height to the vss trunk
+# The stack sits low on the track, so that its metal 4 keeps clear of the drain's lead above.
+proc source_stack {row y} {
+    global tail_stack tail_pad reach leads trunk_x trunk_width
+    lassign $tail_stack width height
+    set net [dict get $row tap]
+    set x [expr {[dict get $row x0] + [lindex [dict get $row taps] 0]}]
+    set drain_bottom [expr {[dict get $row y0] + [lindex [dict get $row track_y] 0] \
+        - [dict get $row track_height] / 2}]
+    set top [expr {min($y + $height / 2, $drain_bottom - 0.35)}]
+    set middle [expr {$top - $height / 2}]
+    via_array $x $middle $width $height {via2 via3}
+
+    # Fill between the stack and the source column's pad, which would leave a notch in m2
+    set info [lindex [dict get $row infos] 0]
+    set column [expr {[dict get $row x0] + [lindex [dict get $row centres] 0] - [dict get $info pitch] / 2}]
+    set pad [lindex $tail_pad 0]
+    rect m2 $x [expr {$y - $pad / 2}] [expr {$column + 0.13}] [expr {$y + $pad / 2}]
+    set trunk [dict get $trunk_x $net]
+    set half [expr {[dict get $trunk_width $net] / 2}]
+    rect m4 [expr {$trunk - $half}] [expr {$middle - $height / 2}] $x [expr {$middle + $height / 2}]
+    via_array $trunk $middle [expr {2 * $half - 0.1}] $height {via3}
+    puts [format "layout: tail copy source stack %.2f x %.2f um, %d via2, %d via3, %d via3 at the trunk" \
+        $width $height [cuts via2 $width $height] [cuts via3 $width $height] \
+        [cuts via3 [expr {2 * $half - 0.1}] $height]]
+    set bottom [expr {$middle - $height / 2}]
+    set top [expr {$middle + $height / 2}]
+    foreach other $leads {
+        lassign $other other_net other_layer other_bottom other_top
+        if {$other_net ne $net && $other_layer eq "m4" && $bottom < $other_top + 0.3 - 1e-6
+                && $other_bottom < $top + 0.3 - 1e-6} {
+            fail "copy source lead meets the lead of $other_net"
+        }
+    }
+    lappend leads [list $net m4 $bottom $top [expr {$trunk - $half}] $x]
+    lassign [dict get $reach $net] low high
+    dict set reach $net [list [expr {min($low, $bottom - 0.06)}] [expr {max($high, $top + 0.06)}]]
+}
+
 foreach row $rows {
     if {![dict exists $row resistor]} {dict set row resistor ""}
     set x0 [dict get $row x0]
@@ -447,6 +535,10 @@ foreach row $rows {
             lassign $column cx net number
             set edge_left [expr {$number == 0}]
             set edge_right [expr {$number == [dict get $info nf]}]
+            if {[dict exists $row tail]} {
+                tail_pad $row $cx $net
+                continue
+            }
             if {$net eq $tap && ($edge_left || $edge_right)} {
                 set from [expr {$edge_left ? $tap_left : $cx}]
                 set to [expr {$edge_left ? $cx : $tap_right}]
@@ -473,7 +565,11 @@ foreach row $rows {
         set y [expr {$y0 + $offset}]
         set height [dict get $row track_height]
         rect m2 $left_end [expr {$y - $height / 2}] $right_end [expr {$y + $height / 2}]
-        lead $row $net $y $height
+        if {[dict exists $row tail] && $net eq $tap} {
+            source_stack $row $y
+        } else {
+            lead $row $net $y $height
+        }
     }
     lassign [dict get $row buses] top_net bottom_net
     foreach side {1 -1} net [list $top_net $bottom_net] {

@@ -95,39 +95,6 @@ proc size_of {device} {
     fail "no size for $device"
 }
 
-# Draw one unit cell with the kit's generator
-proc draw_unit {cell model nf w l full_even full_odd} {
-    global pad_half contact column_end
-    load $cell
-    set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
-        [dict create w $w l $l nf $nf guard 0]]
-    # Contact every finger at both ends. Under 0.26 um the generator alternates the ends,
-    # so ask for both and join the pads of each end into one bar.
-    dict set params min_allc 0
-    # Leave the other columns in li, with metal 1 only where each meets its own track
-    dict set params viadrn [expr {$full_even ? 100 : 0}]
-    dict set params viasrc [expr {$full_odd ? 100 : 0}]
-    sky130::sky130_fd_pr__${model}_draw $params
-    select top cell
-    lassign [sky130::getbox] x1 y1 x2 y2
-    set top [grid $y2]
-    set pitch [grid [expr {($x2 - $x1 - $column_end) / $nf}]]
-    set first [expr {-($nf - 1) / 2.0 * $pitch}]
-    set last [expr {-$first}]
-    foreach side {1 -1} {
-        set middle [expr {$side * ($top - $pad_half)}]
-        rect poly [expr {$first - $pad_half}] [expr {$middle - $pad_half}] \
-            [expr {$last + $pad_half}] [expr {$middle + $pad_half}]
-        rect li [expr {$first - $pad_half}] [expr {$middle - $contact / 2}] \
-            [expr {$last + $pad_half}] [expr {$middle + $contact / 2}]
-        rect m1 [expr {$first - 0.145}] [expr {$middle - 0.115}] \
-            [expr {$last + 0.145}] [expr {$middle + 0.115}]
-    }
-    save
-    return [dict create cell $cell nf $nf w $w l $l half [grid [expr {($x2 - $x1) / 2}]] \
-        top $top pitch $pitch]
-}
-
 # Start from an empty folder, since Magic would load and draw over cells left by an earlier run
 puts "layout: drawing lna_core"
 file delete -force build/layout/lna_core build/layout/lna_core.gds

@@ -29,6 +29,49 @@ proc device {cell model params} {
     return [list $cell {*}[lmap value $bounds {grid $value}]]
 }
 
+# Draw a unit cell of transistor fingers with the kit's generator
+# The core's rows and the bias block's tail copy share it, so that the copy's finger, contacts and
+# metal 1 match a tail unit's. Columns marked full keep metal 1 over their whole height.
+proc draw_unit {cell model nf w l full_even full_odd} {
+    set rules $sky130::ruleset
+    set contact [dict get $rules contact_size]
+    set pad_half [expr {$contact / 2 + [dict get $rules poly_surround]}]
+    set column_end [expr {$contact + 2 * [dict get $rules diff_surround]}]
+    load $cell
+    set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+        [dict create w $w l $l nf $nf guard 0]]
+
+    # Contact every finger at both ends
+    # Under 0.26 um the generator alternates the ends, so ask for both and join the pads of each
+    # end into one bar.
+    dict set params min_allc 0
+
+    # Leave the other columns in li, with metal 1 only where each meets its own track
+    dict set params viadrn [expr {$full_even ? 100 : 0}]
+    dict set params viasrc [expr {$full_odd ? 100 : 0}]
+    sky130::sky130_fd_pr__${model}_draw $params
+    select top cell
+    lassign [sky130::getbox] x1 y1 x2 y2
+    set top [grid $y2]
+    set pitch [grid [expr {($x2 - $x1 - $column_end) / $nf}]]
+    set first [expr {-($nf - 1) / 2.0 * $pitch}]
+    set last [expr {-$first}]
+
+    # Join each end's gate pads into a bar
+    foreach side {1 -1} {
+        set middle [expr {$side * ($top - $pad_half)}]
+        rect poly [expr {$first - $pad_half}] [expr {$middle - $pad_half}] \
+            [expr {$last + $pad_half}] [expr {$middle + $pad_half}]
+        rect li [expr {$first - $pad_half}] [expr {$middle - $contact / 2}] \
+            [expr {$last + $pad_half}] [expr {$middle + $contact / 2}]
+        rect m1 [expr {$first - 0.145}] [expr {$middle - 0.115}] \
+            [expr {$last + 0.145}] [expr {$middle + 0.115}]
+    }
+    save
+    return [dict create cell $cell nf $nf w $w l $l half [grid [expr {($x2 - $x1) / 2}]] \
+        top $top pitch $pitch bar [expr {$top - $pad_half}]]
+}
+
 # Place a device cell with its origin at x y
 proc place {device x y} {
     box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
