@@ -48,7 +48,7 @@ echo "branch_ua = $&branch_ua"
 * Print VDS - VDSAT of each device in mV
 let xna_mv = (abs(@m.xdut.xbias.xna.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xna.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "xna_mv = $&xna_mv"
-let xnb_mv = (abs(@m.xdut.xbias.xnb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xnb.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let xnb_mv = (abs(@m.xdut.xbias.xnba.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xnba.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "xnb_mv = $&xnb_mv"
 let xsdet_mv = (abs(@m.xdut.xbias.xsdet.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xsdet.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "xsdet_mv = $&xsdet_mv"
@@ -96,9 +96,9 @@ let xm3_mv = (abs(@m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut
 echo "xm3_mv = $&xm3_mv"
 let xmr_mv = (abs(@m.xdut.xcore.xmr.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmr.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "xmr_mv = $&xmr_mv"
-let xmf1_mv = (abs(@m.xdut.xcore.xmf1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmf1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let xmf1_mv = (abs(@m.xdut.xcore.xmf1a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmf1a.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "xmf1_mv = $&xmf1_mv"
-let xmf2_mv = (abs(@m.xdut.xcore.xmf2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmf2.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let xmf2_mv = (abs(@m.xdut.xcore.xmf2a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmf2a.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "xmf2_mv = $&xmf2_mv"
 let xm2_mv = (abs(@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 echo "xm2_mv = $&xm2_mv"

@@ -45,7 +45,7 @@ set rows [list \
     tails [dict create tap vss \
         units [list $tail_dummy $Mf1 $Mf2 $Mf2 $Mf1 $Mf1 $Mf2 $Mf2 $Mf1 $Mf1 $Mf2 $Mf2 $Mf1 $tail_dummy] \
         tracks {inp vss inn} buses {gtp {0 1 clamp} gtn {1 0 right}} bus_gap 0.70 track_most 0.36 \
-        pad {0.64 0.06} widen 0.26 out {}] \
+        pad {0.64 0.06} widen 0.26 unit_gap 0.28 stack_height 0.40 out {}] \
     pair [dict create tap well \
         units [list $well_dummy $M1 $M3 $M3 $M1 $M3 $M1 $M1 $M3 $replica] \
         tracks {{d1p replica_drain} inp inn {d1n replica}} \
@@ -146,11 +146,17 @@ proc plan_row {spec} {
     set centres {}
     set top 0.0
     set narrowest 1e9
+    set edge [expr {$tap_width / 2 + $tap_gap}]
+    set inner $edge
+    if {[dict exists $spec unit_gap]} {set inner [expr {[dict get $spec unit_gap] / 2}]}
+    set last [expr {[llength $units] - 1}]
+    set index 0
     foreach unit $units {
-        set x [expr {$x + $tap_width / 2 + $tap_gap + [dict get $unit half]}]
+        set x [expr {$x + ($index == 0 ? $edge : $inner) + [dict get $unit half]}]
         lappend centres $x
-        set x [expr {$x + [dict get $unit half] + $tap_gap + $tap_width / 2}]
+        set x [expr {$x + [dict get $unit half] + ($index == $last ? $edge : $inner)}]
         lappend taps $x
+        incr index
         set top [expr {max($top, [dict get $unit top])}]
         if {![dict get $unit dummy]} {set narrowest [expr {min($narrowest, [dict get $unit w])}]}
     }
@@ -306,7 +312,9 @@ foreach {row spec} $rows {
     # Draw the tap ring and the taps between units
     set left [lindex $taps 0]
     set right [lindex $taps end]
-    foreach t $taps {
+    set drawn $taps
+    if {[dict exists $spec unit_gap]} {set drawn [list $left $right]}
+    foreach t $drawn {
         foreach layer {psd li} {
             rect $layer [expr {$t - $half_tap}] [expr {$y0 - $ring - $half_tap}] \
                 [expr {$t + $half_tap}] [expr {$y0 + $ring + $half_tap}]
@@ -646,6 +654,7 @@ set y_vss [track_y $tails vss]
 set level [track_of $tails vss]
 set pitch [expr {abs([lindex [dict get $tails track_y] 1] - [lindex [dict get $tails track_y] 0])}]
 set stack_height [expr {2 * ($pitch - [dict get $tails track_height] / 2 - 0.15)}]
+if {[dict exists $tails stack_height]} {set stack_height [dict get $tails stack_height]}
 set stack_y1 [expr {$y_vss - $stack_height / 2}]
 set stack_y2 [expr {$y_vss + $stack_height / 2}]
 set stacks 0
@@ -683,11 +692,13 @@ foreach t [lrange [dict get $tails taps] 1 end-1] {
     via_array $x $y_vss $width $stack_height {via2 via3}
     report_stack "tails vss stack" $x $width $stack_height {via2 via3}
 
-    # Fill between the stack and a near source pad, which would leave a notch in m2
+    # Fill between the stack and a near source pad, at the lower of their heights, which would
+    # leave a notch in m2
     foreach item [dict get $pads tails] {
         lassign $item x_pad net y1 y2
         if {$net ne "vss" || abs($x_pad - $x) > $width / 2 + 0.13 + 0.3} continue
-        rect m2 [expr {min($x, $x_pad)}] $y1 [expr {max($x, $x_pad)}] $y2
+        rect m2 [expr {min($x, $x_pad)}] [expr {max($y1, $stack_y1)}] \
+            [expr {max($x, $x_pad)}] [expr {min($y2, $stack_y2)}]
     }
     span [list tails track $level vss] $x
     incr stacks

@@ -14,7 +14,12 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.12
 * with slow transistors and low resistors. The shorter resistor restores the current, which stays within
 * 2% of the narrower pair's at every corner, where a wider pair would drift 4 to 9% with temperature.
 xna nb nb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xnb pg nb nr vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+* xnb is four single fingers, as drawn and as xna, since the kit's model moves one device of four
+* fingers by 2% against four single ones at the process corners
+xnba pg nb nr vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnbb pg nb nr vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnbc pg nb nr vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnbd pg nb nr vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xrb nr vss vss sky130_fd_pr__res_high_po w=1.41 l=35.4
 
 * Mirror
