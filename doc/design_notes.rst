@@ -600,24 +600,51 @@ Tails' ground return
    spines were not joined, and the tails' source current ran through the li
    ring. With the core extracted with its resistance the supply current fell
    from 2.71 to 2.06 mA at tt. The tails' source track now rises through
-   four via2 and via3 stacks (4 + 4 and 8 + 8 cuts) at the taps between
-   units onto a metal 4 strap, 4.70 um wide over the tails, which joins the
-   spines and carries the vss port. The rings carry 3 uA of core current.
+   via2 and via3 stacks between the units onto a metal 4 strap, 4.70 um
+   wide over the tails, which joins the spines and carries the vss port.
+   The rings carry 3 uA of core current.
 
 Input and drain links
    Each input landed on one via2 at each end of its link, and the tails'
    0.36 um input track carried a whole side's current over the fingers.
    Each input now has two links, one past the n-well ring and one through
    the pair row beside the tails, each with 2 x 2 via2 cuts at both ends.
-   Past the tails' outer units the input tracks widen to 0.62 um. The drain
-   risers land on 3 via2 cuts at the pair and 6 at the cascodes.
+   The tails' input tracks are 0.62 um wide over the whole row. The links
+   land on 4 via2 cuts at the pair, and the drain risers on 4 via2 cuts at
+   the pair and 8 at the cascodes.
 
 Tail columns
-   Each two-finger tail column carries 0.54 mA at ff_hot. The tails' source
-   columns keep metal 1 over their whole height, and every tail column
-   lands on a 0.26 x 0.64 um pad with two via1 cuts, at 0.93 of the limit.
-   A third cut needs 0.96 um, which three tracks over 2 um fingers do not
-   leave.
+   The tails were units of three fingers, whose inner columns carried two
+   fingers, 0.66 mA at ff_hot, on two via1 cuts against 0.58 mA. A third
+   cut needs a 0.96 um pad, which three tracks over 2 um fingers do not
+   leave. The tails are now six one-finger units a side, in the order
+   ABBA ABBA ABBA between two-finger dummies, so that every column carries
+   one finger on a 0.26 x 0.64 um pad with two via1 cuts. Each unit's gate
+   is contacted at both ends.
+
+   With a tap between units the row grew from 15.1 to 24.6 um and NF at
+   ss_hot, code 15, rose from 5.876 to 5.946 dB (``signoff sim
+   signoff/anslo.toml noise --corner ss_hot --samples 0 --at code=15``,
+   with the bias block's new tail copy in both). The units now stand
+   0.28 um apart inside the row's tap ring, which brings the row to 15.8 um
+   and NF to 5.918 dB. Drain columns in li alone, a wider gap between the
+   gate buses and input tracks left at 0.36 um over the fingers each moved
+   NF by under 0.005 dB. That leaves the two more drain columns on each
+   input as the likely cause of the remaining 0.04 dB, which no run has
+   isolated. The source track rises through a
+   via2 and via3 stack in each gap between units, 0.40 um tall so that it
+   clears the drain pads, except in the two gaps that the well and gtp
+   risers cross. Stacks 0.36 um tall broke via2.5 and via3.5 in KLayout.
+
+Wider tracks against their neighbours
+   Grown outward by 0.30 um, the cascodes' output tracks came 0.06 um from
+   the cascode ring's via stack, so they grow by 0.20 um, to 0.95 um. Once
+   the tail row moved the inner links, the input track widened over the
+   other input's level met that input's link landing, so the widening now
+   starts past it. The bias block's copy stack, lower than its source pad,
+   left a notch in metal 2, which metal 2 between them now fills (m2.2 in
+   KLayout and met2.2 in Magic, ``signoff run`` of anslo_core and
+   anslo_bias).
 
 Via arrays short of metal
    Arrays sized exactly to their cuts fail via2.5 and m3.4 in the kit's
@@ -626,10 +653,16 @@ Via arrays short of metal
    0.03 to 0.05 um round each array.
 
 Current table
-   Currents at ff_hot, 1.62 mA a side, against the kit's limits at 90 C
-   (0.36 mA a cut for mcon, 0.29 mA for via1, 0.48 mA for via2 and via3,
-   2.8 mA/um for met1 and met2, 6.8 mA/um for met3 and met4). li carries
-   core current only inside each device's own columns.
+   Every path that carries core or tail copy current, sized for 2.23 mA a
+   side, the largest met at ff_hot (see Core current at ff_hot), with 10%
+   margin, against the kit's limits at 90 C (0.36 mA a cut for mcon,
+   0.29 mA for via1, 0.48 mA for via2 and via3, 2.8 mA/um for met1 and
+   met2, 6.8 mA/um for met3 and met4). A tail finger and the copy carry a
+   sixth of a side. li carries core current only inside each device's own
+   columns. The split between each input's two links, 60% through the
+   inner one, comes from a resistor model of the drawn metal 2 tracks and
+   links, and the split between the drain risers, at most 59% through one,
+   from the distances of M1's units to them.
 
    .. list-table::
       :header-rows: 1
@@ -639,116 +672,131 @@ Current table
         - Cuts or width
         - Limit (mA)
         - Ratio
-      * - Tail columns, two fingers
-        - 0.54
+      * - Tail columns, one finger
+        - 0.37
         - 2 via1
         - 0.58
-        - 0.93
+        - 0.64
       * - Tail source columns, metal 1 contact
-        - 0.54
+        - 0.37
         - 5 mcon
         - 1.80
-        - 0.30
-      * - Tail edge columns, one finger
-        - 0.27
-        - 2 via1
-        - 0.58
-        - 0.47
-      * - Tail source track, met2
-        - 0.86
+        - 0.21
+      * - Tail source track between stacks, met2
+        - 0.59
         - 0.36 um
         - 1.01
-        - 0.85
-      * - vss stacks, outer pair
-        - 0.98
-        - 8 via2, 8 via3
-        - 3.84
-        - 0.26
-      * - vss stacks, inner pair
-        - 0.71
+        - 0.58
+      * - vss stacks, most loaded
+        - 1.15
         - 4 via2, 4 via3
         - 1.92
-        - 0.37
+        - 0.60
       * - Metal 4 strap over the tails
-        - 3.24
+        - 4.46
         - 4.70 um
         - 32.0
-        - 0.10
+        - 0.14
       * - Tail input tracks over the fingers, met2
-        - 0.73
-        - 0.36 um
-        - 1.01
-        - 0.72
-      * - Tail input tracks past the outer units, met2
-        - 1.01
+        - 0.96
         - 0.62 um
         - 1.74
-        - 0.58
+        - 0.55
+      * - Tail input tracks past the outer units, met2
+        - 1.33
+        - 0.62 um
+        - 1.74
+        - 0.76
       * - Inner input links, via2 at each end
-        - 1.01
+        - 1.33
         - 4 via2
         - 1.92
-        - 0.53
+        - 0.69
       * - Inner input links, met3
-        - 1.01
+        - 1.33
         - 0.74 um
         - 5.03
-        - 0.20
+        - 0.26
       * - Outer input links, via2 at each end
-        - 0.62
+        - 0.93
         - 4 via2
         - 1.92
-        - 0.32
-      * - Pair input and drain tracks, met2
-        - 0.81
+        - 0.48
+      * - Pair input tracks, met2
+        - 1.33
         - 0.57 um
         - 1.60
-        - 0.51
-      * - M1 source and drain columns, two fingers
-        - 0.20
-        - 1 via1, 1 mcon
-        - 0.29, 0.36
-        - 0.70, 0.56
+        - 0.83
+      * - Pair drain tracks, met2
+        - 1.11
+        - 0.57 um
+        - 1.60
+        - 0.69
+      * - M1 columns, two fingers
+        - 0.22
+        - 2 via1, 1 mcon
+        - 0.58, 0.36
+        - 0.38, 0.62
       * - Drain risers, pair end
-        - 0.84
-        - 3 via2
-        - 1.44
-        - 0.58
+        - 1.31
+        - 4 via2
+        - 1.92
+        - 0.68
       * - Drain risers, cascode end
-        - 0.84
-        - 6 via2
-        - 2.88
-        - 0.29
+        - 1.31
+        - 8 via2
+        - 3.84
+        - 0.34
       * - Drain risers, met3
-        - 0.84
+        - 1.31
         - 0.40 um
         - 2.72
-        - 0.31
+        - 0.48
       * - Cascode columns, two fingers
-        - 0.41
+        - 0.45
         - 2 mcon, 2 via1
         - 0.72, 0.58
-        - 0.56, 0.70
+        - 0.62, 0.77
       * - Cascode output tracks, met2
-        - 1.62
-        - 0.85 um
-        - 2.38
-        - 0.68
+        - 2.23
+        - 0.95 um
+        - 2.66
+        - 0.84
       * - Replica columns, two fingers
-        - 0.17
-        - 1 mcon, 1 via1
-        - 0.36, 0.29
-        - 0.46, 0.57
-      * - Bias tail copy drain column
-        - 0.35
+        - 0.19
+        - 1 mcon, 2 via1
+        - 0.36, 0.58
+        - 0.52, 0.32
+      * - Bias tail copy columns, one finger
+        - 0.37
+        - 2 via1
+        - 0.58
+        - 0.64
+      * - Bias tail copy source stack
+        - 0.37
+        - 4 via2, 4 via3
+        - 1.92
+        - 0.19
+      * - Bias tail copy source lead, met4 and trunk
+        - 0.37
+        - 0.86 um, 4 via3
+        - 5.85, 1.92
+        - 0.06, 0.19
+      * - Bias tail copy drain lead, step and trunk
+        - 0.37
+        - 1 via2, 1 via3
+        - 0.48
+        - 0.78
+      * - Replica cascode xmrc, middle column
+        - 0.37
         - 3 via1
         - 0.87
-        - 0.40
-      * - Bias tail copy ring lead
-        - 0.35
-        - 4 via1, 3 via2, 3 via3
-        - 1.16
-        - 0.30
+        - 0.43
+      * - Replica cascode xmrc leads
+        - 0.37
+        - 2 via2, 2 via3
+        - 0.96
+        - 0.39
       * - Bias vdd and vss trunks, met3
         - 0.6
         - 1.2 um
@@ -758,15 +806,62 @@ Current table
    The well string carries 30 uA, and every via there has at least two cuts.
 
 Contacts move the core current
-   The wiring no longer drops more than 30 mV at ff_hot, but the extraction
-   gives each diffusion contact about 185 ohm, so each inner tail column of
-   six contacts reads 30 ohm and puts about 14 of the 18 mV on the tail
-   sources at tt. With only the core drawn, the supply current at tt read
-   2.51 mA with resistance against 2.71 mA with capacitance only. The bias
-   block's tail copy, drawn as one 2 um finger, reads about 100 ohm between
-   its source and vss, which lifts gtail by some 19 mV and the core current
-   by about 7%. With every block drawn the two nearly cancel, and the
-   supply current at tt reads 2.72 mA (ac bench).
+   The extraction gives each diffusion contact about 185 ohm, and a 2 um
+   finger's column holds six. The bias block's tail copy was one finger
+   whose source reached vss through li and its tap ring, unlike the tails'
+   columns, and it lifted gtail and the core current by about 7%, which
+   cancelled the tails' own degeneration at tt by chance. The copy is now
+   drawn by the same generator call as a tail unit (draw_unit in
+   layout/procs.tcl), with both columns in full metal 1, the tails' pads,
+   cuts and 0.36 um tracks at their pitch, and its source track rising
+   through a 0.78 x 0.86 um stack of 4 via2 and 4 via3 cuts onto a 0.86 um
+   metal 4 lead to the vss trunk. At ff_cold, code 8, the tails' source
+   terminals sit at 19.0 to 19.1 mV and the copy's at 19.3 mV, and each
+   tail finger carries 1.016 times the copy's current (operating point of
+   the ac bench's netlist). The supply current with every cell extracted and as
+   schematics, code 8 (``signoff sim signoff/anslo.toml ac --samples 0
+   --at code=8``, then with ``--schematic``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Extracted (mA)
+        - Schematic (mA)
+        - Difference
+      * - tt
+        - 2.703
+        - 2.691
+        - +0.48%
+      * - ss_cold
+        - 1.514
+        - 1.512
+        - +0.15%
+      * - ss_hot
+        - 2.530
+        - 2.525
+        - +0.20%
+      * - ff_cold
+        - 2.704
+        - 2.683
+        - +0.80%
+      * - ff_hot
+        - 4.732
+        - 4.700
+        - +0.68%
+
+Finger count in the kit's model
+   With the copy drawn as a tail unit, the supply current with every cell
+   extracted still read 5.2% under the schematic's at ss_cold and 5.4% over
+   at ff_cold (ac bench, code 8). At the same bias the kit's nfet_01v8
+   model gives one device of six 2 um fingers 3.2% more current than six
+   single fingers at the ss corner and 2.6% less at ff, and one device of
+   four 2.5 um fingers 2 um long 1.8% more and 1.5% less than four single
+   ones (a hand deck at tt, ss and ff). The extraction lists each finger as
+   a device of its own, so the schematic's tails moved against the copy,
+   and xnb against xna in the beta multiplier, by those amounts. The
+   schematics now list the tails and xnb as single fingers, as drawn. The
+   PMOS mirror units, 1.5 um long, move by under 0.3%.
 
 Gate resistance counted twice
    Magic puts each finger's gate terminal at the finger's middle, so the
@@ -832,12 +927,18 @@ Noise with resistance
    A core current 8% higher (26 tail copy units) gained only 0.055 dB.
 
 Core current at ff_hot
-   The core's wiring was sized for 1.62 mA a side at ff_hot, the current of
-   the first bias. The extracted LNA draws 4.76 mA at ff_hot (ac bench,
-   code 0), about 2 mA a side, because the mirror units grew and the bias
-   block's drawn tail copy sees more source resistance than the tails. At
-   that current the tail columns and the tails' source track run 5 to 15%
-   over the kit's limits, which stays open in signoff/pending.
+   The core's wiring was first sized for 1.62 mA a side, the current of
+   the first bias, and the extracted LNA came to draw 4.76 mA at ff_hot
+   (ac bench, code 0), about 2 mA a side, which put the tail columns and
+   the tails' source track 5 to 15% over the kit's limits. The largest
+   side current met is 2.23 mA, in the p side's coil in sample 5 of a
+   10-sample mismatch run at ff_hot, code 8 (``signoff sim
+   signoff/anslo.toml ac --corner ff_hot --samples 10``, 5.08 mA supply,
+   layout before the one-finger tails). The same run on the shipped layout
+   reads 4.42 to 5.08 mA, and 2.23 mA on the p side in sample 5. Every
+   path in the current
+   table is sized for 2.23 mA a side with 10% margin, at most 0.91 of its
+   limit.
 
 Model's DC sweep on the extracted bias and well
    signoff's start-up file sets ngbehavior=hsa, which the kit needs to read

@@ -528,8 +528,9 @@ proc contact_side {layer count} {
 }
 
 # Rise from the pair's drains to the cascode sources under each cascode unit
-# Each end lands on three via2 cuts in a line, or six where the track holds two lines.
-set riser_width [contact_side via2 3]
+# Each end lands on four via2 cuts in a line, or eight where the track holds two lines, since
+# one riser may carry 60% of a side's current.
+set riser_width [contact_side via2 4]
 foreach net {d1p d1n} {
     foreach unit [dict get $cascodes units] centre [dict get $cascodes centres] {
         if {[dict get $unit even] ne $net || [dict get $unit dummy]} continue
@@ -564,11 +565,12 @@ foreach t [dict get $pair taps] {
 }
 set outmost [expr {$link_x(outer) + $link_width / 2}]
 
-# Land the links on the pair's input tracks within their height, in one line of three cuts
-# where the track holds only one, since a taller landing would meet the next track.
+# Land the links on the pair's input tracks within their height, in one line of four cuts
+# where the track holds only one, since a taller landing would meet the next track. An inner
+# link carries up to 60% of a side's current.
 set pair_height [dict get $pair track_height]
 set land_width $link_width
-if {[cuts via2 $link_width $pair_height] < 3} {set land_width [contact_side via2 3]}
+if {[cuts via2 $link_width $pair_height] < 4} {set land_width [contact_side via2 4]}
 
 # Link the inputs of the pair and of the tails
 # The tails' input tracks widen outward from each link over the whole row, and the links land
