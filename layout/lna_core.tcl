@@ -34,6 +34,9 @@ set cascode_dummy {cascode vss vss vss}
 # The tails are units of one finger, so that each of their columns carries one finger of tail
 # current, which two via1 cuts hold at the largest corner. Each lands on its track through a pad,
 # given as its height and its reach past the track's outer edge, that holds two via1 cuts.
+# A row may set unit_gap, its units then standing that far apart with no tap between them, which
+# keeps the one-finger tail row as short as the three-finger one was. The tails' source stacks
+# are stack_height tall, low enough to pass between the drain pads.
 # The pair's columns take such pads too, which halves the via resistance in series with the inputs.
 # A link may feed most of a side's current into the tails' input track, so that track widens
 # outward by widen um over the whole row. The cascodes' output tracks carry a whole side's current
