@@ -31,19 +31,24 @@ set cascode_dummy {cascode vss vss vss}
 # A join on the clamp side is the riser from that gate's clamp, carried through the row.
 # A row may set its own bus_gap between bus levels and track_most, its tallest track. The tails
 # take wider bus gaps and thinner tracks, since noise is most sensitive to their gate capacitance.
-# The tails' columns carry two fingers of tail current each, so each lands on its track through a
-# pad, given as its height and its reach past the track's outer edge, that holds two via1 cuts.
+# The tails are units of one finger, so that each of their columns carries one finger of tail
+# current, which two via1 cuts hold at the largest corner. Each lands on its track through a pad,
+# given as its height and its reach past the track's outer edge, that holds two via1 cuts.
+# A row may set unit_gap, its units then standing that far apart with no tap between them, which
+# keeps the one-finger tail row as short as the three-finger one was. The tails' source stacks
+# are stack_height tall, low enough to pass between the drain pads.
 # The pair's columns take such pads too, which halves the via resistance in series with the inputs.
-# Past their outer units their input tracks carry a whole link's current, so they widen outward
-# by widen um there. The cascodes' output tracks carry a whole side's current.
+# A link may feed most of a side's current into the tails' input track, so that track widens
+# outward by widen um over the whole row. The cascodes' output tracks carry a whole side's current
+# past their outer units, so they widen outward by grow um over theirs.
 set rows [list \
     clamps [dict create tap vss \
         units [list {clamp clamp vss gtp} {clamp clamp vss well} {clamp clamp vss gtn}] \
         tracks {{gtp well gtn}} buses {clamp {0 0 left}} out {}] \
     tails [dict create tap vss \
-        units [list $tail_dummy $Mf1 $Mf2 $Mf2 $Mf1 $tail_dummy] \
+        units [list $tail_dummy $Mf1 $Mf2 $Mf2 $Mf1 $Mf1 $Mf2 $Mf2 $Mf1 $Mf1 $Mf2 $Mf2 $Mf1 $tail_dummy] \
         tracks {inp vss inn} buses {gtp {0 1 clamp} gtn {1 0 right}} bus_gap 0.70 track_most 0.36 \
-        pad {0.64 0.06} widen 0.26 out {}] \
+        pad {0.64 0.06} widen 0.26 unit_gap 0.28 stack_height 0.40 out {}] \
     pair [dict create tap well \
         units [list $well_dummy $M1 $M3 $M3 $M1 $M3 $M1 $M1 $M3 $replica] \
         tracks {{d1p replica_drain} inp inn {d1n replica}} \
@@ -52,6 +57,7 @@ set rows [list \
     cascodes [dict create tap vss \
         units [list $cascode_dummy $M2 $M4 $M4 $M2 $cascode_dummy] \
         tracks {outp d1p d1n outn} buses {gcasp {0 1 left} gcasn {1 0 right}} track_most 0.85 \
+        grow {outp 0.20 outn 0.20} \
         out {outp left outn right}] \
 ]
 set isolated pair
@@ -90,39 +96,6 @@ proc size_of {device} {
         if {$name eq $device} {return [list $model $fingers $width $length]}
     }
     fail "no size for $device"
-}
-
-# Draw one unit cell with the kit's generator
-proc draw_unit {cell model nf w l full_even full_odd} {
-    global pad_half contact column_end
-    load $cell
-    set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
-        [dict create w $w l $l nf $nf guard 0]]
-    # Contact every finger at both ends. Under 0.26 um the generator alternates the ends,
-    # so ask for both and join the pads of each end into one bar.
-    dict set params min_allc 0
-    # Leave the other columns in li, with metal 1 only where each meets its own track
-    dict set params viadrn [expr {$full_even ? 100 : 0}]
-    dict set params viasrc [expr {$full_odd ? 100 : 0}]
-    sky130::sky130_fd_pr__${model}_draw $params
-    select top cell
-    lassign [sky130::getbox] x1 y1 x2 y2
-    set top [grid $y2]
-    set pitch [grid [expr {($x2 - $x1 - $column_end) / $nf}]]
-    set first [expr {-($nf - 1) / 2.0 * $pitch}]
-    set last [expr {-$first}]
-    foreach side {1 -1} {
-        set middle [expr {$side * ($top - $pad_half)}]
-        rect poly [expr {$first - $pad_half}] [expr {$middle - $pad_half}] \
-            [expr {$last + $pad_half}] [expr {$middle + $pad_half}]
-        rect li [expr {$first - $pad_half}] [expr {$middle - $contact / 2}] \
-            [expr {$last + $pad_half}] [expr {$middle + $contact / 2}]
-        rect m1 [expr {$first - 0.145}] [expr {$middle - 0.115}] \
-            [expr {$last + 0.145}] [expr {$middle + 0.115}]
-    }
-    save
-    return [dict create cell $cell nf $nf w $w l $l half [grid [expr {($x2 - $x1) / 2}]] \
-        top $top pitch $pitch]
 }
 
 # Start from an empty folder, since Magic would load and draw over cells left by an earlier run
@@ -176,11 +149,17 @@ proc plan_row {spec} {
     set centres {}
     set top 0.0
     set narrowest 1e9
+    set edge [expr {$tap_width / 2 + $tap_gap}]
+    set inner $edge
+    if {[dict exists $spec unit_gap]} {set inner [expr {[dict get $spec unit_gap] / 2}]}
+    set last [expr {[llength $units] - 1}]
+    set index 0
     foreach unit $units {
-        set x [expr {$x + $tap_width / 2 + $tap_gap + [dict get $unit half]}]
+        set x [expr {$x + ($index == 0 ? $edge : $inner) + [dict get $unit half]}]
         lappend centres $x
-        set x [expr {$x + [dict get $unit half] + $tap_gap + $tap_width / 2}]
+        set x [expr {$x + [dict get $unit half] + ($index == $last ? $edge : $inner)}]
         lappend taps $x
+        incr index
         set top [expr {max($top, [dict get $unit top])}]
         if {![dict get $unit dummy]} {set narrowest [expr {min($narrowest, [dict get $unit w])}]}
     }
@@ -336,7 +315,9 @@ foreach {row spec} $rows {
     # Draw the tap ring and the taps between units
     set left [lindex $taps 0]
     set right [lindex $taps end]
-    foreach t $taps {
+    set drawn $taps
+    if {[dict exists $spec unit_gap]} {set drawn [list $left $right]}
+    foreach t $drawn {
         foreach layer {psd li} {
             rect $layer [expr {$t - $half_tap}] [expr {$y0 - $ring - $half_tap}] \
                 [expr {$t + $half_tap}] [expr {$y0 + $ring + $half_tap}]
@@ -550,8 +531,9 @@ proc contact_side {layer count} {
 }
 
 # Rise from the pair's drains to the cascode sources under each cascode unit
-# Each end lands on three via2 cuts in a line, or six where the track holds two lines.
-set riser_width [contact_side via2 3]
+# Each end lands on four via2 cuts in a line, or eight where the track holds two lines, since
+# one riser may carry 60% of a side's current.
+set riser_width [contact_side via2 4]
 foreach net {d1p d1n} {
     foreach unit [dict get $cascodes units] centre [dict get $cascodes centres] {
         if {[dict get $unit even] ne $net || [dict get $unit dummy]} continue
@@ -586,16 +568,18 @@ foreach t [dict get $pair taps] {
 }
 set outmost [expr {$link_x(outer) + $link_width / 2}]
 
-# Land the links on the pair's input tracks within their height, in one line of three cuts
-# where the track holds only one, since a taller landing would meet the next track.
+# Land the links on the pair's input tracks within their height, in one line of four cuts
+# where the track holds only one, since a taller landing would meet the next track. An inner
+# link carries up to 60% of a side's current.
 set pair_height [dict get $pair track_height]
 set land_width $link_width
-if {[cuts via2 $link_width $pair_height] < 3} {set land_width [contact_side via2 3]}
+if {[cuts via2 $link_width $pair_height] < 4} {set land_width [contact_side via2 4]}
 
 # Link the inputs of the pair and of the tails
-# Past the tails' outer units, from a pad of their own at the edge, the input tracks widen
-# outward, over the dummies and the ring, and the links land on the widened part.
+# The tails' input tracks widen outward from each link over the whole row, and the links land
+# on the widened part.
 set widen [dict get $tails widen]
+set landings {}
 set outer_unit [lindex [dict get $tails units] end-1]
 set edge_x [expr {[lindex [dict get $tails centres] end-1] + [dict get $outer_unit half]}]
 dict for {net slots} $side_links {
@@ -614,15 +598,12 @@ dict for {net slots} $side_links {
         set top [expr {$y_pair + $pair_height / 2}]
         rect m3 [expr {$x - $link_width / 2}] $bottom [expr {$x + $link_width / 2}] $top
         lappend risers [list $x $bottom $top]
-        set start [expr {$sign * $edge_x}]
-        foreach item [dict get $pads tails] {
-            lassign $item x_pad net_pad
-            if {$net_pad eq $net && $sign * $x_pad > $sign * $start - 0.3} {set start $x_pad}
-        }
+        set start [expr {-$sign * $edge_x}]
         rect m2 [expr {min($start, $end)}] [expr {min($y_inner, $y_outer)}] \
             [expr {max($start, $end)}] [expr {max($y_inner, $y_outer)}]
         via_array $x $y_land $link_width $link_height {via2}
         via_array $x $y_pair $land_width $pair_height {via2}
+        lappend landings [list $x $net]
         report_stack "$net $slot link, tail end" $x $link_width $link_height {via2}
         report_stack "$net $slot link, pair end" $x $land_width $pair_height {via2}
         span [list tails track $level $net] [expr {$end - $sign * 0.3}]
@@ -678,6 +659,7 @@ set y_vss [track_y $tails vss]
 set level [track_of $tails vss]
 set pitch [expr {abs([lindex [dict get $tails track_y] 1] - [lindex [dict get $tails track_y] 0])}]
 set stack_height [expr {2 * ($pitch - [dict get $tails track_height] / 2 - 0.15)}]
+if {[dict exists $tails stack_height]} {set stack_height [dict get $tails stack_height]}
 set stack_y1 [expr {$y_vss - $stack_height / 2}]
 set stack_y2 [expr {$y_vss + $stack_height / 2}]
 set stacks 0
@@ -715,11 +697,13 @@ foreach t [lrange [dict get $tails taps] 1 end-1] {
     via_array $x $y_vss $width $stack_height {via2 via3}
     report_stack "tails vss stack" $x $width $stack_height {via2 via3}
 
-    # Fill between the stack and a near source pad, which would leave a notch in m2
+    # Fill between the stack and a near source pad, at the lower of their heights, which would
+    # leave a notch in m2
     foreach item [dict get $pads tails] {
         lassign $item x_pad net y1 y2
         if {$net ne "vss" || abs($x_pad - $x) > $width / 2 + 0.13 + 0.3} continue
-        rect m2 [expr {min($x, $x_pad)}] $y1 [expr {max($x, $x_pad)}] $y2
+        rect m2 [expr {min($x, $x_pad)}] [expr {max($y1, $stack_y1)}] \
+            [expr {max($x, $x_pad)}] [expr {min($y2, $stack_y2)}]
     }
     span [list tails track $level vss] $x
     incr stacks
@@ -757,10 +741,21 @@ dict for {key reach} $spans {
     }
     lappend painted [list $place $net $from $to]
     rect m2 $from [expr {$y - $height / 2}] $to [expr {$y + $height / 2}]
+
+    # Grow an outer track outward where its row asks
+    if {$kind eq "track" && [dict exists $spec grow $net]} {
+        set outward [expr {$y > $y0 ? 1 : -1}]
+        set edge [expr {$y + $outward * $height / 2}]
+        set grown [expr {$edge + $outward * [dict get $spec grow $net]}]
+        rect m2 $from [expr {min($edge, $grown)}] $to [expr {max($edge, $grown)}]
+        puts [format "layout: %s track in row %s %.2f um wide from x %.2f to %.2f" \
+            $net $row [expr {$height + [dict get $spec grow $net]}] $from $to]
+    }
 }
 
 # Widen each input track on its port's side, past the pair's units, over the other input's level
-# Only the replica's and the well dummy's columns pass under the widened part.
+# Only the replica's and the well dummy's columns pass under the widened part, which starts
+# past the other input's inner link.
 foreach net {inp inn} other {inn inp} {
     set sign [expr {[dict get $side_links $net left] eq "outer" ? -1 : 1}]
     lassign [dict get $spans [list pair track [track_of $pair $other] $other]] from to
@@ -769,6 +764,11 @@ foreach net {inp inn} other {inn inp} {
         lassign $item x pad_net
         if {$pad_net in [list $net replica replica_drain]} continue
         if {$sign * $x > $sign * $limit} {set limit $x}
+    }
+    foreach item $landings {
+        lassign $item x land_net
+        set x [expr {$x + $sign * ($land_width / 2 - 0.3)}]
+        if {$land_net eq $other && $sign * $x > $sign * $limit} {set limit $x}
     }
     set inner [expr {$limit + $sign * (0.3 + $gap)}]
     set y_own [track_y $pair $net]
