@@ -124,13 +124,17 @@ def limit_text(spec):
 
 def parse(run, output, status):
     """Figures and row verdicts from the lines that signoff sim printed."""
-    figure_line = re.compile(rf"^{re.escape(run.bench)} {re.escape(run.corner)}(?: \S+=\S+)*: (.*)$")
+    figure_line = re.compile(rf"^{re.escape(run.bench)} {re.escape(run.corner)}((?: \S+=\S+)*): (.*)$")
     printed = []
     for line in output.splitlines():
         line = line.strip()
         match = figure_line.match(line)
         if match:
-            printed.append(match.group(1))
+            # Keep the run's own code only, since a row at other codes makes signoff sim run those too
+            codes = [word.split("=", 1)[1] for word in match.group(1).split() if word.startswith("code=")]
+            if [float(code) if is_number(code) else code for code in codes] == \
+                    ([] if run.code is None else [float(run.code)]):
+                printed.append(match.group(2))
             continue
         match = re.match(r"^row ([^,\s]+), ([^:]+)", line)
         if match:

@@ -98,3 +98,20 @@ def test_failed_run_is_reported(text, status):
     assert run.failure
     run.seconds = 1.0
     assert "FAILED" in crossings.table([run], SPECS)
+
+
+def test_lines_at_other_codes_are_left_out():
+    print("crossings test: a wake run that also prints code 15 for its well row")
+    run = crossings.Run("ss_cold", {"vdd": "1.98"}, "wake", None)
+    text = "\n".join([
+        "wake ss_cold vdd=1.98: well_peak_v=0.20945, settle_us=0.57462, ready_us=0.81188, "
+        "ready_margin_us=0.23726, core_ma=1.6284, p_mw=3.2243",
+        "wake ss_cold code=15 vdd=1.98: well_peak_v=0.39321, settle_us=0.5919, ready_us=0.81188, "
+        "ready_margin_us=0.21998, core_ma=1.628, p_mw=3.2235",
+        TAIL])
+    crossings.parse(run, text, 0)
+    assert run.failure is None
+    assert run.figures["settle_us"] == "0.57462"
+    coded = crossings.Run("ss_cold", {"vdd": "1.98"}, "wake", 15)
+    crossings.parse(coded, text, 0)
+    assert coded.failure is None and coded.figures["settle_us"] == "0.5919"
