@@ -320,7 +320,7 @@ Limitations
 
 The body-bias trim does not cancel the cubic, as the well code section
 says. The noise figure at tt misses the 4.5 dB stretch row. At the crossing
-of slow transistors, 1.62 V, 85 C and low resistors, the gcas feed and the
-input pair sit under 50 mV from triode.
-At ff_hot the tails' columns carry 7% over the kit's via1 limit.
-signoff/pending lists each of these with its figure.
+of slow transistors, 1.62 V, 85 C and low resistors, the gcas feed sits in
+triode and the input pair and its replica under 50 mV from it, and NF there
+reads 5.96 dB against the 5.9 dB aim. signoff/pending lists each of these
+with its figure.

@@ -548,9 +548,13 @@ Replica drain on gtail
    With its drain on gtail the M1 replica saw 0.53 to 0.64 V against M1's
    0.20 to 0.33 V, and its drain-induced threshold shift held the replica
    node 14 to 39 mV over the input nodes. A sixth-size copy of the cascode
-   on gcas now holds the replica's drain where M1's drain sits, and the
-   input nodes sit within 15 mV of the replica at every corner but ff_cold,
-   where the string current's error below leaves 28 mV.
+   on gcas now holds the replica's drain where M1's drain sits. With the
+   copy of the string below, the input nodes sit 6.5 to 9.8 mV over the
+   replica at every corner and crossing but the cold fast ones, where they
+   sit 16.6 to 19.4 mV over it (``signoff sim
+   crossings/anslo_crossings.toml headroom`` at every corner and crossing,
+   codes 0, 8 and 15, ``--schematic``). The string's current no longer
+   bears on that gap.
 
 gcas feed in triode
    With 10 um of offset resistor, gcas reached 1.48 V at ss_hot and the

@@ -485,3 +485,21 @@ the high-input mode and the macro settle arrive with them.
      - .ci/run on a clean clone with an empty HOME, green in 18 min 18 s,
        which prints each configuration's time, and the bench time table
        in the design notes.
+   * - F5
+     - At slow transistors, 1.62 V, 85 C and low resistors and capacitors,
+       NF read 6.003 dB at code 0 with every cell extracted and 5.83 dB
+       with lna_bias as its schematic, because the bias block's tail copy,
+       one 2 um finger, reached vss through about 100 ohm that the tails'
+       units do not see, and lifted the core current by about 7%.
+     - Serious
+     - The tails are six one-finger units a side, and the copy is drawn by
+       the same generator call as a tail unit, with the tails' pads, cuts,
+       tracks and source stack. The schematics list the tails and xnb as
+       single fingers, as drawn, since the kit's model moves a multi-finger
+       device by 2 to 3% against single fingers at the process corners.
+       The supply current with every cell extracted lies within 0.8% of the
+       schematic's at the five corners, and NF at that crossing reads at
+       most 5.958 dB.
+     - Rows nf, s11 and gain at codes 0, 8 and 15 in
+       signoff/anslo_crossings.toml, with every drawn cell extracted, and
+       the supply current table in the design notes.

@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 # Put the project root on the path, because make starts this file as a script
@@ -28,10 +29,9 @@ class TableError(Exception):
     """A run of the sweep that failed or printed no figure."""
 
 
-def command(corner, codes):
+def command(corner, code):
     return ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", "0",
-            "-j", str(jobs(CORES)), "--out", str(OUT / corner),
-            "--at", "code=" + ",".join(str(code) for code in codes)]
+            "-j", "1", "--out", str(OUT / corner / f"code_{code}"), "--at", f"code={code}"]
 
 
 def parse_figures(output, corner, codes):
@@ -52,16 +52,16 @@ def parse_figures(output, corner, codes):
     return rows
 
 
-def run_corner(corner, codes):
-    line = " ".join(command(corner, codes))
+def run_code(corner, code):
+    line = " ".join(command(corner, code))
     print(f"iip3_codes: {line}", flush=True)
-    result = subprocess.run(command(corner, codes), capture_output=True, text=True)
+    result = subprocess.run(command(corner, code), capture_output=True, text=True)
     OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / f"{corner}.log").write_text(result.stdout + result.stderr)
+    (OUT / f"{corner}_code_{code}.log").write_text(result.stdout + result.stderr)
     print(result.stdout + result.stderr, end="", flush=True)
     if result.returncode != 0:
         raise TableError(f"{line} exited with status {result.returncode}")
-    return parse_figures(result.stdout, corner, codes)
+    return parse_figures(result.stdout, corner, [code])
 
 
 def table(rows):
@@ -73,10 +73,13 @@ def table(rows):
 
 
 def main():
+    # Run each code on its own, JOBS at a time, two unless it is set
+    runs = [(corner, code) for corner, codes in SWEEPS for code in codes]
     rows = []
     try:
-        for corner, codes in SWEEPS:
-            rows += run_corner(corner, codes)
+        with ThreadPoolExecutor(max_workers=jobs(CORES)) as pool:
+            for found in pool.map(lambda run: run_code(*run), runs):
+                rows += found
     except (TableError, InputError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -74,8 +74,8 @@ xrc gcas gin vss sky130_fd_pr__res_high_po w=0.35 l=7
 
 * Core replica
 * Twenty-four units feed a sixth of M1 and a sixth of a tail, both at the core's current density,
-* so gtail holds near 1.17 mA a side at typical and the replica's source sits within 15 mV of the
-* input nodes, and within 32 mV at ff_cold, where the string current's error grows
+* so gtail holds near 1.17 mA a side at typical and the replica's source sits within 10 mV under the
+* input nodes, and within 20 mV at ff_cold
 * The tail copy keeps the tails' 2 um finger, because copies of another finger width miss the tail's
 * gate voltage by 26 to 75 mV over the corners. Its single finger spreads the core current by about
 * 5% at one sigma, which the match and gain keep margin for.

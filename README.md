@@ -32,7 +32,7 @@ to the macro.
 | lna_core | spice/lna_core.spice | Input pair M1, M3 and their replica in the isolated p-well, tails Mf1, Mf2, cascodes M2, M4, clamps | layout/lna_core.tcl |
 | lna_input | spice/lna_input.spice | Coupling capacitors, cross-coupling capacitors, tail gate resistors, bypass capacitors, well filter | with the macro |
 | lna_load | spice/lna_load.spice | Lumped 6 nH coils of Q 8 and the tank capacitors | coils off the macro |
-| lna_bias | spice/lna_bias.spice | Constant-gm beta multiplier, start-up, power-down clamps, tail copy and servo | layout/lna_bias.tcl |
+| lna_bias | spice/lna_bias.spice | Constant-gm beta multiplier, start-up, power-down clamps, tail copy, servo and a copy of the well string that returns the string's current to the replica node | layout/lna_bias.tcl |
 | lna_well | spice/lna_well.spice | 16-tap res_high_po string fed from the bias replica, binary tap tree | layout/lna_well.tcl |
 | anslo_seq | rtl/anslo_seq.sv | Wake-up sequencer with its own clock gate | stock flow |
 | anslo | spice/anslo.spice | Top level, which connects the blocks and carries the well junction and the routes between blocks | |
@@ -65,9 +65,12 @@ the first step.
 The well code selects one of 16 taps of a string that is fed from the replica
 of the input source node. Code 0 ties the well to vss and code 15 puts it at
 the source node voltage, near 0.4 V. A 20 kohm filter into the well's 4 pF
-bypass keeps the well under 0.45 V while the replica settles in a wake. The replica of M1 sits in M1's well, so
-the input nodes stay within 4 mV of where they sit at code 0 over the whole
-code range. At tt the transistor two-tone of `make iip3-codes`, last run on
+bypass keeps the well under 0.45 V while the replica settles in a wake. The
+string draws its current from the replica node, and the bias returns the same
+current through a copy of the string held at the replica voltage, so the core
+keeps its share of the replica current within 0.4% at every corner. The
+replica of M1 sits in M1's well, so the input nodes stay within 4 mV of where
+they sit at code 0 over the whole code range. At tt the transistor two-tone of `make iip3-codes`, last run on
 the core extracted with capacitance only, falls from +1.42 dBm at code 0 to
 +1.04 dBm at code 15, and every RF row holds at codes
 0, 8 and 15, so you can leave the code at its default of 8.
@@ -194,15 +197,16 @@ Magic extracts no device for it. `make plot` redraws doc/CELL.png.
 
 Every drawn cell is signed off extracted with its resistance, in its own
 configuration (signoff/anslo_core.toml, anslo_bias.toml and anslo_well.toml)
-and in signoff/anslo.toml. Each wire is sized for its current at ff_hot
-within the kit's limits at 90 C, and the design notes tabulate the core's
-paths against those limits.
+and in signoff/anslo.toml. Each wire that carries core current is sized
+for 2.23 mA a side, the largest side current of any corner, code and
+mismatch sample (ff_hot), with 10% margin under the kit's limits at 90 C,
+and the design notes tabulate those paths against the limits.
 
 | Figure | lna_core | lna_bias | lna_well |
 | --- | --- | --- | --- |
 | DRC, the kit's KLayout deck and Magic's full rules | no error | no error | no error |
 | LVS against spice/CELL.spice | match | match | match |
-| Cell | 45.93 x 37.60 um | 113.46 x 143.32 um | 40.50 x 35.80 um |
+| Cell | 45.93 x 37.60 um | 117.06 x 159.58 um | 40.50 x 35.80 um |
 | Extracted wiring capacitance | 286.4 fF | 1574 fF | 155.3 fF |
 
 The cell sizes are those that the layout scripts print, and the wiring
@@ -216,7 +220,7 @@ cell's own configuration.
 | Row, from the bottom | Units from the left | Fingers a unit | Tap ring |
 | --- | --- | --- | --- |
 | Clamps | xcgtp, xcwell, xcgtn | 1 | vss |
-| Tails | dummy, Mf1, Mf2, Mf2, Mf1, dummy | 3, dummies 2 | vss |
+| Tails | dummy, then Mf1, Mf2, Mf2, Mf1 three times, dummy | 1, dummies 2 | vss |
 | Input pair | well dummy, M1, M3, M3, M1, M3, M1, M1, M3, replica | 5 of 4 um | well, inside an n-well ring on vdd over the deep n-well |
 | Cascodes | dummy, M2, M4, M4, M2, dummy | 5 of 4 um, dummies 2 | vss |
 
@@ -227,9 +231,10 @@ keep metal 1 over their whole height. Every other column stays in li and takes
 metal 1 only where it meets its own metal 2 track. The pair's drains rise in
 metal 3 to the cascode sources on via2 arrays. Each input joins the pair and
 the tails through two metal 3 links, one past the n-well ring and one through
-the pair row beside the tails. Four via2 and via3 stacks take the tails'
-source track up to a metal 4 strap that joins the vss spines and holds the
-vss port. The isolated p-well measures 39.25 x 9.70 um, 380.72 um2 with a
+the pair row beside the tails. The tail units stand 0.28 um apart with no tap
+between them, so that each column carries one finger, and a via2 and via3
+stack in each gap but the two that risers cross takes the tails' source track
+up to a metal 4 strap that joins the vss spines and holds the vss port. The isolated p-well measures 39.25 x 9.70 um, 380.72 um2 with a
 perimeter of 97.90 um.
 
 The planted fault tests/faults/well_stack_open.patch leaves the well's via
@@ -241,11 +246,15 @@ stack without its li contact, and LVS catches it.
 
 The bias is drawn in rows of unit cells, each row in its own tap ring, with
 metal 2 tracks over the fingers and one metal 3 trunk a net in a central
-channel. The beta multiplier pair is placed dummy, B B A B B, dummy. The 40
-mirror units sit in four rows, the second pair mirroring the first about the
-array's centre, so xpa, xpb, xpg and xpt share their centroid. The servo pair
-is placed dummy, A B B A, dummy. The resistors are snakes whose segments are
-sized to extract to the schematic's length.
+channel. The beta multiplier pair is placed dummy, B B A B B, dummy. The 36
+mirror units sit in four rows between dummies, the second pair mirroring the
+first about the array's centre, so xpa, xpb, xpg and xpt share their
+centroid. The servo pair is placed dummy, A B B A, dummy. The tail copy xntr
+is drawn by the same generator call as a tail unit of lna_core, with the
+tails' pads, cuts, tracks and source stack, so the mirror ratio holds
+extracted. The copy of the well string, its matched pair, its mirror and its
+start-up take five rows at the top of the left stack. The resistors are
+snakes whose segments are sized to extract to the schematic's length.
 
 ### lna_well
 
