@@ -88,13 +88,24 @@ sim: all
 pytest: all
 	python3 -m pytest -q tests
 
-# Sign off every configuration side by side, then print what is still open
-# Each signoff run takes every core, since the fault runs of the largest configuration leave most of
-# them idle. Each output stays in build/test/NAME.log until all have ended, then prints in turn.
+# Sign off every configuration, then print what is still open
+# The largest configuration starts first, and the others once its spec check has printed its verdict
+# (or it has ended), because its fault check that follows leaves most cores idle while the spec
+# benches of all of them at once would share every core. Each output stays in build/test/NAME.log
+# until all have ended, then prints in turn.
+LARGEST := signoff/anslo.toml
+
 signoff: all
 	@mkdir -p build/test; \
+	for config in $(CONFIGS); do rm -f build/test/$$(basename $$config .toml).log build/test/$$(basename $$config .toml).status; done; \
 	start=$$(date +%s); \
-	for config in $(CONFIGS); do \
+	for config in $(LARGEST) WAIT $(filter-out $(LARGEST),$(CONFIGS)); do \
+	  if [ $$config = WAIT ]; then \
+	    largest=build/test/$$(basename $(LARGEST) .toml); \
+	    until [ -f $$largest.status ] || grep -Eq '^[A-Z]+ +spec ' $$largest.log 2>/dev/null; do sleep 5; done; \
+	    echo "== the other configurations start after $$(( $$(date +%s) - start )) s"; \
+	    continue; \
+	  fi; \
 	  name=$$(basename $$config .toml); \
 	  ( signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status; \
 	    echo "== signoff run $$config took $$(( $$(date +%s) - start )) s" ) & \

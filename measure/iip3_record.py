@@ -80,7 +80,7 @@ def model_record():
                                         "best_code", "iip3_dc_dbm"], f"model {corner}")
 
     lines = ["# Written by measure/iip3_record.py (make iip3-model) from signoff sim of bench model,",
-             "# the Verilog-A model fitted at each corner to the extracted core, two tones at 2.42 and",
+             "# the Verilog-A model fitted at each corner to the extracted cells, two tones at 2.42 and",
              "# 2.46 GHz of -30 dBm available each, worst IM3 side, IIP3 in dBm, then the well in V",
              "code " + " ".join(f"{corner:>8}" for corner in CORNERS) + " "
              + " ".join(f"{'well_' + corner:>12}" for corner in CORNERS)]
@@ -150,11 +150,12 @@ def extracted_record():
     runs = figures_of(simulate("twotone", "tt", at), "twotone", "tt")
     compare = [".. Written by measure/iip3_record.py (make two-tone-extracted) with doc/iip3_extracted.txt", "",
                ".. list-table::", "   :header-rows: 1", "",
-               "   * - Code at tt", "     - Transistors, extracted core (dBm)", "     - Model (dBm)",
+               "   * - Code at tt", "     - Transistors, extracted cells (dBm)", "     - Model (dBm)",
                "     - Model minus transistors (dB)"]
     lines = ["# Written by measure/iip3_record.py (make two-tone-extracted) from signoff sim of bench",
-             "# twotone at tt, the whole LNA with lna_core extracted, two tones at 2.42 and 2.46 GHz of",
-             "# -30 dBm available each, worst IM3 side, beside the model's record, IIP3 in dBm",
+             "# twotone at tt, the whole LNA with its drawn cells extracted with their resistance, two",
+             "# tones at 2.42 and 2.46 GHz of -30 dBm available each, worst IM3 side, beside the model's",
+             "# record, IIP3 in dBm",
              f"{'code':>4} {'extracted':>9} {'model':>7} {'model_minus_extracted':>21}"]
     for code in codes:
         if code not in runs:
