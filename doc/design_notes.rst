@@ -216,17 +216,16 @@ Bench time
    None of these drops a row, corner, code or sample.
 
    The table gives each bench's runs in the CI run of a clean clone with
-   an empty HOME, which passed in 18 min 18 s with the tests and every
-   configuration running at once. Each figure is the time from a run's log
-   opening to its last write, summed over the run's corners, codes and
-   samples, read by measure/bench_time.py. Each run is one ngspice thread,
-   but every core was busy, so the figures run above the CPU time of a run
-   alone. The configuration anslo took 971 s, its spec check 684 s and its
-   fault check 285 s, and the build before the tests took about 130 s. ``make
-   sim`` runs its six benches side by side, and on a built tree it took
-   3 min 3 s, the sleep bench last at 182 s. On a clean clone it builds
-   first, which the CI run above puts at about 130 s with the Python
-   packages.
+   an empty HOME on the circuit with one-finger tails and the copy of the
+   well string, which passed in 22 min 17 s. Each figure is the time from a
+   run's log opening to its last write, summed over the run's corners,
+   codes and samples, read by measure/bench_time.py. Each run is one
+   ngspice thread, but every core was busy, so the figures run above the
+   CPU time of a run alone. The configuration anslo took 1223 s, its spec
+   check 800 s and its fault check 420 s, and the build before the tests
+   took about 115 s. ``make sim`` runs its six benches side by side, and on
+   a built tree it took 3 min 3 s, the sleep bench last at 182 s, on the
+   circuit before the tail row and the string copy.
 
    .. list-table::
       :header-rows: 1
@@ -239,28 +238,28 @@ Bench time
       * - anslo
         - ac
         - 66
-        - 683
-        - 23
+        - 613
+        - 14
       * - anslo
         - model
         - 5
-        - 686
-        - 211
+        - 832
+        - 213
       * - anslo
         - noise
         - 16
-        - 283
-        - 32
+        - 389
+        - 65
       * - anslo
         - seq_bench
         - 1
-        - 0
-        - 0
+        - 1
+        - 1
       * - anslo
         - seq_flow
         - 1
-        - 4
-        - 4
+        - 3
+        - 3
       * - anslo
         - seq_reset
         - 1
@@ -269,39 +268,62 @@ Bench time
       * - anslo
         - sleep
         - 5
-        - 730
-        - 165
+        - 892
+        - 226
       * - anslo
         - stab
         - 70
-        - 718
-        - 18
+        - 886
+        - 30
       * - anslo
         - wake
         - 10
-        - 1150
-        - 137
+        - 1431
+        - 178
       * - anslo
         - well
         - 5
-        - 342
-        - 92
+        - 424
+        - 113
       * - anslo_bias
         - wake
         - 5
-        - 470
-        - 96
+        - 688
+        - 148
       * - anslo_core
         - ac
         - 5
-        - 30
-        - 8
+        - 22
+        - 6
+      * - anslo_crossings
+        - ac
+        - 12
+        - 166
+        - 20
+      * - anslo_crossings
+        - noise
+        - 12
+        - 754
+        - 109
       * - anslo_well
         - well
         - 5
-        - 107
-        - 31
+        - 134
+        - 38
 
+
+Configurations started together
+   The extracted bias grew from about 13,400 to 17,800 resistors with the
+   copy of the string and the redrawn tail copy, 16,000 of them on vdd and
+   vss, and the crossing
+   configuration added about 6.5 minutes of CPU. With every configuration
+   started at once, a clean clone ran CI green in 25 min 28 s, over the
+   25 minutes that CI keeps to, with anslo's spec check at 982 s and its
+   fault check at 445 s. The fault check simulates the planted faults' rows
+   alone and leaves most cores idle, so ``make signoff`` now starts anslo
+   first and the other configurations once anslo's log shows its spec
+   verdict, or once it has ended. The next clean-clone run passed in
+   22 min 17 s, the others starting after 802 s.
 
 Linearity
 ---------
@@ -952,6 +974,21 @@ Finger count in the kit's model
    and xnb against xna in the beta multiplier, by those amounts. The
    schematics now list the tails and xnb as single fingers, as drawn. The
    PMOS mirror units, 1.5 um long, move by under 0.3%.
+
+Crossing rows
+   signoff/anslo_crossings.toml holds nf, s11 and gain at codes 0, 8 and 15
+   at the four process and passives crossings, with every drawn cell
+   extracted with its resistance. signoff refuses a configuration of kind
+   analog without a typical corner, so it is of kind models, like
+   signoff/anslo.toml. Its first run listed only the drawn cells, and every
+   noise run stopped on an unknown subcircuit lna_input, so it lists all
+   five cells as signoff/anslo.toml does. On the
+   circuit before the tail row and the string copy, NF read 6.003 dB at
+   slow transistors, 1.62 V, 85 C, low resistors and capacitors and code 0.
+   The copy of the string alone brought it to 5.919 dB and the tail row
+   alone to 6.041 dB, and with both it reads 5.958 dB, under the 6 dB row
+   but over the 5.9 dB aim of its stretch row (``signoff run
+   signoff/anslo_crossings.toml``). The run takes about 6.5 minutes of CPU.
 
 Gate resistance counted twice
    Magic puts each finger's gate terminal at the finger's middle, so the

@@ -158,7 +158,7 @@ def plot_gain():
     gain_axes.set_title(f"ANSLO gain and match, well code {CODE}", fontsize=10)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     caption(figure, f"signoff sim {CONFIG} ac_plot --at code={CODE} at each corner, "
-                    "lna_core extracted from its layout")
+                    "lna_core, lna_bias and lna_well extracted")
     save(figure, "gain_s11.png")
 
 
@@ -201,7 +201,7 @@ def plot_noise():
     axes.set_title(f"ANSLO noise figure, well code {CODE}", fontsize=10)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     caption(figure, f"signoff sim {CONFIG} noise_plot --at code={CODE} at each corner, "
-                    "lna_core extracted from its layout")
+                    "lna_core, lna_bias and lna_well extracted")
     save(figure, "noise_figure.png")
 
 
@@ -253,7 +253,7 @@ def plot_wake():
     axes[0].set_title(f"ANSLO wake-up at {corner}, {vdd:.2f} V, well code {CODE}", fontsize=10)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     caption(figure, f"signoff sim {CONFIG} wake_plot --corner {corner} --at code={CODE}, "
-                    "lna_core extracted, sequencer co-simulated in Icarus")
+                    "lna_core, lna_bias and lna_well extracted, sequencer co-simulated in Icarus")
     save(figure, "wake.png")
 
 
@@ -289,7 +289,7 @@ def plot_iip3():
     axes.set_title("ANSLO IIP3 against well code, tones at 2.42 and 2.46 GHz", fontsize=10)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     caption(figure, "doc/iip3_model.txt (make iip3-model) and doc/iip3_extracted.txt "
-                    "(make two-tone-extracted), lna_core extracted")
+                    "(make two-tone-extracted), lna_core, lna_bias and lna_well extracted")
     save(figure, "iip3.png")
 
 

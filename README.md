@@ -84,46 +84,54 @@ transistors. Each of signoff/anslo_core.toml, anslo_bias.toml and
 anslo_well.toml extracts its own cell alone. The runs cover the five corners
 (tt, ss_cold, ss_hot, ff_cold, ff_hot), the well codes 0, 8 and 15 where the
 row says so, and 10 fixed-seed mismatch samples at every corner on the two
-mismatch rows. Typical is tt at code 8. `python3
+mismatch rows. Typical is tt at code 8. signoff/anslo_crossings.toml holds
+nf, s11 and gain at codes 0, 8 and 15 with every drawn cell extracted at the
+four process and passives crossings (ss_rc_low_cold, ss_rc_low_hot,
+ff_rc_high_cold, ff_rc_high_hot), with rows of its own, since no locked
+limits file bears its name, and a stretch row nf_aim of 5.9 dB. `python3
 measure/datasheet_figures.py` writes the table here and into doc/figures.rst,
 which doc/datasheet.rst includes, from those runs' values.csv files.
 
 <!-- figures: written by measure/datasheet_figures.py -->
 | Row | Min | Typ | Max | Unit | Limit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain_typical | 12.84 | 12.84 | 12.84 | dB | at least 9 | extracted cells |
-| gain | 10.76 | 12.84 | 12.84 | dB | at least 9 | extracted cells |
-| gain_mismatch | 10.32 |  | 12.99 | dB | at least 9 | extracted cells |
-| nf | 3.98 | 4.91 | 5.88 | dB | at most 6 | extracted cells |
-| s11 | -11.78 | -11.04 | -9.43 | dB | at most -8 | extracted cells |
-| stability_k | 3.73 | 6.49 | 9.33 |  | at least 1 | extracted cells |
-| stability_k_mismatch | 3.70 |  | 10.50 |  | at least 1 | extracted cells |
-| stability_cm | 0.675 | 1.03 | 1.55 | mS | at least 0 | extracted cells |
-| iip3 | -1.96 | 2.68 | 5.46 | dBm | at least -10 | model fitted to the extracted cells |
-| pd_current | 0.00067 | 0.0013 | 0.0514 | uA | at most 1 | extracted cells, routed sequencer |
-| wake_settle | 0.448 | 0.494 | 0.503 | us | at most 1 | extracted cells, sequencer RTL |
+| gain_typical | 12.81 | 12.81 | 12.81 | dB | at least 9 | extracted cells |
+| gain | 10.72 | 12.81 | 12.81 | dB | at least 9 | extracted cells |
+| gain_mismatch | 10.53 |  | 12.95 | dB | at least 9 | extracted cells |
+| nf | 3.99 | 4.95 | 5.92 | dB | at most 6 | extracted cells |
+| s11 | -11.58 | -10.86 | -9.53 | dB | at most -8 | extracted cells |
+| stability_k | 3.72 | 6.52 | 9.13 |  | at least 1 | extracted cells |
+| stability_k_mismatch | 3.64 |  | 9.64 |  | at least 1 | extracted cells |
+| stability_cm | 0.687 | 1.03 | 1.51 | mS | at least 0 | extracted cells |
+| iip3 | -1.51 | 2.63 | 5.19 | dBm | at least -10 | model fitted to the extracted cells |
+| pd_current | 0.00067 | 0.0014 | 0.0621 | uA | at most 1 | extracted cells, routed sequencer |
+| wake_settle | 0.455 | 0.501 | 0.501 | us | at most 1 | extracted cells, sequencer RTL |
 | wake_ready | 0.812 | 0.812 | 0.812 | us | at most 1 | extracted cells, sequencer RTL |
-| startup | 1.52 | 2.72 | 4.76 | mA | at least 1 | extracted cells, sequencer RTL |
-| power | 4.89 | 4.89 | 4.89 | mW | at most 8 | extracted cells, sequencer RTL |
-| model_gain | 0.276 | 0.407 | 0.543 | dB | at most 1 | model fitted to the extracted cells |
+| startup | 1.64 | 2.73 | 4.61 | mA | at least 1 | extracted cells, sequencer RTL |
+| power | 4.92 | 4.92 | 4.92 | mW | at most 8 | extracted cells, sequencer RTL |
+| model_gain | 0.274 | 0.405 | 0.538 | dB | at most 1 | model fitted to the extracted cells |
 | seq_bench | 0 | 0 | 0 |  | at most 0 | RTL and routed netlist |
 | seq_reset | 0 | 0 | 0 |  | at most 0 | RTL |
 | seq_slack_slow | 0.691 | 0.691 | 0.691 | ns | at least 0 | routed sequencer |
 | seq_slack_fast | 0.206 | 0.206 | 0.206 | ns | at least 0 | routed sequencer |
 | seq_violations | 0 | 0 | 0 |  | at most 0 | routed sequencer |
-| nf_stretch | 4.91 | 4.91 | 4.91 | dB | at most 4.5 (stretch) | extracted cells |
-| iip3_stretch | 2.77 | 2.77 | 2.77 | dBm | at least -5 (stretch) | model fitted to the extracted cells |
-| wake_order | 0.309 | 0.318 | 0.364 | us | at least 0 | extracted cells, sequencer RTL |
-| well_peak | 0.386 |  | 0.429 | V | at most 0.45 | extracted cells, sequencer RTL |
+| nf_stretch | 4.95 | 4.95 | 4.95 | dB | at most 4.5 (stretch) | extracted cells |
+| iip3_stretch | 2.72 | 2.72 | 2.72 | dBm | at least -5 (stretch) | model fitted to the extracted cells |
+| wake_order | 0.311 | 0.311 | 0.357 | us | at least 0 | extracted cells, sequencer RTL |
+| well_peak | 0.387 |  | 0.429 | V | at most 0.45 | extracted cells, sequencer RTL |
 | well_zero | 0.0036 | 0.004 | 0.0065 | mV | at most 15 | extracted cells |
-| well_top | 0.386 | 0.399 | 0.429 | V | at least 0.36 and at most 0.45 | extracted cells |
-| well_monotonic | 25.49 | 26.32 | 28.28 | mV | at least 10 | extracted cells |
+| well_top | 0.387 | 0.399 | 0.429 | V | at least 0.36 and at most 0.45 | extracted cells |
+| well_monotonic | 25.50 | 26.33 | 28.29 | mV | at least 10 | extracted cells |
 | well_track | 0.175 | 0.208 | 0.25 | mV | at most 3 | extracted cells |
-| well_step | 25.99 | 26.82 | 28.84 | mV | at most 45 | extracted cells |
-| stability_ports | 0.159 | 0.175 | 0.214 | mS | at least 0 | extracted cells |
-| core_gain | 10.67 | 12.68 | 12.68 | dB | at least 9 | extracted core |
-| bias_wake | 0.451 | 0.495 | 0.506 | us | at most 1 | extracted bias, sequencer RTL |
-| well_range | 0.383 | 0.398 | 0.431 | V | at most 0.45 | extracted well |
+| well_step | 26.00 | 26.83 | 28.85 | mV | at most 45 | extracted cells |
+| stability_ports | 0.16 | 0.174 | 0.212 | mS | at least 0 | extracted cells |
+| core_gain | 10.69 | 12.66 | 12.66 | dB | at least 9 | extracted core |
+| bias_wake | 0.457 | 0.503 | 0.503 | us | at most 1 | extracted bias, sequencer RTL |
+| well_range | 0.381 | 0.398 | 0.432 | V | at most 0.45 | extracted well |
+| nf at the crossings | 4.14 |  | 5.96 | dB | at most 6 | extracted cells at the four process and passives crossings |
+| nf_aim at the crossings | 4.14 |  | 5.96 | dB | at most 5.9 (stretch) | extracted cells at the four process and passives crossings |
+| s11 at the crossings | -11.03 |  | -9.29 | dB | at most -8 | extracted cells at the four process and passives crossings |
+| gain at the crossings | 9.92 |  | 11.24 | dB | at least 9 | extracted cells at the four process and passives crossings |
 <!-- end of figures -->
 
 The IIP3 rows come from the Verilog-A model, which bench model fits at each
