@@ -930,9 +930,10 @@ Contacts move the core current
    metal 4 lead to the vss trunk. At ff_cold, code 8, the tails' source
    terminals sit at 19.0 to 19.1 mV and the copy's at 19.3 mV, and each
    tail finger carries 1.016 times the copy's current (operating point of
-   the ac bench's netlist). The supply current with every cell extracted and as
-   schematics, code 8 (``signoff sim signoff/anslo.toml ac --samples 0
-   --at code=8``, then with ``--schematic``):
+   the ac bench's netlist). The supply current with every cell extracted and
+   as schematics, code 8, on the shipped circuit with the copy of the string
+   (``signoff sim signoff/anslo.toml ac --samples 0 --at code=8`` at the
+   five corners, then with ``--schematic``):
 
    .. list-table::
       :header-rows: 1
@@ -942,25 +943,25 @@ Contacts move the core current
         - Schematic (mA)
         - Difference
       * - tt
-        - 2.703
-        - 2.691
-        - +0.48%
-      * - ss_cold
-        - 1.514
-        - 1.512
+        - 2.735
+        - 2.731
         - +0.15%
+      * - ss_cold
+        - 1.637
+        - 1.637
+        - +0.01%
       * - ss_hot
-        - 2.530
-        - 2.525
-        - +0.20%
+        - 2.527
+        - 2.524
+        - +0.09%
       * - ff_cold
-        - 2.704
-        - 2.683
-        - +0.80%
+        - 2.807
+        - 2.803
+        - +0.16%
       * - ff_hot
-        - 4.732
-        - 4.700
-        - +0.68%
+        - 4.611
+        - 4.593
+        - +0.38%
 
 Finger count in the kit's model
    With the copy drawn as a tail unit, the supply current with every cell
@@ -1063,9 +1064,11 @@ Core current at ff_hot
    signoff/anslo.toml ac --corner ff_hot --samples 10``, 5.08 mA supply,
    layout before the one-finger tails). The same run on the shipped layout
    reads 4.42 to 5.08 mA, and 2.23 mA on the p side in sample 5. Every
-   path in the current
-   table is sized for 2.23 mA a side with 10% margin, at most 0.91 of its
-   limit.
+   path in the current table is sized for 2.23 mA a side with 10% margin,
+   at most 0.91 of its limit. With the copy of the string the LNA draws
+   4.61 mA at ff_hot and code 0, and the same mismatch run reads 4.25 to
+   4.85 mA, under the 5.08 mA that the sizing took (``signoff sim
+   signoff/anslo.toml ac --corner ff_hot --samples 10``).
 
 Model's DC sweep on the extracted bias and well
    signoff's start-up file sets ngbehavior=hsa, which the kit needs to read

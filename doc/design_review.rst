@@ -497,7 +497,7 @@ the high-input mode and the macro settle arrive with them.
        tracks and source stack. The schematics list the tails and xnb as
        single fingers, as drawn, since the kit's model moves a multi-finger
        device by 2 to 3% against single fingers at the process corners.
-       The supply current with every cell extracted lies within 0.8% of the
+       The supply current with every cell extracted lies within 0.4% of the
        schematic's at the five corners, and NF at that crossing reads at
        most 5.958 dB.
      - Rows nf, s11 and gain at codes 0, 8 and 15 in
