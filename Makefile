@@ -130,7 +130,7 @@ test: all
 	echo "== pytest"; cat build/test/pytest.log; \
 	exit $$status
 
-# Two-tone IIP3 at every well code at tt and at codes 0, 8 and 15 at ss_cold and ff_hot, run by hand
+# Two-tone IIP3 at codes 0, 4, 8, 12 and 15 at tt and at codes 0, 8 and 15 at ss_cold and ff_hot, run by hand
 iip3-codes: all
 	python3 measure/iip3_codes.py
 

@@ -146,9 +146,8 @@ corners single codes of the model stand off their neighbours, because the
 kit's device models kink inside the two-tone's swing there. The table gives
 the well and the model's IIP3 at tt, from doc/iip3_model.txt (``make
 iip3-model``), which holds every corner. It and the transistor records below
-come from the core extracted with capacitance only and were not run again on
-the cells extracted with resistance, where the sign-off model reads +2.68 dBm
-at code 8 and tt (the CI run of signoff/anslo.toml on a clean clone).
+were run on the shipped circuit, with every drawn cell extracted with its
+resistance.
 
 .. include:: trim.rst
 

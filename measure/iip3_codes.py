@@ -14,8 +14,10 @@ from measure.reader import InputError, jobs, sim_figures
 CONFIG = "signoff/anslo.toml"
 BENCH = "twotone"
 OUT = Path("build/iip3")
+# The model's record gives every code at every corner. Each transistor two-tone takes 16 to 28 minutes
+# with every drawn cell extracted, so tt takes five codes across the range.
 SWEEPS = [
-    ("tt", list(range(16))),
+    ("tt", [0, 4, 8, 12, 15]),
     ("ss_cold", [0, 8, 15]),
     ("ff_hot", [0, 8, 15]),
 ]

@@ -151,9 +151,11 @@ corners and well code 8, IIP3 against code from the two records, and the
 wake at tt. The benches bench/ac_plot.spice, bench/noise_plot.spice and
 bench/wake_plot.spice include the circuits of the ac, noise and wake rows,
 and doc/plot_datasheet.py runs them through `signoff sim
-doc/anslo_datasheet.toml`, which includes signoff/anslo.toml, so lna_core is
-extracted as in sign-off. Each plot names its run in its bottom line. It
-stays out of CI.
+doc/anslo_datasheet.toml`, which includes signoff/anslo.toml, so the drawn
+cells are extracted as in sign-off. Each plot names its run in its bottom
+line. It stays out of CI. The plots in doc/ were drawn on an earlier circuit,
+with lna_core alone extracted, as their bottom lines say, and were not drawn
+again on the shipped circuit.
 
 `make iip3-codes` runs the transistor two-tone at every code at tt and at
 codes 0, 8 and 15 at ss_cold and ff_hot, and `make crossings` runs the
