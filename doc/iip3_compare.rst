@@ -4,14 +4,14 @@
    :header-rows: 1
 
    * - Code at tt
-     - Transistors, extracted core (dBm)
+     - Transistors, extracted cells (dBm)
      - Model (dBm)
      - Model minus transistors (dB)
    * - 0
-     - +1.42
-     - +2.96
-     - 1.54
+     - +1.33
+     - +2.72
+     - 1.39
    * - 8
-     - +1.26
-     - +2.89
-     - 1.63
+     - +1.11
+     - +2.63
+     - 1.52
