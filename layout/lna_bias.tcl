@@ -139,24 +139,6 @@ file mkdir build/layout/lna_bias
 cd build/layout/lna_bias
 load lna_bias
 
-# Read one layer's rectangles from a saved cell, in um about its origin
-proc rects {cell layer} {
-    set file [open $cell.mag]
-    set current ""
-    set result {}
-    while {[gets $file line] >= 0} {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> num den] && ($num != 1 || $den != 2)} {
-            fail "$cell.mag has magscale $num $den"
-        }
-        if {[regexp {^<< (\S+) >>} $line -> current]} continue
-        if {$current eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            lappend result [lmap value [list $a $b $c $d] {expr {$value * 0.005}}]
-        }
-    }
-    close $file
-    return $result
-}
-
 proc size_of {device} {
     foreach {name model fingers width length} $::sizes {
         if {$name eq $device} {return [list $model $fingers $width $length]}

@@ -72,24 +72,6 @@ proc size_of {device} {
     fail "no size for $device"
 }
 
-# Read one layer's rectangles from a saved cell, in um about its origin
-proc rects {cell layer} {
-    set file [open $cell.mag]
-    set current ""
-    set result {}
-    while {[gets $file line] >= 0} {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> num den] && ($num != 1 || $den != 2)} {
-            fail "$cell.mag has magscale $num $den"
-        }
-        if {[regexp {^<< (\S+) >>} $line -> current]} continue
-        if {$current eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            lappend result [lmap value [list $a $b $c $d] {expr {$value * 0.005}}]
-        }
-    }
-    close $file
-    return $result
-}
-
 # Draw a one-finger switch with its gate contacted below the channel
 # Returns its source and drain columns as x y1 y2 and its gate contact as x y.
 proc switch_cell {cell device} {
