@@ -140,7 +140,7 @@ The code picks one of 16 taps of a string fed from a replica of the input
 nodes, so the well sits at code / 15 of the input node voltage. Every RF row
 holds at codes 0, 8 and 15. The code was meant to trim IIP3 through the body
 effect of the input pair, but the transistor two-tone of ``make iip3-codes``
-moves by under 0.4 dB over the codes at tt, falling as the well rises, and the
+moves by under 0.6 dB over the codes at tt, falling as the well rises, and the
 model falls as slowly at every corner, so leave the code at 8. At the fast
 corners single codes of the model stand off their neighbours, because the
 kit's device models kink inside the two-tone's swing there. The table gives

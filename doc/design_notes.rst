@@ -1307,15 +1307,16 @@ lna_well layout
    extraction keeps the two end dummies with every terminal on vss, so the
    schematic carries them as xdummy_left and xdummy_right.
 
-Records on the final circuit
-   ``make swing`` ran the swing bench at every corner on the circuit before
-   the pair and the cascodes took 4 um fingers, and it was not run again
-   after that change. Each corner took about 30 minutes on one core with
-   KLU, so the deck steps seven powers from -30 to -5 dBm with 20 samples a
-   period. At every corner the cascode's drain to source sets the largest
-   safe input, -9.3 dBm at ff_cold, and at -10 dBm the mixer gates peak at
-   2.17 to 2.78 V against vss. ``make mixer`` runs its four two-tones
-   together, since each takes about half an hour with the cells extracted.
+Records on the shipped circuit
+   After the tail row and the copy of the string, ``make iip3-model``,
+   ``make two-tone-extracted``, ``make mixer``, ``make iip3-codes`` and
+   ``make crossings`` ran on the shipped circuit, side by side with ``make
+   swing`` on the eight cores. With up to twelve simulations at once each
+   run took about twice its time alone. The swing bench's ff_cold and
+   ff_hot runs passed the bench's 60-minute limit and stopped, so ``make
+   swing`` wrote no record, and it ran again with its five corners at once
+   (``make swing JOBS=5``). ``make mixer`` runs its four two-tones
+   together.
 
 Runs outside CI
 ---------------
@@ -1338,10 +1339,14 @@ Wake with pd toggled
 
 Two-tone IIP3 against the code
    ``make iip3-codes`` runs bench twotone through ``signoff sim
-   signoff/anslo.toml``, so lna_core is extracted from its layout and the
-   other blocks are transistors. Tones are at 2.42 and 2.46 GHz, each
-   -30 dBm available from the 2 x 100 ohm source, and IIP3 is the worse of
-   the two IM3 sides. The script writes build/iip3/codes.txt.
+   signoff/anslo.toml``, one code a run, so the drawn cells are extracted
+   with their resistance and the other blocks are transistors. Tones are at
+   2.42 and 2.46 GHz, each -30 dBm available from the 2 x 100 ohm source,
+   and IIP3 is the worse of the two IM3 sides. The script writes
+   build/iip3/codes.txt. With about ten simulations on the eight cores each
+   two-tone took about 28 minutes, against 16 alone, so the sweep at tt now
+   takes codes 0, 4, 8, 12 and 15, and the model's record gives every code.
+   The table comes from ``make iip3-codes JOBS=4`` on the shipped circuit. The sweep stopped before ff_hot code 15 ended, so the table leaves it out.
 
    .. list-table::
       :header-rows: 1
@@ -1353,65 +1358,59 @@ Two-tone IIP3 against the code
         - Upper side (dBm)
       * - tt
         - 0
-        - 1.42
-        - 1.93
-        - 1.42
+        - 1.33
+        - 1.84
+        - 1.33
       * - tt
         - 4
-        - 1.35
-        - 1.86
-        - 1.35
+        - 1.24
+        - 1.74
+        - 1.24
       * - tt
         - 8
-        - 1.26
-        - 1.78
-        - 1.26
+        - 1.11
+        - 1.61
+        - 1.11
       * - tt
         - 12
-        - 1.15
-        - 1.66
-        - 1.15
+        - 0.94
+        - 1.44
+        - 0.94
       * - tt
         - 15
-        - 1.04
-        - 1.55
-        - 1.04
+        - 0.77
+        - 1.27
+        - 0.77
       * - ss_cold
         - 0
-        - -3.02
-        - -3.02
         - -2.57
+        - -2.57
+        - -2.08
       * - ss_cold
         - 8
-        - -3.18
-        - -3.18
-        - -2.72
+        - -2.80
+        - -2.80
+        - -2.30
       * - ss_cold
         - 15
-        - -3.39
-        - -3.39
-        - -2.92
+        - -3.15
+        - -3.15
+        - -2.62
       * - ff_hot
         - 0
-        - 5.17
-        - 6.51
-        - 5.17
+        - 4.41
+        - 5.75
+        - 4.41
       * - ff_hot
         - 8
-        - 5.12
-        - 6.45
-        - 5.12
-      * - ff_hot
-        - 15
-        - 5.04
-        - 6.36
-        - 5.04
+        - 4.32
+        - 5.65
+        - 4.32
 
-   At tt IIP3 falls steadily with the code, from +1.42 dBm at code 0 to
-   +1.04 dBm at code 15, with every code between on the same slope (the
-   run prints all 16), so the curve has its maximum at code 0, an end of
-   the range. The default code is 0.16 dB under the best at tt, 0.16 dB at
-   ss_cold and 0.05 dB at ff_hot, so the aims of +6 dBm at the default
+   At tt IIP3 falls steadily with the code, from +1.33 dBm at code 0 to
+   +0.77 dBm at code 15, so the curve has its maximum at code 0, an
+   end of the range. The default code is 0.23 dB under the best at tt,
+   0.24 dB at ss_cold and 0.10 dB at ff_hot, so the aims of +6 dBm at the default
    code and of 3 dB from the best code at ss_cold and ff_hot are not met.
 
 Crossings
@@ -1419,12 +1418,18 @@ Crossings
    well, sleep and wake, at the eight crossings that the corners leave out:
    ss at 1.98 V and -40 C, ff at 1.62 V and 85 C, tt at -40 and 85 C, ss
    with low resistors and capacitors at -40 and 85 C, and ff with high ones
-   at -40 and 85 C, with lna_core extracted. It writes
-   build/crossings/table.txt and takes every verdict from signoff's row
-   lines. On the 16 um tails, ff with high resistors and capacitors at
-   -40 C left S11 at -7.64 dB, because the constant-gm bias runs the core
-   lowest there and the input conductance fell to 2.9 mS against 5 mS.
-   With the 12 um tails every figure meets its limit at every crossing.
+   at -40 and 85 C. It writes build/crossings/table.txt and takes every
+   verdict from signoff's row lines. On the 16 um tails, ff with high
+   resistors and capacitors at -40 C left S11 at -7.64 dB, because the
+   constant-gm bias runs the core lowest there and the input conductance
+   fell to 2.9 mS against 5 mS, which the 12 um tails mended. On the shipped
+   circuit, with every drawn cell extracted with its resistance, all 96
+   runs ended and every judged figure met its limit (``make crossings
+   JOBS=3``, beside the other records). Two sleep runs, at tt and -40 C and
+   at ss with low resistors and capacitors and -40 C, read 0.96 and
+   0.67 nA, and signoff left row pd_current unjudged there, since a figure
+   a thousandth of its limit seemed to lack its unit's prefix. The sleep
+   bench now lists i_pd_ua in as_printed. The worst figures:
 
    .. list-table::
       :header-rows: 1
@@ -1433,25 +1438,28 @@ Crossings
         - Worst
         - At
       * - Gain
-        - 10.93 dB
-        - ff, high R and C, -40 C, code 15
+        - 9.92 dB
+        - ss, low R and C, 85 C, code 15
       * - NF
-        - 5.63 dB
-        - ff, high R and C, 85 C, code 15
+        - 5.96 dB
+        - ss, low R and C, 85 C, code 0
       * - S11
-        - -8.21 dB
-        - ff, high R and C, -40 C, code 15
+        - -9.29 dB
+        - ff, high R and C, -40 C, codes 0 and 15
       * - K
-        - 3.56
+        - 4.21
         - ff at 1.62 V and 85 C, code 0
       * - Common-mode input conductance
-        - 0.69 mS
-        - ss, low R and C, 85 C, code 0
+        - 0.71 mS
+        - ff at 1.62 V and 85 C, code 15
+      * - Port conductance
+        - 0.153 mS
+        - ss at 1.98 V and -40 C, code 0
       * - Well at code 15
-        - 0.376 to 0.415 V
+        - 0.374 to 0.423 V
         - over the crossings
       * - Power-down current
-        - 0.051 uA
+        - 0.062 uA
         - ff, high R and C, 85 C
       * - Settle after pd falls
         - 0.62 us
@@ -1460,18 +1468,10 @@ Crossings
         - 0.19 us
         - ff, high R and C, -40 C
 
-   At the crossing of ss, low resistors and capacitors and 85 C, the beta
-   multiplier's xnb and the gcas feed sit 69 and 44 mV into triode (an
-   operating point with the core as schematic), with every figure still met.
-
-   That table comes from the core extracted with capacitance only. With
-   every drawn cell extracted with its resistance, only ac and noise ran at
-   the four process and passives crossings (``signoff sim
-   crossings/anslo_crossings.toml noise ac --samples 0``). Gain held at
-   9.83 dB or more and S11 at -9.10 dB or less, but NF read 6.003 dB at ss,
-   low resistors and capacitors, 85 C and code 0, over the 6 dB row, and
-   5.96 to 5.97 dB at codes 8 and 15. The supply and temperature crossings
-   and the other benches were not run again.
+   At the crossing of ss, low resistors and capacitors and 85 C the gcas
+   feed sits in triode and M1 and its replica keep under 50 mV over vdsat,
+   as bias_crossing_headroom in signoff/pending records, with every figure
+   still met.
 
 Well at code 15 under mismatch
    ``signoff sim signoff/anslo.toml well --corner ss_cold --samples 10

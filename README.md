@@ -70,10 +70,10 @@ string draws its current from the replica node, and the bias returns the same
 current through a copy of the string held at the replica voltage, so the core
 keeps its share of the replica current within 0.4% at every corner. The
 replica of M1 sits in M1's well, so the input nodes stay within 4 mV of where
-they sit at code 0 over the whole code range. At tt the transistor two-tone of `make iip3-codes`, last run on
-the core extracted with capacitance only, falls from +1.42 dBm at code 0 to
-+1.04 dBm at code 15, and every RF row holds at codes
-0, 8 and 15, so you can leave the code at its default of 8.
+they sit at code 0 over the whole code range. At tt the transistor two-tone
+of `make iip3-codes` falls from +1.33 dBm at code 0 to +0.77 dBm at code 15,
+and every RF row holds at codes 0, 8 and 15, so you can leave the code at its
+default of 8.
 
 ## Results
 
@@ -139,9 +139,9 @@ corner to DC, ac, noise and transient runs of the extracted cells, and then
 drives with two tones at 2.42 and 2.46 GHz of -30 dBm available each.
 `make iip3-model` records the model's IIP3 against code at every corner in
 doc/iip3_model.txt, and `make two-tone-extracted` records the transistor
-two-tone at tt in doc/iip3_extracted.txt beside it. Both records come from
-the core extracted with capacitance only and were not run again on the
-cells extracted with resistance. The datasheet explains the difference. The well code does not trim IIP3, which signoff/pending
+two-tone at tt in doc/iip3_extracted.txt beside it, both on the shipped
+circuit with every drawn cell extracted with its resistance. The datasheet
+explains the difference. The well code does not trim IIP3, which signoff/pending
 lists as body_bias_trim, and the noise figure misses the 4.5 dB stretch row
 at typical.
 
@@ -157,13 +157,11 @@ line. It stays out of CI. The plots in doc/ were drawn on an earlier circuit,
 with lna_core alone extracted, as their bottom lines say, and were not drawn
 again on the shipped circuit.
 
-`make iip3-codes` runs the transistor two-tone at every code at tt and at
-codes 0, 8 and 15 at ss_cold and ff_hot, and `make crossings` runs the
-benches at the crossings of supply, temperature and passives that the
-corners leave out. On the cells extracted with resistance only ac and noise
-ran at the four process and passives crossings. Every ac figure met its
-limit there, and NF reached 6.003 dB at slow transistors, 1.62 V, 85 C and
-low resistors, code 0, over the 6 dB row. signoff/pending lists both.
+`make iip3-codes` runs the transistor two-tone at codes 0, 4, 8, 12 and 15
+at tt and at codes 0, 8 and 15 at ss_cold and ff_hot, and `make crossings`
+runs the benches at the crossings of supply, temperature and passives that
+the corners leave out. On the shipped circuit every figure of `make
+crossings` met its limit, and the design notes give the worst of each.
 
 ## Model
 
