@@ -1312,11 +1312,12 @@ Records on the shipped circuit
    ``make two-tone-extracted``, ``make mixer``, ``make iip3-codes`` and
    ``make crossings`` ran on the shipped circuit, side by side with ``make
    swing`` on the eight cores. With up to twelve simulations at once each
-   run took about twice its time alone. The swing bench's ff_cold and
-   ff_hot runs passed the bench's 60-minute limit and stopped, so ``make
-   swing`` wrote no record, and it ran again with its five corners at once
-   (``make swing JOBS=5``). ``make mixer`` runs its four two-tones
-   together.
+   run took about twice its time alone. All five corners of the swing
+   bench passed the bench's 60-minute limit and stopped, so ``make swing``
+   wrote no record. A second ``make swing JOBS=5`` had not ended when this
+   change was committed, so doc/swing.txt still comes from the circuit
+   before the pair's 4 um fingers, as signoff/pending lists. ``make mixer``
+   runs its four two-tones together.
 
 Runs outside CI
 ---------------
