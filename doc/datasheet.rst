@@ -92,7 +92,9 @@ Operating conditions
    * - Source
      - 200 ohm differential, 100 ohm a side
    * - Load
-     - One passive mixer switch gate a side, about 200 fF (bench/mixer_load.spice)
+     - One passive mixer switch gate a side, about 200 fF (bench/mixer_load.spice).
+       The tank is tuned for this gate, and the rows are signed off with it.
+       A gate a fifth larger fails the 9 dB gain row at the slow corners.
    * - Clock
      - 32 MHz, 31.25 ns period
 
@@ -141,7 +143,8 @@ nodes, so the well sits at code / 15 of the input node voltage. Every RF row
 holds at codes 0, 8 and 15. The code was meant to trim IIP3 through the body
 effect of the input pair, but the transistor two-tone of ``make iip3-codes``
 moves by under 0.6 dB over the codes at tt, falling as the well rises, and the
-model falls as slowly at every corner, so leave the code at 8. At the fast
+model falls as slowly at every corner, so leave the code at 8. Higher codes
+draw more current in sleep than code 8. At the fast
 corners single codes of the model stand off their neighbours, because the
 kit's device models kink inside the two-tone's swing there. The table gives
 the well and the model's IIP3 at tt, from doc/iip3_model.txt (``make
@@ -160,9 +163,10 @@ whole LNA with lna_core, lna_bias and lna_well extracted from their layouts
 with their resistance and the other blocks as transistors, at the five
 corners, at well codes 0, 8 and 15 where the row
 names them, and over 10 fixed-seed mismatch samples at every corner on the
-mismatch rows. Typical is tt at code 8. The IIP3 rows come from the model,
-which each run fits to block simulations of the extracted cells at the same
-corner. The sequencer's rows come from Icarus and from the routed design.
+mismatch rows. A row that names no code is at the default code 8. Typical is
+tt at code 8. The IIP3 rows come from the model, which each run fits to block
+simulations of the extracted cells at the same corner. The sequencer's rows
+come from Icarus and from the routed design.
 
 .. include:: figures.rst
 

@@ -43,7 +43,7 @@ to the macro.
 | --- | --- | --- |
 | vdd, vss | supply | 1.62 to 1.98 V |
 | rf_inp, rf_inn | input | RF from the 200 ohm balun through on-chip coupling capacitors |
-| outp, outn | output | To the mixer gates, about 200 fF each, DC at vdd |
+| outp, outn | output | To the mixer gates of bench/mixer_load.spice, about 200 fF each, for which the tank is tuned. DC at vdd. |
 | en | input | Bias enable from the sequencer, high to run |
 | clamp | input | Holds the tail gates and the well at vss while high |
 | b3 to b0 | input | Static well code, default 8 |
@@ -84,7 +84,8 @@ transistors. Each of signoff/anslo_core.toml, anslo_bias.toml and
 anslo_well.toml extracts its own cell alone. The runs cover the five corners
 (tt, ss_cold, ss_hot, ff_cold, ff_hot), the well codes 0, 8 and 15 where the
 row says so, and 10 fixed-seed mismatch samples at every corner on the two
-mismatch rows. Typical is tt at code 8. signoff/anslo_crossings.toml holds
+mismatch rows. A row that names no code is at the default code 8. Typical is
+tt at code 8. signoff/anslo_crossings.toml holds
 nf, s11 and gain at codes 0, 8 and 15 with every drawn cell extracted at the
 four process and passives crossings (ss_rc_low_cold, ss_rc_low_hot,
 ff_rc_high_cold, ff_rc_high_hot), with rows of its own, since no locked
